@@ -1,0 +1,116 @@
+// MAYTAP control logic
+
+module maytap_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [1:0] sel,
+    input  logic [4:0] trim,
+    input  logic       ringdown,
+    input  logic       v,
+    output logic [3:0] en_a1,
+    output logic [3:0] en_b1,
+    output logic [3:0] en_cb,
+    output logic [3:0] en_cg,
+    output logic [3:0] en_b2,
+    output logic       dac_cross,
+    output logic [4:0] trim_q,
+    output logic       int_reset,
+    output logic       kick,
+    output logic       loop_open,
+    output logic       bs
+);
+
+  `include "maytap_enables.svh"
+
+  typedef enum logic [1:0] {
+    CLOSED  = 2'd0,
+    CLEAR   = 2'd1,
+    KICKING = 2'd2,
+    RINGING = 2'd3
+  } state_t;
+
+  logic [1:0] reset_sync;
+  logic       resume_n;
+  logic [1:0] sel_q;
+  logic       ringdown_q;
+  logic       settings_changed;
+  logic       clear_count;
+  state_t     state;
+
+  // release reset on a clock edge
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign resume_n = reset_sync[1];
+
+  // register the pins; only flip-flops see them
+  always_ff @(posedge clk or negedge resume_n) begin
+    if (!resume_n) begin
+      sel_q            <= 2'd0;
+      trim_q           <= 5'd16;
+      ringdown_q       <= 1'b0;
+      settings_changed <= 1'b0;
+    end else begin
+      sel_q            <= sel;
+      trim_q           <= trim;
+      ringdown_q       <= ringdown;
+      settings_changed <= (sel != sel_q) || (trim != trim_q);
+    end
+  end
+
+  // ringdown sequencer: clear two cycles, kick one, then ring with the loop open
+  always_ff @(posedge clk or negedge resume_n) begin
+    if (!resume_n) begin
+      state       <= CLOSED;
+      clear_count <= 1'b0;
+    end else if (!ringdown_q) begin
+      state       <= CLOSED;
+      clear_count <= 1'b0;
+    end else if (state == CLOSED || settings_changed) begin
+      state       <= CLEAR;
+      clear_count <= 1'b0;
+    end else begin
+      case (state)
+        CLEAR: begin
+          clear_count <= 1'b1;
+          if (clear_count) state <= KICKING;
+        end
+        KICKING: state <= RINGING;
+        default: state <= state;
+      endcase
+    end
+  end
+
+  // decode the sequencer outputs into registers so that they never glitch
+  always_ff @(posedge clk or negedge resume_n) begin
+    if (!resume_n) begin
+      int_reset <= 1'b1;
+      kick      <= 1'b0;
+      loop_open <= 1'b0;
+    end else begin
+      int_reset <= ringdown_q && (state == CLOSED || settings_changed || (state == CLEAR && !clear_count));
+      kick      <= ringdown_q && !settings_changed && state == CLEAR && clear_count;
+      loop_open <= ringdown_q;
+    end
+  end
+
+  // register the decision
+  always_ff @(posedge clk or negedge resume_n) begin
+    if (!resume_n) bs <= 1'b0;
+    else bs <= v;
+  end
+
+  // decode the angle into segment enables
+  always_comb begin
+    case (sel_q)
+      2'd0: {en_a1, en_b1, en_cb, en_cg, en_b2} = {EN_CA1_SEL0, EN_CB1_SEL0, EN_CB_SEL0, EN_CG_SEL0, EN_CB2_SEL0};
+      2'd1: {en_a1, en_b1, en_cb, en_cg, en_b2} = {EN_CA1_SEL1, EN_CB1_SEL1, EN_CB_SEL1, EN_CG_SEL1, EN_CB2_SEL1};
+      2'd2: {en_a1, en_b1, en_cb, en_cg, en_b2} = {EN_CA1_SEL2, EN_CB1_SEL2, EN_CB_SEL2, EN_CG_SEL2, EN_CB2_SEL2};
+      default: {en_a1, en_b1, en_cb, en_cg, en_b2} = {EN_CA1_SEL3, EN_CB1_SEL3, EN_CB_SEL3, EN_CG_SEL3, EN_CB2_SEL3};
+    endcase
+    dac_cross = CROSS_BY_SEL[sel_q];
+  end
+
+endmodule

@@ -1,0 +1,22 @@
+# MAYTAP control logic synthesis
+yosys -import
+set liberty $::env(LIBERTY)
+
+# read and elaborate
+yosys read_slang -I build/design rtl/maytap_ctrl.sv --top maytap_ctrl
+synth -top maytap_ctrl -flatten
+
+# map to the kit cells, leaving out the low-power and zero-drive variants
+dfflibmap -liberty $liberty -dont_use *lpflow* -dont_use *_0
+abc -liberty $liberty -dont_use *lpflow* -dont_use *_0
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+opt_clean -purge
+
+# give every output bit a driver of its own, because one SPICE node can't be two ports
+splitnets -ports
+insbuf -buf sky130_fd_sc_hd__buf_2 A X
+
+# report and write
+tee -o build/syn/maytap_ctrl.stat stat -liberty $liberty
+write_json build/syn/maytap_ctrl.json
+write_verilog -noattr build/syn/maytap_ctrl.v
