@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+from maytap import model
+from maytap.model import Loop, run_loop
+
 SAMPLE_RATE = 4e6
 FULL_SCALE_V = 0.9  # differential peak of a 0 dBFS sine, and of the DAC step
 ANGLES = (math.pi / 8, math.pi / 6, math.pi / 4, math.pi / 3)
@@ -88,21 +91,6 @@ def pole_radius(angle, peak=NTF_PEAK):
     return (low + high) / 2
 
 
-@dataclasses.dataclass
-class Loop:
-    """Normalised coefficients: states and input in units of full scale."""
-
-    g: float
-    B: float
-    a1: float
-    b1: float
-    b2: float
-
-    @property
-    def gb(self):
-        return self.g * self.B
-
-
 def ideal_loop(angle, g=1.0, peak=NTF_PEAK):
     """Coefficients that put the NTF poles at the zero angle and give 0 dB STF at the notch."""
     radius = pole_radius(angle, peak)
@@ -112,19 +100,6 @@ def ideal_loop(angle, g=1.0, peak=NTF_PEAK):
     z = np.exp(1j * angle)
     g_a1 = abs(1 - 2 * radius * math.cos(angle) / z + radius ** 2 / z ** 2)
     return Loop(g=g, B=gb / g, a1=g_a1 / g, b1=g_b1 / g, b2=b2)
-
-
-def run_loop(loop, u):
-    """Ideal one-bit loop. Returns the bitstream and both integrator states."""
-    x1 = x2 = 0.0
-    v = 1.0
-    bits, first, second = np.empty(len(u)), np.empty(len(u)), np.empty(len(u))
-    for n, sample in enumerate(u):
-        x2 = x2 + loop.g * x1 - loop.b2 * v
-        v = 1.0 if x2 >= 0 else -1.0
-        x1 = x1 + loop.a1 * sample - loop.b1 * v - loop.B * x2
-        bits[n], first[n], second[n] = v, x1, x2
-    return bits, first, second
 
 
 def realised_ntf_peak(loop, quantizer_gain, points=8193):
@@ -297,6 +272,7 @@ def build():
         "trim_f": TRIM_F,
         "trim_side_um": TRIM_SIDE_UM,
         "trim_nominal": TRIM_NOMINAL,
+        "trim_bits": TRIM_BITS,
         "ci1": ci1,
         "ci2": ci2,
         "kick": kick,
@@ -313,12 +289,10 @@ def kick_size_fits(kick, ci1, ci2, angles):
     return max(max(pair) for pair in swings) <= KICK_SWING_V
 
 
-def realised_loop(ci1, ci2, entry, code, unit_f=UNIT_F, trim_f=TRIM_F):
+def realised_loop(ci1, ci2, entry, code):
     """Normalised coefficients of the drawn capacitor counts at one trim code."""
-    effective = ci1 + code * trim_f / unit_f
-    sign = -1 if entry["cross"] else 1
-    return Loop(g=entry["cg"] / ci2, B=entry["cb"] / effective, a1=entry["ca1"] / effective,
-                b1=sign * entry["cb1"] / effective, b2=entry["cb2"] / ci2)
+    drawn = {"ci1": ci1, "ci2": ci2, "angles": [entry], "trim_side_um": TRIM_SIDE_UM, "unit_side_um": UNIT_SIDE_UM}
+    return model.realised_loop(drawn, 0, code)
 
 
 def trim_table(ci1):
