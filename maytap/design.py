@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from maytap import model
+from maytap import measure, model
 from maytap.model import Loop, run_loop
 
 SAMPLE_RATE = 4e6
@@ -340,6 +340,18 @@ def enables_header(design):
     return "\n".join(lines) + "\n"
 
 
+TONE_RECORD = 256
+
+
+def bench_parameters(design):
+    """Per-angle figures that the decks need, as SPICE parameters."""
+    lines = ["* MAYTAP bench parameters, written by maytap/design.py; do not edit"]
+    bins = [measure.coherent_bin(entry["notch_hz"], TONE_RECORD, SAMPLE_RATE) for entry in design["angles"]]
+    lines.append(".param " + " ".join(f"tone_bin{sel}={k}" for sel, k in enumerate(bins)))
+    lines.append(f".param tone_record={TONE_RECORD} sample_rate={SAMPLE_RATE:g} full_scale={FULL_SCALE_V:g}")
+    return "\n".join(lines) + "\n"
+
+
 def load(path="build/design/maytap_design.json"):
     path = Path(path)
     if not path.exists():
@@ -359,6 +371,7 @@ def main():
     (out / "maytap_design.json").write_text(json.dumps(design, indent=1) + "\n")
     (out / "maytap_units.spice").write_text(units_netlist(design))
     (out / "maytap_enables.svh").write_text(enables_header(design))
+    (out / "maytap_params.spice").write_text(bench_parameters(design))
 
     print(f"design: Ci1 {design['ci1']} units, Ci2 {design['ci2']} units, kick {design['kick']} units, "
           f"unit {design['unit_f'] * 1e15:.2f} fF, trim step {design['trim_f'] * 1e15:.2f} fF")

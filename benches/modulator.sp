@@ -1,0 +1,74 @@
+MAYTAP whole modulator, -6 dBFS tone in the coherent bin nearest the notch
+.include ../build/design/maytap_params.spice
+.include ../spice/maytap.spice
+.include ../spice/maytap_int1.spice
+.include ../spice/maytap_int2.spice
+.include ../build/syn/maytap_ctrl.spice
+
+.param sel=0
+.param code=16
+.param tone_bin={sel == 0 ? tone_bin0 : sel == 1 ? tone_bin1 : sel == 2 ? tone_bin2 : tone_bin3}
+.param period={1 / sample_rate}
+.param tone_freq={tone_bin * sample_rate / tone_record}
+.param tone_peak={0.5 * full_scale * pow(10, -6 / 20)}
+.param release={8 * period}
+.param record_start={40 * period + period / 2}
+.param record_stop={record_start + tone_record * period}
+
+* supply, reference and input, each through a source impedance
+vsupply vdd 0 {vdd}
+vrefp refp_source 0 1.35
+vrefn refn_source 0 0.45
+rrefp refp_source refp 20
+rrefn refn_source refn 20
+vinp inp_source 0 sin(0.9 {tone_peak} {tone_freq} 0 0 0)
+vinn inn_source 0 sin(0.9 {-tone_peak} {tone_freq} 0 0 0)
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+
+* clock and pins
+vclock clk_source 0 pulse(0 {vdd} 0 1n 1n {period / 2 - 1n} {period})
+rclock clk_source clk 50
+vsel0 sel0_source 0 {vdd * (sel - 2 * floor(sel / 2))}
+vsel1 sel1_source 0 {vdd * floor(sel / 2)}
+vtrim4 trim4_source 0 {vdd * floor(code / 16)}
+vtrim3 trim3_source 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vtrim2 trim2_source 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vtrim1 trim1_source 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vtrim0 trim0_source 0 {vdd * (code - 2 * floor(code / 2))}
+vreset reset_source 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
+rsel0 sel0_source sel_0 100
+rsel1 sel1_source sel_1 100
+rtrim0 trim0_source trim_0 100
+rtrim1 trim1_source trim_1 100
+rtrim2 trim2_source trim_2 100
+rtrim3 trim3_source trim_3 100
+rtrim4 trim4_source trim_4 100
+rreset reset_source rst_n 100
+rring 0 ringdown 100
+
+xdut vdd 0 inp inn refp refn clk sel_0 sel_1 trim_0 trim_1 trim_2 trim_3 trim_4 ringdown rst_n bs maytap
+
+* bitstream load: one kit flip-flop
+xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1
+
+.options klu bypass=1
+.save v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vsupply) i(vrefp) i(vrefn)
+.tran {period} {record_stop} {record_start} 2n
+
+.meas tran supply_current avg i(vsupply) from={record_start} to={record_stop}
+.meas tran refp_current avg i(vrefp) from={record_start} to={record_stop}
+.meas tran refn_current avg i(vrefn) from={record_start} to={record_stop}
+.meas tran power_mw param='-1e3 * (vdd * supply_current + 1.35 * refp_current + 0.45 * refn_current)'
+
+.control
+run
+let first = abs(v(xdut.x1p) - v(xdut.x1n))
+let second = abs(v(xdut.x2p) - v(xdut.x2n))
+meas tran first_peak max first
+meas tran second_peak max second
+let node_peak_v = (first_peak + second_peak + abs(first_peak - second_peak)) / 2
+print node_peak_v
+linearize v(bs)
+wrdata bitstream.txt v(bs)
+.endc

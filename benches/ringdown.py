@@ -1,0 +1,157 @@
+"""Open-loop resonator ringdown of the four angles, trim, and the trimmed notch at the corner"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from maytap import design, measure, model, trim  # noqa: E402
+
+PERIOD = 1 / design.SAMPLE_RATE
+RELEASE_CYCLES = 6
+LEAD_CYCLES = 6  # pin change to the first ringing sample: register, clear two cycles, kick, one spare
+RING_PERIODS = 4
+SAMPLE_OFFSET = 60e-9  # mid phase 1, while integrator 1 holds
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def schedule():
+    """Start cycle and length of each angle's ring, in clock cycles."""
+    spans, start = [], RELEASE_CYCLES + 2
+    for angle in design.ANGLES:
+        length = LEAD_CYCLES + math.ceil(RING_PERIODS * 2 * math.pi / angle)
+        spans.append((start, length))
+        start += length
+    return spans, start
+
+
+def pin_source(name, levels, spans, vdd):
+    """PWL source that steps a pin at each angle's start, 1 ns edges."""
+    points = [f"0 {vdd * levels[0]}"]
+    for (start, _), before, after in zip(spans[1:], levels, levels[1:]):
+        time = start * PERIOD + 30e-9
+        points.append(f"{time:.12g} {vdd * before} {time + 1e-9:.12g} {vdd * after}")
+    return f"v{name} {name}_source 0 pwl({' '.join(points)})\nr{name} {name}_source {name} 100"
+
+
+def deck(code, temp=None, vdd=None, input_tone=False):
+    """Deck text for one four-angle ringdown transient."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
+    spans, stop = schedule()
+    lines = [f"MAYTAP ringdown, code {code}", f".include {header}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    lines += [f".param vdd={vdd}", f".include {netlist}", f".include {KIT_CELLS}"]
+    lines += [f".include {ROOT / path}" for path in ("spice/maytap.spice", "spice/maytap_int1.spice", "spice/maytap_int2.spice",
+                                                      "build/syn/maytap_ctrl.spice")]
+
+    # supply, reference and input
+    lines += ["vsupply vdd 0 {vdd}", "vrefp refp_source 0 1.35", "vrefn refn_source 0 0.45",
+              "rrefp refp_source refp 20", "rrefn refn_source refn 20"]
+    if input_tone:
+        # a -6 dBFS tone on the notch of sel 0 while the loop is open must not reach the resonator
+        peak = 0.5 * design.dbfs_to_volts(-6)
+        lines += [f"vinp inp_source 0 sin(0.9 {peak} {design.notch_hz(design.ANGLES[0]) * 1.02})",
+                  f"vinn inn_source 0 sin(0.9 {-peak} {design.notch_hz(design.ANGLES[0]) * 1.02})"]
+    else:
+        lines += ["vinp inp_source 0 0.9", "vinn inn_source 0 0.9"]
+    lines += ["rinp inp_source inp 1k", "rinn inn_source inn 1k"]
+
+    # clock, reset and pins
+    lines += [f"vclock clk_source 0 pulse(0 {{vdd}} 0 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})", "rclock clk_source clk 50",
+              f"vreset reset_source 0 pwl(0 0 {RELEASE_CYCLES * PERIOD:.6g} 0 {RELEASE_CYCLES * PERIOD + 1e-9:.6g} {{vdd}})",
+              "rreset reset_source rst_n 100", "vring ring_source 0 {vdd}", "rring ring_source ringdown 100"]
+    sels = range(len(design.ANGLES))
+    lines.append(pin_source("sel_0", [sel % 2 for sel in sels], spans, "{vdd}"))
+    lines.append(pin_source("sel_1", [sel // 2 for sel in sels], spans, "{vdd}"))
+    for bit in range(design.TRIM_BITS):
+        level = (code >> bit) & 1
+        lines += [f"vtrim_{bit} trim_{bit}_source 0 {{vdd * {level}}}", f"rtrim_{bit} trim_{bit}_source trim_{bit} 100"]
+
+    lines += ["xdut vdd 0 inp inn refp refn clk sel_0 sel_1 trim_0 trim_1 trim_2 trim_3 trim_4 ringdown rst_n bs maytap",
+              "xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1",
+              ".options klu bypass=1",
+              ".save v(xdut.x1p) v(xdut.x1n)",
+              f".tran {PERIOD:.6g} {stop * PERIOD:.6g} {SAMPLE_OFFSET:.6g} 2n",
+              ".control", "run", "linearize v(xdut.x1p) v(xdut.x1n)", "wrdata ring.txt v(xdut.x1p) - v(xdut.x1n)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, text, folder):
+    """Run one deck; any ngspice error ends the bench."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    (folder / "ring.txt").unlink(missing_ok=True)
+    print(f"ringdown: running {name}", flush=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    failed = [line for line in (done.stdout + done.stderr).splitlines()
+              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line or "Timestep too small" in line]
+    if done.returncode != 0 or failed or not (folder / "ring.txt").exists():
+        raise SystemExit(f"ringdown: {name} failed ({failed[:2] or done.returncode}); see {folder / (name + '.log')}")
+    table = np.loadtxt(folder / "ring.txt", ndmin=2)
+    (folder / "ring.txt").rename(folder / f"{name}_ring.txt")
+    return table[:, 1]
+
+
+def notches(samples):
+    """Ringing frequency of each angle, fitted on its own span of samples."""
+    spans, _ = schedule()
+    found = []
+    for sel, (start, length) in enumerate(spans):
+        ring = samples[start + LEAD_CYCLES: start + length]
+        frequency, radius = measure.ringdown_frequency(ring, design.SAMPLE_RATE)
+        swing = np.abs(ring).max()
+        print(f"ringdown: sel {sel}: {frequency:.1f} Hz, pole radius {radius:.5f}, peak {swing:.3f} V")
+        found.append(frequency)
+    return found
+
+
+def worst_error(frequencies):
+    errors = [frequency / design.notch_hz(angle) - 1 for frequency, angle in zip(frequencies, design.ANGLES)]
+    return measure.worst(errors)[1]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    drawn = design.load(ROOT / "build/design/maytap_design.json")
+    cap_corner = os.environ.get("SIGNOFF_CAP", "typ")
+    corner_temp, corner_vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    if not KIT_CELLS.exists():
+        raise SystemExit(f"ringdown: the kit's cell netlist {KIT_CELLS} is missing")
+
+    # ring at the nominal code under the trim condition
+    nominal = notches(simulate("trim_condition", deck(design.TRIM_NOMINAL, TRIM_TEMP, TRIM_VDD), folder))
+    untrimmed = worst_error(nominal)
+    result = trim.choose_code(nominal, design.TRIM_NOMINAL, drawn["trim_table"])
+    print(f"ringdown: common gB error {result.common_error * 100:+.3f}%, code {result.code}")
+    if not result.in_range:
+        print(f"ringdown: {result.note}")
+
+    # ring with that code at the corner
+    same_condition = corner_temp == TRIM_TEMP and corner_vdd == TRIM_VDD
+    if same_condition and result.code == design.TRIM_NOMINAL:
+        trimmed = nominal
+    else:
+        trimmed = notches(simulate("corner", deck(result.code), folder))
+    trimmed_error = worst_error(trimmed)
+
+    predicted = [model.notch_hz(drawn, sel, result.code, cap_corner) for sel in range(len(design.ANGLES))]
+    agreement = measure.worst([p / t - 1 for p, t in zip(predicted, trimmed)])[1]
+
+    print(f"trim_code = {result.code}")
+    print(f"notch_error_pct = {abs(trimmed_error) * 100:.4f}")
+    print(f"untrimmed_error_pct = {abs(untrimmed) * 100:.4f}")
+    print(f"model_error_pct = {abs(agreement) * 100:.4f}")
+
+
+if __name__ == "__main__":
+    main()
