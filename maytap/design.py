@@ -349,6 +349,12 @@ def bench_parameters(design):
     bins = [measure.coherent_bin(entry["notch_hz"], TONE_RECORD, SAMPLE_RATE) for entry in design["angles"]]
     lines.append(".param " + " ".join(f"tone_bin{sel}={k}" for sel, k in enumerate(bins)))
     lines.append(f".param tone_record={TONE_RECORD} sample_rate={SAMPLE_RATE:g} full_scale={FULL_SCALE_V:g}")
+    for key, entry in design["arrays"].items():
+        words = [sum(bit << index for index, bit in enumerate(bits)) for bits in entry["enables"]]
+        lines.append(".param " + " ".join(f"enable_{key}_sel{sel}={word}" for sel, word in enumerate(words)))
+    lines.append(".param " + " ".join(f"cross_sel{sel}={entry['cross']}" for sel, entry in enumerate(design["angles"])))
+    lines.append(".param " + " ".join(f"a1_sel{sel}={entry['ca1'] / integrating_units(design['ci1'], TRIM_NOMINAL):.6g}"
+                                      for sel, entry in enumerate(design["angles"])))
     return "\n".join(lines) + "\n"
 
 
