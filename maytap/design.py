@@ -29,6 +29,11 @@ BOTTOM_PLATE_FRACTION = 0.04  # met3 to substrate, estimate until extraction
 TRIM_BITS = 5
 TRIM_NOMINAL = 16
 
+# reference current (ib1) of the bias at each corner, from its own bench, and the window that tells a
+# started bias from one resting in its zero-current state
+BIAS_REFERENCE_A = {"tt": 10.09e-6, "ss_cold": 7.73e-6, "ff_hot": 13.98e-6}
+BIAS_WINDOW = 0.15
+
 SEARCH_CI1 = range(22, 35)
 SEARCH_CI2 = range(20, 49)
 LEAST_B2_UNITS = 6  # keeps the pole radius within a few percent after rounding
@@ -304,15 +309,13 @@ def trim_table(ci1):
 def units_netlist(design):
     """One subcircuit per array segment, a separate instance per unit for mismatch."""
     lines = ["* MAYTAP capacitor arrays, written by maytap/design.py; do not edit", ""]
-    side = f"{UNIT_SIDE_UM:g}"
-    parasitic = f"{BOTTOM_PLATE_FRACTION * UNIT_F * 1e15:.3g}f"
-
-    def array(name, count, width=side, extra=parasitic):
+    def array(name, count, side=UNIT_SIDE_UM, capacitance=UNIT_F):
         lines.append(f".subckt maytap_{name} top bottom vss")
         for index in range(count):
-            lines.append(f"XC{index} top bottom sky130_fd_pr__cap_mim_m3_1 W={width} L={width} MF=1 m=1")
+            lines.append(f"XC{index} top bottom sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g} MF=1 m=1")
         if count:
-            lines.append(f"Cbottom bottom vss {extra} $ estimated bottom-plate parasitic")
+            parasitic = BOTTOM_PLATE_FRACTION * count * capacitance
+            lines.append(f"Cbottom bottom vss {parasitic * 1e15:.4g}f $ estimated bottom-plate parasitic")
         lines.append(f".ends maytap_{name}")
         lines.append("")
 
@@ -322,9 +325,8 @@ def units_netlist(design):
     for key, entry in design["arrays"].items():
         for index, size in enumerate(entry["sizes"]):
             array(f"{key}_s{index + 1}", size)
-    trim_parasitic = f"{BOTTOM_PLATE_FRACTION * TRIM_F * 1e15:.3g}f"
     for bit in range(TRIM_BITS):
-        array(f"trim{bit}", 2 ** bit, f"{TRIM_SIDE_UM:g}", trim_parasitic)
+        array(f"trim{bit}", 2 ** bit, TRIM_SIDE_UM, TRIM_F)
     return "\n".join(lines)
 
 

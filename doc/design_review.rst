@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who saw only the requirements and the plan. Each
+finding below gives a failing case, how serious it is, the change that was made, and the test or run that
+covers it now. A second review of the plan added the cases R13 to R15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the poles at the zero angle and an NTF peak of 1.5, g·b1 changes sign between pi/6 and pi/4. A DAC
+       that switches only the size of b1 puts the pi/3 poles at 0.46 pi, with a peak near 2 and 1.6 times the
+       integrator 1 swing.
+     - serious
+     - b1 is signed. The control logic sets dac_cross at sel 2 and 3, and the clock generator swaps the integrator
+       1 DAC gates.
+     - modulator bench at sel 0 and 3 (node_swing rows); ringdown at all four angles
+   * - R2
+     - With one g for all angles, the four B arrays need 46 to 302 units to keep the realised gB errors within a
+       0.1% spread, because a single trim code removes only their common part.
+     - serious
+     - g and b2 switch with sel. The design script searches Ci1, Ci2 and the (Cg, CB) pairs jointly and keeps the
+       spread at 0.043% with Ci1 = 27 and Ci2 = 45 units.
+     - tests/test_design.py (spread under 0.1%); notch_error rows
+   * - R3
+     - A phase margin measured only while integrating misses the hold state, where the feedback factor rises to
+       about 0.9 and the load falls, so the crossover moves up against the folding pole.
+     - serious
+     - The ota bench breaks the loop of each amplifier in its own integrator in every switch state and reports
+       the least margin.
+     - ota_phase_margin at every corner
+   * - R4
+     - An open-loop integrator with an idle DAC ramps by about 1.5 Vos a cycle and clips within a long record, and
+       a 50 dB supply tone is about 50 uV, below the default tolerance.
+     - serious
+     - The psr bench clears integrator 1 just before a 48-cycle record, fits the tone with a constant, a ramp and a
+       square term, fails outside +-0.3 V and runs at reltol 1e-5. Integrator 2 is held cleared, so the resonator
+       loop is open.
+     - supply_rejection rows; tests/test_measure.py (tone on a ramp)
+   * - R5
+     - -6 dBFS had two definitions 2.1 dB apart.
+     - moderate
+     - One definition in maytap/design.py: 0 dBFS is a 0.9 V differential peak sine and amplitude 1 in the
+       bitstream.
+     - tests/test_design.py (dBFS conversion); tone rows
+   * - R6
+     - After the ringdown clear, x2 is exactly zero in a symmetric deck, so a kick gated by the comparator may
+       never come.
+     - serious
+     - The kick has its own capacitor, driven by the sequencer through dk on delayed phase 2, outside the
+       decision-valid gate.
+     - ringdown bench at tt
+   * - R7
+     - Scaled to 0.6 V for one tone, a -6 dBFS interferer 100 kHz from the notch lifts integrator 1 near 1 V.
+     - moderate
+     - One tone at the notch is scaled to 0.42 V and every drawn angle stays under 0.46 V in the ideal model.
+     - node_swing rows; interferer row (model, not built yet)
+   * - R8
+     - With a quiet input the loop falls into short limit cycles, and a parabola fit to the noise minimum was up
+       to 1.6% off.
+     - moderate
+     - The ringdown is the primary trim method. The noise-minimum estimate is not built yet.
+     - listed as pending
+   * - R9
+     - Top-plate switches at 0.9 V keep too little overdrive at ss, -20 C and 1.71 V.
+     - moderate
+     - Top plates and virtual grounds sit at vcmi (about 0.55 V) on NMOS switches, and bottom plates use low-Vt
+       transmission gates.
+     - notch_error at ss_cold
+   * - R10
+     - A trim step built from 50 fF units would need Ci1 of about 250 units.
+     - moderate
+     - Ct is a dedicated 5 fF capacitor, 0.37% of Ci1, so one code moves the notch by about 0.2%.
+     - tests/test_design.py (trim table); notch_error rows
+   * - R11
+     - Tone placements within a few kHz of the notch give as little as 51 dB at pi/4 in the ideal loop.
+     - moderate
+     - The sndr row uses the coherent bin nearest the notch with a prime cycle count.
+     - sndr row (model, not built yet)
+   * - R12
+     - The CI time was not budgeted.
+     - moderate
+     - One transient rings all four angles, the psr record is 48 cycles, and the transient decks run with KLU and
+       device bypass.
+     - CI wall time, recorded in the closing note of each landing
