@@ -11,8 +11,8 @@ MAYTAP whole modulator, -6 dBFS tone in the coherent bin nearest the notch
 .param period={1 / sample_rate}
 .param tone_freq={tone_bin * sample_rate / tone_record}
 .param tone_peak={0.5 * full_scale * pow(10, -6 / 20)}
-.param release={8 * period}
-.param record_start={40 * period + period / 2}
+.param release={6 * period}
+.param record_start={32 * period + period / 2}
 .param record_stop={record_start + tone_record * period}
 
 * supply, reference and input, each through a source impedance
@@ -52,14 +52,9 @@ xdut vdd 0 inp inn refp refn clk sel_0 sel_1 trim_0 trim_1 trim_2 trim_3 trim_4 
 * bitstream load: one kit flip-flop
 xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1
 
-.options klu bypass=1
-.save v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vsupply) i(vrefp) i(vrefn)
-.tran {period} {record_stop} {record_start} 2n
-
-.meas tran supply_current avg i(vsupply) from={record_start} to={record_stop}
-.meas tran refp_current avg i(vrefp) from={record_start} to={record_stop}
-.meas tran refn_current avg i(vrefn) from={record_start} to={record_stop}
-.meas tran power_mw param='-1e3 * (vdd * supply_current + 1.35 * refp_current + 0.45 * refn_current)'
+.options klu bypass=1 trtol=20 chgtol=1e-13
+.save v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdd) v(refp_source) v(refn_source) i(vsupply) i(vrefp) i(vrefn)
+.tran {period} {record_stop} {record_start} 10n
 
 .control
 run
@@ -69,6 +64,11 @@ meas tran first_peak max first
 meas tran second_peak max second
 let node_peak_v = (first_peak + second_peak + abs(first_peak - second_peak)) / 2
 print node_peak_v
+let drawn = -(v(vdd) * i(vsupply) + v(refp_source) * i(vrefp) + v(refn_source) * i(vrefn))
+meas tran drawn_power avg drawn
+let power_mw = 1e3 * drawn_power
+print power_mw
 linearize v(bs)
 wrdata bitstream.txt v(bs)
+quit
 .endc

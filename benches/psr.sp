@@ -46,7 +46,7 @@ xint2 vdd 0 vcm vcmi refp refn ib2 x1p x1n x2p x2n
 + p1 p1b p2 p2b p1d p1db p2d p2db d2h d2hb d2l d2lb d2z d2zb clear2
 + en_cg_0 en_cg_1 en_cg_2 en_cg_3 en_b2_0 en_b2_1 en_b2_2 en_b2_3 maytap_int2
 
-.options reltol=1e-5 klu bypass=1
+.options reltol=1e-5 klu
 .save v(x1p) v(x1n)
 .tran {period} {record_stop} {record_start} 2n
 
@@ -54,4 +54,5 @@ xint2 vdd 0 vcm vcmi refp refn ib2 x1p x1n x2p x2n
 run
 linearize v(x1p) v(x1n)
 wrdata integrator.txt v(x1p) - v(x1n)
+quit
 .endc

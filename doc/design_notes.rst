@@ -1,0 +1,51 @@
+Design notes
+============
+
+Each entry is a failure met while the design was built, with its cause and the fix.
+
+Coefficients and counts
+-----------------------
+
+Swings above the scaling limit after rounding
+    The first count search scaled integrator 1 to exactly 0.5 V and then rounded Ca1, Cb1 and Cb2 to whole units.
+    The rounded loops swung to 0.55 to 0.72 V, because a b1 of one or two units moves the poles by several
+    percent. The search now aims at 0.42 V and rejects any (Ci1, Ci2) whose rounded loops exceed 0.5 V in the
+    ideal model.
+
+Equal counts made the thermometer segments non-unique
+    Forcing distinct counts for the thermometer arrays pushed Cb1 from 2 to 3 units at pi/4 and raised the swing
+    to 0.6 V. Equal counts are now allowed and leave an empty segment, which keeps its switches so that every
+    array has the same form.
+
+Bottom-plate parasitic of a whole array counted once
+    The arrays carried one estimated bottom-plate capacitor of 4% of a single unit, whatever their size. It is
+    now 4% of the array (78 fF on the 39-unit B array), which loads the amplifier outputs as a drawn array will.
+
+Bias
+----
+
+PMOS mirror without headroom at 1.71 V
+    The first mirror (two 4/2 devices) needed 1.27 V of source-gate voltage at 10 uA. It is now two 8/1 devices,
+    which need 1.2 V at ss and -20 C.
+
+Beta multiplier resting at zero current
+    Without start-up, the zero-current state is stable from both supply ramps at every corner. A sense and inject
+    branch pulls the core out of it, and the startup bench judges the current against an absolute window so a
+    dead bias reads 0.
+
+Logic
+-----
+
+Reserved word as a port name
+    A port named cross is a keyword of SystemVerilog (coverage), so read_slang refused the file. The port is
+    dac_cross.
+
+Simulation time
+---------------
+
+Whole-modulator transient far over its budget
+    The first tone run took about 15 s of CPU a clock cycle. A 2 ns step limit forced 125 points a cycle, and the
+    synthesised logic (757 kit transistors, two thirds of them in 18 flip-flops) cost half of every iteration.
+    The decks now limit the step to 10 ns, relax the truncation-error factor (trtol 20, chgtol 1e-13) and use KLU
+    with device bypass, which brought the cost to about 4 s a cycle. The supply rejection deck keeps reltol 1e-5
+    and no bypass, because its tone is tens of microvolts.
