@@ -9,8 +9,8 @@ MAYTAP integrator 1 supply rejection at the notch frequency
 .param period={1 / sample_rate}
 .param notch_cycles={sel == 0 ? 16 : sel == 1 ? 12 : sel == 2 ? 8 : 6}
 .param ripple_freq={sample_rate / notch_cycles}
-.param clear={20 * period}
-.param record_start={22 * period + 60n}
+.param clear={8 * period}
+.param record_start={10 * period + 60n}
 .param record_stop={record_start + 47 * period}
 
 * supply with 50 mV at the notch frequency, reference and quiet input
@@ -48,7 +48,7 @@ xint2 vdd 0 vcm vcmi refp refn ib2 x1p x1n x2p x2n
 
 .options reltol=1e-5 klu
 .save v(x1p) v(x1n)
-.tran {period} {record_stop} {record_start} 2n
+.tran {period} {record_stop} {record_start} 10n
 
 .control
 run

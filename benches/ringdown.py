@@ -32,12 +32,13 @@ def schedule():
     return spans, start
 
 
-def pin_source(name, levels, spans, vdd):
-    """PWL source that steps a pin at each angle's start, 1 ns edges."""
-    points = [f"0 {vdd * levels[0]}"]
+def pin_source(name, levels, spans):
+    """PWL source that steps a logic pin at each angle's start, 1 ns edges."""
+    level = ["0", "{vdd}"]
+    points = [f"0 {level[levels[0]]}"]
     for (start, _), before, after in zip(spans[1:], levels, levels[1:]):
         time = start * PERIOD + 30e-9
-        points.append(f"{time:.12g} {vdd * before} {time + 1e-9:.12g} {vdd * after}")
+        points.append(f"{time:.12g} {level[before]} {time + 1e-9:.12g} {level[after]}")
     return f"v{name} {name}_source 0 pwl({' '.join(points)})\nr{name} {name}_source {name} 100"
 
 
@@ -70,8 +71,8 @@ def deck(code, temp=None, vdd=None, input_tone=False):
               f"vreset reset_source 0 pwl(0 0 {RELEASE_CYCLES * PERIOD:.6g} 0 {RELEASE_CYCLES * PERIOD + 1e-9:.6g} {{vdd}})",
               "rreset reset_source rst_n 100", "vring ring_source 0 {vdd}", "rring ring_source ringdown 100"]
     sels = range(len(design.ANGLES))
-    lines.append(pin_source("sel_0", [sel % 2 for sel in sels], spans, "{vdd}"))
-    lines.append(pin_source("sel_1", [sel // 2 for sel in sels], spans, "{vdd}"))
+    lines.append(pin_source("sel_0", [sel % 2 for sel in sels], spans))
+    lines.append(pin_source("sel_1", [sel // 2 for sel in sels], spans))
     for bit in range(design.TRIM_BITS):
         level = (code >> bit) & 1
         lines += [f"vtrim_{bit} trim_{bit}_source 0 {{vdd * {level}}}", f"rtrim_{bit} trim_{bit}_source trim_{bit} 100"]

@@ -1,0 +1,65 @@
+"""Bench helper checks"""
+
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_ringdown_pin_steps_at_each_angle():
+    ringdown = load("ringdown")
+    spans, stop = ringdown.schedule()
+    assert [length for _, length in spans] == [6 + 64, 6 + 48, 6 + 32, 6 + 24]
+    assert stop == spans[-1][0] + spans[-1][1]
+    text = ringdown.pin_source("sel_0", [0, 1, 0, 1], spans).split("\n")[0]
+    words = re.search(r"pwl\((.*)\)", text)[1].split()
+    assert len(words) % 2 == 0
+    times, levels = [float(word) for word in words[0::2]], words[1::2]
+    assert times == sorted(times)
+    assert levels == ["0", "0", "{vdd}", "{vdd}", "0", "0", "{vdd}"]
+    assert times[1] == pytest.approx(spans[1][0] * ringdown.PERIOD + 30e-9)
+
+
+def test_ringdown_high_pin_stays_high():
+    ringdown = load("ringdown")
+    spans, _ = ringdown.schedule()
+    words = re.search(r"pwl\((.*)\)", ringdown.pin_source("sel_1", [1, 1, 1, 1], spans))[1].split()
+    assert set(words[1::2]) == {"{vdd}"}
+
+
+def test_bitstream_between_levels_fails(tmp_path):
+    post = load("modulator_post")
+    n = np.arange(256)
+    levels = np.where(np.sin(n) > 0, 1.8, 0.0)
+    levels[7] = 0.9
+    np.savetxt(tmp_path / "bitstream.txt", np.column_stack([n * 250e-9, levels]))
+    with pytest.raises(SystemExit):
+        post.read_bitstream(tmp_path / "bitstream.txt", 1.8)
+
+
+def test_bitstream_short_or_missing_fails(tmp_path):
+    post = load("modulator_post")
+    with pytest.raises(SystemExit):
+        post.read_bitstream(tmp_path / "absent.txt", 1.8)
+    np.savetxt(tmp_path / "short.txt", np.column_stack([np.arange(10), np.zeros(10)]))
+    with pytest.raises(SystemExit):
+        post.read_bitstream(tmp_path / "short.txt", 1.8)
+
+
+def test_bitstream_levels_map_to_signs(tmp_path):
+    post = load("modulator_post")
+    levels = np.tile([1.8, 0.0], 128)
+    np.savetxt(tmp_path / "bitstream.txt", np.column_stack([np.arange(256), levels]))
+    bits = post.read_bitstream(tmp_path / "bitstream.txt", 1.8)
+    assert list(bits[:4]) == [1.0, -1.0, 1.0, -1.0]
