@@ -79,7 +79,7 @@ def deck(code, temp=None, vdd=None, input_tone=False):
 
     lines += ["xdut vdd 0 inp inn refp refn clk sel_0 sel_1 trim_0 trim_1 trim_2 trim_3 trim_4 ringdown rst_n bs maytap",
               "xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1",
-              ".options klu bypass=1 trtol=20 chgtol=1e-13",
+              ".options klu trtol=20 chgtol=1e-13",
               ".save v(xdut.x1p) v(xdut.x1n)",
               f".tran {PERIOD:.6g} {stop * PERIOD:.6g} {SAMPLE_OFFSET:.6g} 10n",
               ".control", "run", "linearize v(xdut.x1p) v(xdut.x1n)", "wrdata ring.txt v(xdut.x1p) - v(xdut.x1n)", "quit", ".endc", ".end"]

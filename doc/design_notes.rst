@@ -46,6 +46,15 @@ Simulation time
 Whole-modulator transient far over its budget
     The first tone run took about 15 s of CPU a clock cycle. A 2 ns step limit forced 125 points a cycle, and the
     synthesised logic (757 kit transistors, two thirds of them in 18 flip-flops) cost half of every iteration.
-    The decks now limit the step to 10 ns, relax the truncation-error factor (trtol 20, chgtol 1e-13) and use KLU
-    with device bypass, which brought the cost to about 4 s a cycle. The supply rejection deck keeps reltol 1e-5
-    and no bypass, because its tone is tens of microvolts.
+    The decks now limit the step to 10 ns, relax the truncation-error factor (trtol 20, chgtol 1e-13) and use KLU,
+    which brought the cost to about 3 s a cycle. The supply rejection deck keeps reltol 1e-5, because its tone is
+    tens of microvolts.
+
+Every transient ran twice
+    In batch mode ngspice runs the deck's analysis again after a control section that ran it, so each whole-
+    modulator deck cost twice its transient. Every control section now ends with quit.
+
+Device bypass flipped a latch
+    With ngspice's device bypass on, the latch that holds open inside the clock generator lost its state for two
+    cycles in a ringdown, and both DACs and the input switch ran with the loop meant to be open. Without bypass
+    the same deck holds open in every cycle. No deck uses bypass.

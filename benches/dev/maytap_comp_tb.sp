@@ -1,0 +1,84 @@
+* maytap_comp testbench
+.include /tmp/maytap_work/compclk/maytap_comp.spice
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vsup=1.8
+.param vcm=0.9
+.param tclk=250n
+
+* power the comparator, and the clock driver from its own rail
+vdd vdd 0 {vsup}
+vdrv vdrv 0 {vsup}
+vclk clk_src 0 pulse(0 {vsup} 125n 1n 1n 124n {tclk})
+rclk clk_src clk_in 50
+
+* buffer the clock like the generator's cclk stage
+xdrv1p clk_mid clk_in vdrv vdrv sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdrv1n clk_mid clk_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrv2p clk clk_mid vdrv vdrv sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdrv2n clk clk_mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* step the differential input while clk is low, one value per cycle
+* (+500m -10m +10m -1m +1m -500m +1m -10m)
+vdiff diff 0 pwl(0 0.5 260n 0.5 261n -0.01 510n -0.01 511n 0.01 760n 0.01 761n -0.001
++ 1010n -0.001 1011n 0.001 1260n 0.001 1261n -0.5 1510n -0.5 1511n 0.001 1760n 0.001 1761n -0.01)
+bsrcp srcp 0 v={vcm + v(diff)/2}
+bsrcn srcn 0 v={vcm - v(diff)/2}
+
+* feed the inputs like integrator 2 does, through 5 kOhm onto 1.6 pF
+rsp srcp inp 5k
+rsn srcn inn 5k
+xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1 m=1
+xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1 m=1
+
+* load q and qb with a flip-flop and the gating inputs, valid with one gate
+xcq q 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
+xcqb qb 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
+xcvalid valid 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45 MF=1 m=1
+
+xdut vdd 0 clk inp inn q qb valid maytap_comp
+
+.save v(clk) v(inp) v(inn) v(srcp) v(srcn) v(q) v(qb) v(valid) i(vdd)
+.tran 20p 2000n
+
+* measure the decision delay from clk to q and qb at vdd/2
+.meas tran dq1 trig v(clk) val='vsup/2' rise=2 targ v(q) val='vsup/2' cross=1 td=370n
+.meas tran dqb1 trig v(clk) val='vsup/2' rise=2 targ v(qb) val='vsup/2' cross=1 td=370n
+.meas tran dq2 trig v(clk) val='vsup/2' rise=3 targ v(q) val='vsup/2' cross=1 td=620n
+.meas tran dqb2 trig v(clk) val='vsup/2' rise=3 targ v(qb) val='vsup/2' cross=1 td=620n
+.meas tran dq3 trig v(clk) val='vsup/2' rise=4 targ v(q) val='vsup/2' cross=1 td=870n
+.meas tran dqb3 trig v(clk) val='vsup/2' rise=4 targ v(qb) val='vsup/2' cross=1 td=870n
+.meas tran dq4 trig v(clk) val='vsup/2' rise=5 targ v(q) val='vsup/2' cross=1 td=1120n
+.meas tran dqb4 trig v(clk) val='vsup/2' rise=5 targ v(qb) val='vsup/2' cross=1 td=1120n
+.meas tran dq5 trig v(clk) val='vsup/2' rise=6 targ v(q) val='vsup/2' cross=1 td=1370n
+.meas tran dqb5 trig v(clk) val='vsup/2' rise=6 targ v(qb) val='vsup/2' cross=1 td=1370n
+.meas tran dq6 trig v(clk) val='vsup/2' rise=7 targ v(q) val='vsup/2' cross=1 td=1620n
+.meas tran dqb6 trig v(clk) val='vsup/2' rise=7 targ v(qb) val='vsup/2' cross=1 td=1620n
+.meas tran dq7 trig v(clk) val='vsup/2' rise=8 targ v(q) val='vsup/2' cross=1 td=1870n
+.meas tran dqb7 trig v(clk) val='vsup/2' rise=8 targ v(qb) val='vsup/2' cross=1 td=1870n
+.meas tran dv1 trig v(clk) val='vsup/2' rise=2 targ v(valid) val='vsup/2' rise=2
+.meas tran dv2 trig v(clk) val='vsup/2' rise=3 targ v(valid) val='vsup/2' rise=3
+.meas tran dv3 trig v(clk) val='vsup/2' rise=4 targ v(valid) val='vsup/2' rise=4
+.meas tran dv4 trig v(clk) val='vsup/2' rise=5 targ v(valid) val='vsup/2' rise=5
+.meas tran dv5 trig v(clk) val='vsup/2' rise=6 targ v(valid) val='vsup/2' rise=6
+.meas tran dv6 trig v(clk) val='vsup/2' rise=7 targ v(valid) val='vsup/2' rise=7
+.meas tran dv7 trig v(clk) val='vsup/2' rise=8 targ v(valid) val='vsup/2' rise=8
+
+* read each decision during the reset that follows
+.meas tran q0 find v(q) at=370n
+.meas tran q1 find v(q) at=620n
+.meas tran q2 find v(q) at=870n
+.meas tran q3 find v(q) at=1120n
+.meas tran q4 find v(q) at=1370n
+.meas tran q5 find v(q) at=1620n
+.meas tran q6 find v(q) at=1870n
+.meas tran q7 find v(q) at=1999n
+
+* measure kickback at the inputs during evaluation
+.meas tran kick1 max par('abs(v(inp)-v(inn)-v(srcp)+v(srcn))') from=374n to=500n
+.meas tran kick5 max par('abs(v(inp)-v(inn)-v(srcp)+v(srcn))') from=1374n to=1500n
+.meas tran kickcm max par('abs(v(inp)+v(inn)-v(srcp)-v(srcn))/2') from=374n to=500n
+
+* average the supply current over six cycles
+.meas tran ivdd avg i(vdd) from=250n to=1750n
+.end
