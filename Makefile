@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DESIGN := build/design/maytap_design.json build/design/maytap_units.spice build/design/maytap_enables.svh build/design/maytap_params.spice
 SEL ?= 0
 
-.PHONY: all venv design netlists syn build test sim check lock clean
+.PHONY: all venv design netlists syn build test sim check dev lock clean
 
 all: build
 
@@ -53,6 +53,13 @@ sim: build
 check: build test
 	signoff run signoff/maytap.toml
 	@echo "== signoff/pending"; cat signoff/pending
+
+# one block testbench at one corner, e.g. make dev BENCH=maytap_comp_tb CORNER=ss_cold
+BENCH ?= maytap_comp_tb
+CORNER ?= tt
+dev: build
+	$(PY) benches/dev/prepare.py --corner $(CORNER)
+	cd benches/dev && ngspice -b $(BENCH).sp
 
 # refresh the project's copy of the locked figures (not in CI)
 lock:

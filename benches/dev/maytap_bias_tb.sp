@@ -1,9 +1,7 @@
 MAYTAP bias start-up testbench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-.include /tmp/maytap_work/capbias/maytap_cells.spice
+.include ../../build/dev/corner.spice
+.include ../../build/dev/maytap_cells.spice
 
 * Ramp the supply fast and slow, one copy of the bias each
 .param fast=1u slow=100u

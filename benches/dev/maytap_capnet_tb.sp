@@ -1,9 +1,7 @@
 MAYTAP capacitor network testbench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-.include /tmp/maytap_work/capbias/maytap_cells.spice
+.include ../../build/dev/corner.spice
+.include ../../build/dev/maytap_cells.spice
 * Tighten the tolerances, because the charge check resolves 0.01%
 .option reltol=1e-5 abstol=1e-13 chgtol=1e-17 method=gear
 

@@ -1,8 +1,7 @@
 * maytap_clkgen testbench
-.include /tmp/maytap_work/compclk/maytap_clkgen.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsup=1.8
+.include ../../build/dev/corner.spice
+.include ../../build/dev/maytap_cells.spice
+.param vsup={vdd}
 .param vh='vsup/2'
 
 * power the block, and the stimulus drivers from their own rail

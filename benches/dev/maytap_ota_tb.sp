@@ -1,8 +1,8 @@
 MAYTAP OTA testbench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /tmp/maytap_work/ota/maytap_ota.spice
-.param vdd=1.8 vdm=0 idm=0 vcm_inj=0 icm_inj=0 out_target=0
+.include ../../build/dev/corner.spice
+.include ../../build/dev/maytap_cells.spice
+.param vdm=0 idm=0 vcm_inj=0 icm_inj=0 out_target=0
 * Give the capacitor-only nodes of a frozen switch state a DC path. At 1 TOhm it loads nothing above 10 kHz.
 .option rshunt=1e12
 
