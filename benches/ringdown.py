@@ -109,7 +109,10 @@ def notches(samples):
     found = []
     for sel, (start, length) in enumerate(spans):
         ring = samples[start + LEAD_CYCLES: start + length]
-        frequency, radius = measure.ringdown_frequency(ring, design.SAMPLE_RATE)
+        try:
+            frequency, radius = measure.ringdown_frequency(ring, design.SAMPLE_RATE)
+        except ValueError as error:
+            raise SystemExit(f"ringdown: sel {sel}: {error}") from None
         swing = np.abs(ring).max()
         print(f"ringdown: sel {sel}: {frequency:.1f} Hz, pole radius {radius:.5f}, peak {swing:.3f} V")
         found.append(frequency)
@@ -122,6 +125,10 @@ def worst_error(frequencies):
 
 
 def main():
+    if sys.argv[1:] == ["--input-tone"]:
+        return input_tone()
+    if sys.argv[1:]:
+        raise SystemExit(f"ringdown: unknown arguments {sys.argv[1:]}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     drawn = design.load(ROOT / "build/design/maytap_design.json")
     cap_corner = os.environ.get("SIGNOFF_CAP", "typ")
@@ -152,6 +159,15 @@ def main():
     print(f"notch_error_pct = {abs(trimmed_error) * 100:.4f}")
     print(f"untrimmed_error_pct = {abs(untrimmed) * 100:.4f}")
     print(f"model_error_pct = {abs(agreement) * 100:.4f}")
+
+
+def input_tone():
+    """Ring at the nominal code with a -6 dBFS tone 2% above the sel 0 notch on the input."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    if not KIT_CELLS.exists():
+        raise SystemExit(f"ringdown: the kit's cell netlist {KIT_CELLS} is missing")
+    found = notches(simulate("input_tone", deck(design.TRIM_NOMINAL, input_tone=True), folder))
+    print(f"untrimmed_error_pct = {abs(worst_error(found)) * 100:.4f}")
 
 
 if __name__ == "__main__":

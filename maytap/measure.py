@@ -49,11 +49,12 @@ def tone_db(record, k):
     return 20 * math.log10(amplitude)
 
 
-def ringdown_angle(samples):
+def ringdown_angle(samples, tolerance=0.02):
     """Angle per sample of a decaying sinusoid on an offset, by linear prediction.
 
     x[n] = a x[n-1] + b x[n-2] + c holds exactly for r^n cos(theta n + phi) plus a constant,
-    with a = 2 r cos(theta) and b = -r^2.
+    with a = 2 r cos(theta) and b = -r^2. A record whose prediction error exceeds the tolerance
+    (rms, against the rms of the record) is no clean ring and is refused.
     """
     x = np.asarray(samples, dtype=float)
     if x.ndim != 1 or len(x) < 8 or not np.all(np.isfinite(x)):
@@ -61,7 +62,10 @@ def ringdown_angle(samples):
     if np.ptp(x) <= 0:
         raise ValueError("the ringdown record is flat")
     rows = np.column_stack([x[1:-1], x[:-2], np.ones(len(x) - 2)])
-    (a, b, _), *_ = np.linalg.lstsq(rows, x[2:], rcond=None)
+    (a, b, offset), *_ = np.linalg.lstsq(rows, x[2:], rcond=None)
+    residual = np.sqrt(np.mean((rows @ np.array([a, b, offset]) - x[2:]) ** 2)) / np.sqrt(np.mean((x - x.mean()) ** 2))
+    if residual > tolerance:
+        raise ValueError(f"the record is no clean ring: prediction error {residual * 100:.2f}% of its rms")
     if b >= 0:
         raise ValueError("the record does not ring (no complex pole pair)")
     radius = math.sqrt(-b)

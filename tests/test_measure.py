@@ -55,6 +55,14 @@ def test_ringdown_of_a_flat_record_fails():
         measure.ringdown_frequency(np.linspace(0, 1, 40), 4e6)
 
 
+def test_ringdown_with_a_jump_is_refused():
+    n = np.arange(64)
+    record = 0.3 * np.cos(2 * math.pi * 250e3 / 4e6 * n)
+    record[40:] += 0.2
+    with pytest.raises(ValueError, match="no clean ring"):
+        measure.ringdown_frequency(record, 4e6)
+
+
 def test_tone_on_a_ramp():
     n = np.arange(48)
     angle = 2 * math.pi * 4 / 48
