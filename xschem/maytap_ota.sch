@@ -151,7 +151,7 @@ N -80 -180 20 -180 {lab=vss}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {W/L 10/1, sink replica at 1.1 uA/um, CMFB reference} -210 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -180 0 0 {name=MNC
-W=1.5
+W=2
 L=1
 nf=1
 mult=1
@@ -171,7 +171,7 @@ N 220 -150 220 -120 {lab=vck}
 C {devices/lab_pin.sym} 220 -120 0 1 {name=l27 sig_type=std_logic lab=vck}
 N 220 -180 320 -180 {lab=vss}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {W/L 1.5/1, folding nodes at 0.3 V} 90 -95 0 0 0.2 0.2 {}
+T {W/L 2/1, folding nodes at 0.28 V} 90 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 220 60 0 0 {name=RCK W=0.35 L=17 model=res_high_po spiceprefix=X mult=1}
 N 220 30 220 0 {lab=vck}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l29 sig_type=std_logic lab=vck}
@@ -291,8 +291,8 @@ N 1620 -180 1720 -180 {lab=tail}
 C {devices/lab_pin.sym} 1720 -180 0 1 {name=l51 sig_type=std_logic lab=tail}
 T {W/L 160/0.5, LVT keeps the tail out of triode at ss} 1490 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 60 0 0 {name=MKP
-W=80
-L=0.5
+W=56
+L=0.35
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -311,10 +311,10 @@ N 1220 90 1220 120 {lab=foldn}
 C {devices/lab_pin.sym} 1220 120 0 1 {name=l54 sig_type=std_logic lab=foldn}
 N 1220 60 1320 60 {lab=tail}
 C {devices/lab_pin.sym} 1320 60 0 1 {name=l55 sig_type=std_logic lab=tail}
-T {W/L 80/0.5, shields the folding node from the pair ro} 1090 145 0 0 0.2 0.2 {}
+T {W/L 56/0.35, shields the folding node from the pair ro} 1090 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 60 0 0 {name=MKN
-W=80
-L=0.5
+W=56
+L=0.35
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -333,7 +333,7 @@ N 1620 90 1620 120 {lab=foldp}
 C {devices/lab_pin.sym} 1620 120 0 1 {name=l58 sig_type=std_logic lab=foldp}
 N 1620 60 1720 60 {lab=tail}
 C {devices/lab_pin.sym} 1720 60 0 1 {name=l59 sig_type=std_logic lab=tail}
-T {W/L 80/0.5, small to keep the pair-drain pole high} 1490 145 0 0 0.2 0.2 {}
+T {W/L 56/0.35, shortest LVT length keeps the pair-drain pole high} 1490 145 0 0 0.2 0.2 {}
 T {Output branches} 2150 -560 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -420 0 0 {name=MTP
 W=340
@@ -358,8 +358,8 @@ N 2220 -420 2320 -420 {lab=vdd}
 C {devices/lab_pin.sym} 2320 -420 0 1 {name=l63 sig_type=std_logic lab=vdd}
 T {W/L 340/1, 92 uA, Vdsat 0.1 V, regular Vt for ro} 2090 -335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -180 0 0 {name=MCPP
-W=100
-L=1
+W=150
+L=1.5
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -378,10 +378,10 @@ N 2220 -150 2220 -120 {lab=outp}
 C {devices/lab_pin.sym} 2220 -120 0 1 {name=l66 sig_type=std_logic lab=outp}
 N 2220 -180 2320 -180 {lab=vdd}
 C {devices/lab_pin.sym} 2320 -180 0 1 {name=l67 sig_type=std_logic lab=vdd}
-T {W/L 100/1, gm ro 250, Vdsat 0.16 V} 2090 -95 0 0 0.2 0.2 {}
+T {W/L 150/1.5, gm ro 450, Vdsat 0.16 V, long L carries the gain} 2090 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 60 0 0 {name=MCNP
 W=45
-L=0.8
+L=0.7
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -400,7 +400,7 @@ N 2220 90 2220 120 {lab=foldp}
 C {devices/lab_pin.sym} 2220 120 0 1 {name=l70 sig_type=std_logic lab=foldp}
 N 2220 60 2320 60 {lab=vss}
 C {devices/lab_pin.sym} 2320 60 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {W/L 45/0.8, gm ro 146, Vdsat 0.12 V} 2090 145 0 0 0.2 0.2 {}
+T {W/L 45/0.7, gm ro 139, Vdsat 0.11 V, L sets the folding pole} 2090 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=MSP
 W=165
 L=1
@@ -445,8 +445,8 @@ C {devices/lab_pin.sym} 2620 -360 0 1 {name=l78 sig_type=std_logic lab=srcn}
 N 2620 -420 2720 -420 {lab=vdd}
 C {devices/lab_pin.sym} 2720 -420 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -180 0 0 {name=MCPN
-W=100
-L=1
+W=150
+L=1.5
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -467,7 +467,7 @@ N 2620 -180 2720 -180 {lab=vdd}
 C {devices/lab_pin.sym} 2720 -180 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 60 0 0 {name=MCNN
 W=45
-L=0.8
+L=0.7
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
