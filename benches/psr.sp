@@ -9,7 +9,9 @@ MAYTAP integrator 1 supply rejection at the notch frequency
 .param period={1 / sample_rate}
 .param notch_cycles={sel == 0 ? 16 : sel == 1 ? 12 : sel == 2 ? 8 : 6}
 .param ripple_freq={sample_rate / notch_cycles}
-.param clear={8 * period}
+* integrator 1 is released on the clock edge that opens the record, as int_reset is, so its offset ramps
+* over the 47 cycles of the record only
+.param clear={10 * period + 0.5n}
 .param record_start={10 * period + 60n}
 .param record_stop={record_start + 47 * period}
 
@@ -24,7 +26,7 @@ vinn inn_source 0 0.9
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-* clock; both DACs idle; integrator 1 cleared just before the record, integrator 2 held cleared
+* clock; both DACs idle; integrator 1 cleared until the record starts, integrator 2 held cleared
 vclock clk_source 0 pulse(0 {vdd} 0 1n 1n {period / 2 - 1n} {period})
 rclock clk_source clk 50
 vopen loop_open 0 {vdd}

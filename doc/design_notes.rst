@@ -33,6 +33,37 @@ Beta multiplier resting at zero current
     branch pulls the core out of it, and the startup bench judges the current against an absolute window so a
     dead bias reads 0.
 
+Amplifier
+---------
+
+Gain of 44 dB at the first bias point
+    The vcn diode left the folding nodes at 0.1 V, so the sinks were in triode. MNC was resized to put the folding
+    nodes at 0.3 V.
+
+Gain short of 66 dB with low-Vt output branches
+    Low-Vt PMOS at 0.2 V of drain-source voltage has about a third of the output resistance of the regular device.
+    The top sources and cascodes are regular-Vt, biased from their own diode, and the input pair got its own
+    cascode so its output resistance no longer loads the folding node.
+
+Hold-state phase margin under 60 degrees at ff_hot
+    In its own integrator the summing nodes carry only about 8 fF of wire and switch junctions in the holding
+    phase, so the feedback factor is near 0.85 and integrator 2 crossed over near 200 MHz with 57.7 degrees. The
+    pair-drain pole (input cascode gate area) and the folding pole (NMOS cascode gate) each cost about 8 degrees
+    there. The input cascodes went to 56/0.35 and the NMOS cascodes to L 0.7, and wider PMOS cascodes won back the
+    gain and swing. A 150 fF output capacitor also gave the margin but left too little settling at ss_cold.
+
+Comparator and clock generator
+------------------------------
+
+Comparator decisions that depended on the last one
+    With the NAND latch straight on the StrongARM outputs, the latch state changed the load on the two nodes and
+    1 mV was decided wrong after a decision of the other sign. Two inverters on each output give both nodes the
+    same load in every state.
+
+Control levels changing within a phase
+    open, kick and cross change just after the rising clock edge, while p2d is still high, which would overlap dk
+    and dkz. They are held in latches that are transparent only in the gap before phase 1.
+
 Logic
 -----
 

@@ -87,6 +87,28 @@ covers it now. A second review of the plan added the cases R13 to R15.
    * - R12
      - The CI time was not budgeted.
      - moderate
-     - One transient rings all four angles, the psr record is 48 cycles, and the transient decks run with KLU and
-       device bypass.
+     - One transient rings all four angles and the psr record is 48 cycles. The transient decks run with KLU and
+       without device bypass, which corrupted a latch (see the design notes).
      - CI wall time, recorded in the closing note of each landing
+   * - R13
+     - The notch rows could pass on schematics alone: 40 fF of layout coupling across the B array would move the
+       notches at sel 1 and sel 3 by 2.3% and 1.2%, beyond what one common code can correct.
+     - serious
+     - Not built yet. When the first integrator is drawn it gets its own configuration of kind analog (DRC, LVS,
+       extraction), and the ringdown bench uses its extracted netlist with the schematic second integrator and
+       fails if that netlist is missing.
+     - listed as pending (int1_layout)
+   * - R14
+     - A started figure relative to the bias's own settled value reads 1 for a beta multiplier resting at zero
+       current.
+     - serious
+     - The startup bench compares the final current of both ramps with an absolute window around the design current
+       of the corner, set in maytap/design.py, and a planted fault that removes the start-up device must read 0.
+     - bias_startup rows; fault dead_startup
+   * - R15
+     - In ringdown mode the input still fed the resonator, so an excitation tone near the notch could swamp the
+       kick and the trim would lock onto the tone.
+     - serious
+     - With the loop open the clock generator holds the a1 sampling switches on vcm; the capacitors keep switching so
+       the load is unchanged. One ringdown runs with a -6 dBFS tone on the input at the notch.
+     - ringdown_input_tone row
