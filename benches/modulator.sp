@@ -11,7 +11,8 @@ MAYTAP whole modulator, -6 dBFS tone in the coherent bin nearest the notch
 .param period={1 / sample_rate}
 .param tone_freq={tone_bin * sample_rate / tone_record}
 .param tone_peak={0.5 * full_scale * pow(10, -6 / 20)}
-.param release={6 * period}
+* reset is released a quarter cycle after a clock edge, never on one
+.param release={6.25 * period}
 .param record_start={32 * period + period / 2}
 .param record_stop={record_start + tone_record * period}
 
@@ -52,7 +53,9 @@ xdut vdd 0 inp inn refp refn clk sel_0 sel_1 trim_0 trim_1 trim_2 trim_3 trim_4 
 * bitstream load: one kit flip-flop
 xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1
 
-.options klu trtol=20 chgtol=1e-13
+* chgtol lies well below the charge on a kit-cell node (a few fC); at 1e-13 the step control never saw a
+* flip-flop switch and registers took wrong states (design notes, Logic)
+.options klu trtol=20 chgtol=1e-16
 .save v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdd) v(refp_source) v(refn_source) i(vsupply) i(vrefp) i(vrefn)
 .tran {period} {record_stop} {record_start} 10n
 

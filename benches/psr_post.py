@@ -36,7 +36,8 @@ def main():
     tone = measure.tone_on_ramp(output, angle)
     a1 = model.realised_loop(drawn, sel, design.TRIM_NOMINAL, cap_corner).a1
     referred = tone / measure.integrator_gain(a1, angle)
-    print(f"psr_post: sel {sel}, output tone {tone * 1e6:.2f} uV, input referred {referred * 1e6:.2f} uV")
+    print(f"psr_post: sel {sel}, integrator peak {np.abs(output).max():.4f} V, output tone {tone * 1e6:.2f} uV, "
+          f"input referred {referred * 1e6:.2f} uV")
     print(f"psr_output_tone_uv = {tone * 1e6:.4f}")
     print(f"psr_db = {20 * math.log10(RIPPLE_V / referred):.3f}")
 

@@ -66,9 +66,10 @@ def deck(code, temp=None, vdd=None, input_tone=False):
         lines += ["vinp inp_source 0 0.9", "vinn inn_source 0 0.9"]
     lines += ["rinp inp_source inp 1k", "rinn inn_source inn 1k"]
 
-    # clock, reset and pins
+    # clock, reset and pins; reset is released a quarter cycle after a clock edge, never on one
+    release = (RELEASE_CYCLES + 0.25) * PERIOD
     lines += [f"vclock clk_source 0 pulse(0 {{vdd}} 0 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})", "rclock clk_source clk 50",
-              f"vreset reset_source 0 pwl(0 0 {RELEASE_CYCLES * PERIOD:.6g} 0 {RELEASE_CYCLES * PERIOD + 1e-9:.6g} {{vdd}})",
+              f"vreset reset_source 0 pwl(0 0 {release:.6g} 0 {release + 1e-9:.6g} {{vdd}})",
               "rreset reset_source rst_n 100", "vring ring_source 0 {vdd}", "rring ring_source ringdown 100"]
     sels = range(len(design.ANGLES))
     lines.append(pin_source("sel_0", [sel % 2 for sel in sels], spans))
@@ -79,7 +80,8 @@ def deck(code, temp=None, vdd=None, input_tone=False):
 
     lines += ["xdut vdd 0 inp inn refp refn clk sel_0 sel_1 trim_0 trim_1 trim_2 trim_3 trim_4 ringdown rst_n bs maytap",
               "xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1",
-              ".options klu trtol=20 chgtol=1e-13",
+              # chgtol well below a kit-cell node's charge, or registers take wrong states (design notes, Logic)
+              ".options klu trtol=20 chgtol=1e-16",
               ".save v(xdut.x1p) v(xdut.x1n)",
               f".tran {PERIOD:.6g} {stop * PERIOD:.6g} {SAMPLE_OFFSET:.6g} 10n",
               ".control", "run", "linearize v(xdut.x1p) v(xdut.x1n)", "wrdata ring.txt v(xdut.x1p) - v(xdut.x1n)", "quit", ".endc", ".end"]

@@ -64,6 +64,17 @@ Control levels changing within a phase
     open, kick and cross change just after the rising clock edge, while p2d is still high, which would overlap dk
     and dkz. They are held in latches that are transparent only in the gap before phase 1.
 
+Window latches that lost their state in the whole circuit
+    With chgtol fixed (see Simulation time), the ringdown of sel 0 was still no clean ring: integrator 1 jumped
+    by about 0.14 V every 25 to 30 cycles. A 56-cycle ringdown at tt with the latch outputs saved showed open_held
+    falling to 0 in one 0.76 ns step, 5 ns after a clock edge, while open itself stayed at 1.8 V, and the kick
+    latch firing dk with kick low; both DACs then ran once. Each latch closed by swapping two transmission gates,
+    so for a moment its input node floated, and the solver settled it on the wrong side. The feedback gates are now
+    weak keeper inverters that are always on, driven from the held node's inverse, which the input gate overrides
+    while the window is open, so no node floats. With a 0.42/1 keeper the 56-cycle ringdown rang cleanly with one
+    kick, but the clock generator bench at ss_cold showed the keeper as strong as the input gate: neither open nor
+    kick got through. At 0.42/8 the bench passes open in cycles 0 and 8 and the kick in cycle 6 at ss_cold.
+
 Logic
 -----
 
@@ -77,8 +88,8 @@ Simulation time
 Whole-modulator transient far over its budget
     The first tone run took about 15 s of CPU a clock cycle. A 2 ns step limit forced 125 points a cycle, and the
     synthesised logic (757 kit transistors, two thirds of them in 18 flip-flops) cost half of every iteration.
-    The decks now limit the step to 10 ns, relax the truncation-error factor (trtol 20, chgtol 1e-13) and use KLU,
-    which brought the cost to about 3 s a cycle. The supply rejection deck keeps reltol 1e-5, because its tone is
+    The decks now limit the step to 10 ns, relax the truncation-error factor (trtol 20) and use KLU, which
+    brought the cost to about 3 s a cycle. The supply rejection deck keeps reltol 1e-5, because its tone is
     tens of microvolts.
 
 Every transient ran twice
@@ -89,3 +100,15 @@ Device bypass flipped a latch
     With ngspice's device bypass on, the latch that holds open inside the clock generator lost its state for two
     cycles in a ringdown, and both DACs and the input switch ran with the loop meant to be open. Without bypass
     the same deck holds open in every cycle. No deck uses bypass.
+
+Registers in the kit cells took wrong states in the whole circuit
+    With chgtol at 1e-13, the ringdown missed its kick after a change of sel, and the trim condition's record of
+    sel 0 was no clean ring in CI. The charge on a kit-cell node is a few fC, so a charge tolerance of 100 fC let
+    the step control accept a 0.2 ns step in which a flip-flop's master and slave both switched, and Newton
+    settled the kick register in its old state. The logic alone, with the same options, was right, because it
+    converged from a simpler state. An 88-cycle ringdown deck around the sel change (scratch runs, tt, trtol 20,
+    10 ns step limit) gave the wrong sequence at chgtol 1e-13, 1e-14 (Gear) and 1e-15, and the right one at
+    1e-16, at the same CPU time, since the smaller steps converge in fewer iterations. The default trtol with a
+    1 ns step limit, or with Gear, was also right, at twice the CPU time. The decks use chgtol 1e-16, and release reset a quarter cycle after a
+    clock edge rather than on one. The ringdown bench still refuses a record that is no clean ring, which is what
+    caught this.
