@@ -16,6 +16,7 @@ PERIOD = 1 / design.SAMPLE_RATE
 RELEASE_CYCLES = 6
 LEAD_CYCLES = 6  # pin change to the first ringing sample: register, clear two cycles, kick, one spare
 RING_PERIODS = 4
+KICK_FLOOR = 0.5  # a kicked ring peaks near the design's kick swing; the residue of a clear is millivolts
 SAMPLE_OFFSET = 60e-9  # mid phase 1, while integrator 1 holds
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -106,7 +107,12 @@ def simulate(name, text, folder):
 
 
 def notches(samples):
-    """Ringing frequency of each angle, fitted on its own span of samples."""
+    """Ringing frequency of each angle, fitted on its own span of samples.
+
+    A ring far below the peak that the design's kick gives is refused: the kick never came, and what rings is
+    the residue of the clear.
+    """
+    kick_peaks = [angle["kick_swing1_v"] for angle in design.load(ROOT / "build/design/maytap_design.json")["angles"]]
     spans, _ = schedule()
     found = []
     for sel, (start, length) in enumerate(spans):
@@ -117,6 +123,9 @@ def notches(samples):
             raise SystemExit(f"ringdown: sel {sel}: {error}") from None
         swing = np.abs(ring).max()
         print(f"ringdown: sel {sel}: {frequency:.1f} Hz, pole radius {radius:.5f}, peak {swing:.3f} V")
+        if swing < KICK_FLOOR * kick_peaks[sel]:
+            raise SystemExit(f"ringdown: sel {sel}: the ring peaks at {swing:.3f} V, under {KICK_FLOOR:.0%} of the "
+                             f"{kick_peaks[sel]:.3f} V a kick gives, so no kick reached integrator 1")
         found.append(frequency)
     return found
 

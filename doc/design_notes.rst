@@ -73,7 +73,13 @@ Window latches that lost their state in the whole circuit
     weak keeper inverters that are always on, driven from the held node's inverse, which the input gate overrides
     while the window is open, so no node floats. With a 0.42/1 keeper the 56-cycle ringdown rang cleanly with one
     kick, but the clock generator bench at ss_cold showed the keeper as strong as the input gate: neither open nor
-    kick got through. At 0.42/8 the bench passes open in cycles 0 and 8 and the kick in cycle 6 at ss_cold.
+    kick got through. At 0.42/8 the bench passed at ss_cold, but in CI (whole run after the change) five of nine
+    ringdown transients lost a kick after a sel change. Rerunning one of them with its latch nodes saved showed
+    how little margin the latch had: the window is open for about 1 ns, the 0.42 µm input gate brought kick_in
+    only to 1.61 V in that time, the window's closing edge coupled it down to 0.98 V, right at the inverter's
+    threshold, and the weak keeper took 5 ns to pull it back. Whether a kick survived then hung on the steps the
+    solver took. The input gates are now 1.68/0.15, which write the node to the rail within the window, and the
+    keepers 0.42/2, a tenth of the input gate, which restore it quickly.
 
 Logic
 -----

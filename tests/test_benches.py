@@ -63,3 +63,26 @@ def test_bitstream_levels_map_to_signs(tmp_path):
     np.savetxt(tmp_path / "bitstream.txt", np.column_stack([np.arange(256), levels]))
     bits = post.read_bitstream(tmp_path / "bitstream.txt", 1.8)
     assert list(bits[:4]) == [1.0, -1.0, 1.0, -1.0]
+
+
+def ring_record(ringdown, peak):
+    """Four clean rings at the drawn angles, each kicked to this peak, laid out as the bench's schedule."""
+    spans, stop = ringdown.schedule()
+    samples = np.zeros(stop)
+    for (start, length), angle in zip(spans, ringdown.design.ANGLES):
+        n = np.arange(length - ringdown.LEAD_CYCLES)
+        samples[start + ringdown.LEAD_CYCLES: start + length] = -peak * 0.9995 ** n * np.cos(angle * n)
+    return samples
+
+
+def test_ringdown_kicked_rings_give_the_drawn_notches():
+    ringdown = load("ringdown")
+    found = ringdown.notches(ring_record(ringdown, 0.3))
+    expected = [ringdown.design.notch_hz(angle) for angle in ringdown.design.ANGLES]
+    assert found == pytest.approx(expected, rel=1e-6)
+
+
+def test_ringdown_without_kick_is_refused():
+    ringdown = load("ringdown")
+    with pytest.raises(SystemExit, match="no kick"):
+        ringdown.notches(ring_record(ringdown, 0.007))
