@@ -118,3 +118,16 @@ Registers in the kit cells took wrong states in the whole circuit
     1 ns step limit, or with Gear, was also right, at twice the CPU time. The decks use chgtol 1e-16, and release reset a quarter cycle after a
     clock edge rather than on one. The ringdown bench still refuses a record that is no clean ring, which is what
     caught this.
+
+Kick lost after a change of sel (open)
+    After the latch change above, a ringdown at tt (signoff sim in a clean clone of the project, session of
+    2026-12-21) cleared integrator 1 after the change to sel 1 and then never kicked it, while the same deck with
+    more nodes saved kicked it. So the kick path (the sequencer's registers in kit cells and the kick latch of the
+    clock generator) still depends on the steps the solver takes. The cause is not found yet; the notch rows stay
+    pending, and the ringdown bench refuses such a record rather than fitting the residue of the clear.
+
+Whole-modulator tone run cost after the chgtol change
+    chgtol 1e-16 kept the ringdown deck at its old CPU time, but the closed-loop tone run, where the comparator and
+    the bitstream register switch every cycle, went from about 17 min to over 50 min of CPU (CI run of the whole
+    project, killed after 1 h 45 min while the tone runs were still going). The whole-modulator benches got a
+    three-hour time-out.

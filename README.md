@@ -25,7 +25,28 @@ a spectrum.
 The figures below come from the signoff run named in each row, on schematics (leaf cells from xschem with
 estimated wire and bottom-plate loads, the logic as kit-cell transistors). Nothing has been extracted yet.
 
-RESULTS_TABLE
+Runs named below: **CI-1972d58** is the project's CI of commit 1972d58 (whole `signoff run`, 6451 s); it printed
+every row it failed with its figure and the rest as passed. **sim-cfca15c** are single `signoff sim` runs of commit
+cfca15c (clock generator with the rewritten window latches) in clean clones. **sim-bf77db2** is a single run of
+commit bf77db2. All are schematic figures; nothing is extracted.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| tone_typical | at most 1 dB, tt, four angles | met at all four angles | CI-1972d58 |
+| node_swing_typical | at most 0.9 V, tt, four angles | met | CI-1972d58 |
+| tone_corners | at most 1 dB, three corners, sel 0 and 3 | 1.0078 dB at ff_hot sel 0; the other five runs from 0.112 dB, all under 1 dB: **unmet** | CI-1972d58 |
+| node_swing_corners | at most 0.9 V | met | CI-1972d58 |
+| power | at most 2.7 mW, tt | met | CI-1972d58 |
+| ota_phase_margin | at least 60 degrees | met | CI-1972d58 |
+| bias_startup | started = 1 | met; the planted dead start-up reads 0 | CI-1972d58 |
+| supply_rejection | at least 50 dB | met (185.3 dB at tt sel 3: the nominal deck is symmetric) | CI-1972d58; sim-bf77db2 |
+| supply_rejection_mismatch | at least 50 dB, 8 samples | one run of 16 (sel 3, sample 4) left the bench's ±0.3 V window: **unmet** | CI-1972d58 |
+| notch_error, model_agreement | at most 0.5 % and 0.25 % | tt: 0.061 % and 0.066 % where every kick came (CI of 882c54e, killed before its end); the kick after a change of sel is still lost in some transients: **unmet** | sim-cfca15c |
+| notch_error_mismatch | at most 0.5 %, 6 samples | sample 4: 0.052 %; other samples lost a kick: **unmet** | CI of 882c54e |
+| ringdown_input_tone | at most 0.5 %, tt | RESULT_TONE | sim-cfca15c |
+| sndr, logic and flow rows | | not built | |
+
+The unmet rows stand in signoff/pending with their reasons.
 
 ## Using it
 
