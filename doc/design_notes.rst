@@ -122,12 +122,22 @@ Registers in the kit cells took wrong states in the whole circuit
 Kick lost after a change of sel (open)
     After the latch change above, a ringdown at tt (signoff sim in a clean clone of the project, session of
     2026-12-21) cleared integrator 1 after the change to sel 1 and then never kicked it, while the same deck with
-    more nodes saved kicked it. So the kick path (the sequencer's registers in kit cells and the kick latch of the
-    clock generator) still depends on the steps the solver takes. The cause is not found yet; the notch rows stay
-    pending, and the ringdown bench refuses such a record rather than fitting the residue of the clear.
+    more nodes saved kicked it. At ff_hot the same commit cleared integrator 1 in the middle of the sel 0 ring,
+    with no change of any pin, and never kicked it again. So the sequencer's registers in kit cells, or the kick
+    latch of the clock generator, still depend on the steps the solver takes in the whole circuit, while the
+    logic alone simulates right. The cause is not found yet; the notch rows stay pending, and the ringdown bench
+    refuses such a record rather than fitting the residue of the clear. A 1 ns step limit gave the right sequence
+    in the 88-cycle scratch deck at twice the CPU time, and is the next thing to try across the ringdown runs.
 
 Whole-modulator tone run cost after the chgtol change
     chgtol 1e-16 kept the ringdown deck at its old CPU time, but the closed-loop tone run, where the comparator and
     the bitstream register switch every cycle, went from about 17 min to over 50 min of CPU (CI run of the whole
     project, killed after 1 h 45 min while the tone runs were still going). The whole-modulator benches got a
     three-hour time-out.
+
+Supply rejection across mismatch under the limit (open)
+    With mismatch, the first integrator's rejection of 50 mV on vdd at pi/3 spread from 48.9 to 53.9 dB over four
+    samples at tt (signoff sim of 2b2efaa), against 50 dB; the nominal deck is symmetric and reads 185 dB. Which
+    mismatch carries the supply into the differential output (input pair, cascodes, CMFB capacitors or switch
+    charge) has not been isolated yet. In the CI run of 1972d58 the same sample set had one run leave the bench's
+    0.3 V window on its offset ramp; releasing the clear on the record's first edge cut that ramp to 0.298 V.

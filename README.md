@@ -28,7 +28,7 @@ estimated wire and bottom-plate loads, the logic as kit-cell transistors). Nothi
 Runs named below: **CI-1972d58** is the project's CI of commit 1972d58 (whole `signoff run`, 6451 s); it printed
 every row it failed with its figure and the rest as passed. **sim-cfca15c** are single `signoff sim` runs of commit
 cfca15c (clock generator with the rewritten window latches) in clean clones. **sim-bf77db2** is a single run of
-commit bf77db2. All are schematic figures; nothing is extracted.
+commit bf77db2, and **sim-2b2efaa** of commit 2b2efaa. All are schematic figures; nothing is extracted.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -40,10 +40,10 @@ commit bf77db2. All are schematic figures; nothing is extracted.
 | ota_phase_margin | at least 60 degrees | met | CI-1972d58 |
 | bias_startup | started = 1 | met; the planted dead start-up reads 0 | CI-1972d58 |
 | supply_rejection | at least 50 dB | met (185.3 dB at tt sel 3: the nominal deck is symmetric) | CI-1972d58; sim-bf77db2 |
-| supply_rejection_mismatch | at least 50 dB, 8 samples | one run of 16 (sel 3, sample 4) left the bench's ±0.3 V window: **unmet** | CI-1972d58 |
-| notch_error, model_agreement | at most 0.5 % and 0.25 % | tt: 0.061 % and 0.066 % where every kick came (CI of 882c54e, killed before its end); the kick after a change of sel is still lost in some transients: **unmet** | sim-cfca15c |
+| supply_rejection_mismatch | at least 50 dB, 8 samples | 48.9 dB at sel 3 sample 1; samples 2 to 4 at 53.9, 53.4 and 50.6 dB: **unmet** | sim-2b2efaa (tt, sel 3, samples 1 to 4) |
+| notch_error, model_agreement | at most 0.5 % and 0.25 % | tt: 0.061 % and 0.066 % where every kick came (CI of 882c54e, killed before its end); in sim-cfca15c tt lost the kick after the change to sel 1, and ff_hot cleared integrator 1 in the middle of the sel 0 ring and never kicked it: **unmet** | sim-cfca15c |
 | notch_error_mismatch | at most 0.5 %, 6 samples | sample 4: 0.052 %; other samples lost a kick: **unmet** | CI of 882c54e |
-| ringdown_input_tone | at most 0.5 %, tt | RESULT_TONE | sim-cfca15c |
+| ringdown_input_tone | at most 0.5 %, tt | no clean run yet (the same lost kick voided it in CI-1972d58): **unmet** | CI-1972d58 |
 | sndr, logic and flow rows | | not built | |
 
 The unmet rows stand in signoff/pending with their reasons.
