@@ -43,7 +43,7 @@ commit bf77db2, and **sim-2b2efaa** of commit 2b2efaa. All are schematic figures
 | supply_rejection_mismatch | at least 50 dB, 8 samples | 48.9 dB at sel 3 sample 1; samples 2 to 4 at 53.9, 53.4 and 50.6 dB: **unmet** | sim-2b2efaa (tt, sel 3, samples 1 to 4) |
 | notch_error, model_agreement | at most 0.5 % and 0.25 % | tt: 0.061 % and 0.066 % where every kick came (CI of 882c54e, killed before its end); in sim-cfca15c tt lost the kick after the change to sel 1, and ff_hot cleared integrator 1 in the middle of the sel 0 ring and never kicked it: **unmet** | sim-cfca15c |
 | notch_error_mismatch | at most 0.5 %, 6 samples | sample 4: 0.052 %; other samples lost a kick: **unmet** | CI of 882c54e |
-| ringdown_input_tone | at most 0.5 %, tt | no clean run yet (the same lost kick voided it in CI-1972d58): **unmet** | CI-1972d58 |
+| ringdown_input_tone | at most 0.5 %, tt | sel 0 rang at 249952 Hz (-0.019 %) with the tone on the input; sel 1 lost its kick, so the row has no value: **unmet** | sim-2b2efaa |
 | sndr, logic and flow rows | | not built | |
 
 The unmet rows stand in signoff/pending with their reasons.
