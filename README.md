@@ -34,7 +34,7 @@ commit bf77db2, and **sim-2b2efaa** of commit 2b2efaa. All are schematic figures
 |---|---|---|---|
 | tone_typical | at most 1 dB, tt, four angles | met at all four angles | CI-1972d58 |
 | node_swing_typical | at most 0.9 V, tt, four angles | met | CI-1972d58 |
-| tone_corners | at most 1 dB, three corners, sel 0 and 3 | 1.0078 dB at ff_hot sel 0; the other five runs from 0.112 dB, all under 1 dB: **unmet** | CI-1972d58 |
+| tone_corners | at most 1 dB, three corners, sel 0 and 3 | ff_hot sel 0: 0.099 dB (node peak 0.401 V, 2.02 mW), where CI-1972d58 had 1.0078 dB with the old latches; the other five runs from 0.112 dB, all under 1 dB in CI-1972d58 | sim-2b2efaa; CI-1972d58 |
 | node_swing_corners | at most 0.9 V | met | CI-1972d58 |
 | power | at most 2.7 mW, tt | met | CI-1972d58 |
 | ota_phase_margin | at least 60 degrees | met | CI-1972d58 |
