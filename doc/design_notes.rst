@@ -66,14 +66,15 @@ Control levels changing within a phase
 
 Window latches that lost their state in the whole circuit
     With chgtol fixed (see Simulation time), the ringdown of sel 0 was still no clean ring: integrator 1 jumped
-    by about 0.14 V every 25 to 30 cycles. A 56-cycle ringdown at tt with the latch outputs saved showed open_held
+    by about 0.14 V every 25 to 30 cycles. A 56-cycle scratch ringdown at tt (schematic; the trim-condition deck of
+    commit 1972d58, cut short) with the latch outputs saved showed open_held
     falling to 0 in one 0.76 ns step, 5 ns after a clock edge, while open itself stayed at 1.8 V, and the kick
     latch firing dk with kick low; both DACs then ran once. Each latch closed by swapping two transmission gates,
     so for a moment its input node floated, and the solver settled it on the wrong side. The feedback gates are now
     weak keeper inverters that are always on, driven from the held node's inverse, which the input gate overrides
     while the window is open, so no node floats. With a 0.42/1 keeper the 56-cycle ringdown rang cleanly with one
     kick, but the clock generator bench at ss_cold showed the keeper as strong as the input gate: neither open nor
-    kick got through. At 0.42/8 the bench passed at ss_cold, but in CI (whole run after the change) five of nine
+    kick got through. At 0.42/8 the bench passed at ss_cold, but in the CI run of 882c54e (schematic) five of nine
     ringdown transients lost a kick after a sel change. Rerunning one of them with its latch nodes saved showed
     how little margin the latch had: the window is open for about 1 ns, the 0.42 µm input gate brought kick_in
     only to 1.61 V in that time, the window's closing edge coupled it down to 0.98 V, right at the inverter's
@@ -112,7 +113,7 @@ Registers in the kit cells took wrong states in the whole circuit
     sel 0 was no clean ring in CI. The charge on a kit-cell node is a few fC, so a charge tolerance of 100 fC let
     the step control accept a 0.2 ns step in which a flip-flop's master and slave both switched, and Newton
     settled the kick register in its old state. The logic alone, with the same options, was right, because it
-    converged from a simpler state. An 88-cycle ringdown deck around the sel change (scratch runs, tt, trtol 20,
+    converged from a simpler state. An 88-cycle ringdown deck around the sel change (scratch runs on the schematic, tt, trtol 20,
     10 ns step limit) gave the wrong sequence at chgtol 1e-13, 1e-14 (Gear) and 1e-15, and the right one at
     1e-16, at the same CPU time, since the smaller steps converge in fewer iterations. The default trtol with a
     1 ns step limit, or with Gear, was also right, at twice the CPU time. The decks use chgtol 1e-16, and release reset a quarter cycle after a
@@ -120,8 +121,7 @@ Registers in the kit cells took wrong states in the whole circuit
     caught this.
 
 Kick lost after a change of sel (open)
-    After the latch change above, a ringdown at tt (signoff sim in a clean clone of the project, session of
-    2026-12-21) cleared integrator 1 after the change to sel 1 and then never kicked it, while the same deck with
+    After the latch change above, a ringdown at tt (signoff sim of cfca15c in a clean clone, schematic) cleared integrator 1 after the change to sel 1 and then never kicked it, while the same deck with
     more nodes saved kicked it. At ff_hot the same commit cleared integrator 1 in the middle of the sel 0 ring,
     with no change of any pin, and never kicked it again. So the sequencer's registers in kit cells, or the kick
     latch of the clock generator, still depend on the steps the solver takes in the whole circuit, while the
@@ -131,13 +131,14 @@ Kick lost after a change of sel (open)
 
 Whole-modulator tone run cost after the chgtol change
     chgtol 1e-16 kept the ringdown deck at its old CPU time, but the closed-loop tone run, where the comparator and
-    the bitstream register switch every cycle, went from about 17 min to over 50 min of CPU (CI run of the whole
-    project, killed after 1 h 45 min while the tone runs were still going). The whole-modulator benches got a
+    the bitstream register switch every cycle, went from about 17 min to over 50 min of CPU (CI run of 882c54e,
+    killed after 1 h 45 min while the tone runs were still going); the ff_hot sel 0 tone run of 2b2efaa took
+    about 57 min (signoff sim, schematic). The whole-modulator benches got a
     three-hour time-out.
 
 Supply rejection across mismatch under the limit (open)
     With mismatch, the first integrator's rejection of 50 mV on vdd at pi/3 spread from 48.9 to 53.9 dB over four
-    samples at tt (signoff sim of 2b2efaa), against 50 dB; the nominal deck is symmetric and reads 185 dB. Which
+    samples at tt (signoff sim of 2b2efaa, schematic), against 50 dB; the nominal deck is symmetric and reads 185 dB. Which
     mismatch carries the supply into the differential output (input pair, cascodes, CMFB capacitors or switch
     charge) has not been isolated yet. In the CI run of 1972d58 the same sample set had one run leave the bench's
     0.3 V window on its offset ramp; releasing the clear on the record's first edge cut that ramp to 0.298 V.

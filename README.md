@@ -29,6 +29,8 @@ Runs named below: **CI-1972d58** is the project's CI of commit 1972d58 (whole `s
 every row it failed with its figure and the rest as passed. **sim-cfca15c** are single `signoff sim` runs of commit
 cfca15c (clock generator with the rewritten window latches) in clean clones. **sim-bf77db2** is a single run of
 commit bf77db2, and **sim-2b2efaa** of commit 2b2efaa. All are schematic figures; nothing is extracted.
+The rows from CI-1972d58 predate the rewritten latches and chgtol 1e-16 and have not been rerun on the current
+commit; no whole CI has run on it.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
