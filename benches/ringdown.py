@@ -20,6 +20,7 @@ KICK_FLOOR = 0.5  # a kicked ring peaks near the design's kick swing; the residu
 SAMPLE_OFFSET = 60e-9  # mid phase 1, while integrator 1 holds
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
+SAVED = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.int_reset)", "v(xdut.xclk.kick_held)", "v(xdut.xclk.open_held)"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -83,9 +84,12 @@ def deck(code, temp=None, vdd=None, input_tone=False):
               "xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1",
               # chgtol well below a kit-cell node's charge, or registers take wrong states (design notes, Logic)
               ".options klu trtol=20 chgtol=1e-16",
-              ".save v(xdut.x1p) v(xdut.x1n)",
+              # the sequencer's clear and the kick and open held by the clock generator, read by check_sequence
+              f".save {' '.join(SAVED)}",
               f".tran {PERIOD:.6g} {stop * PERIOD:.6g} {SAMPLE_OFFSET:.6g} 10n",
-              ".control", "run", "linearize v(xdut.x1p) v(xdut.x1n)", "wrdata ring.txt v(xdut.x1p) - v(xdut.x1n)", "quit", ".endc", ".end"]
+              ".control", "run", f"linearize {' '.join(SAVED)}",
+              "wrdata ring.txt v(xdut.x1p) - v(xdut.x1n) v(xdut.int_reset) v(xdut.xclk.kick_held) v(xdut.xclk.open_held)",
+              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -103,7 +107,35 @@ def simulate(name, text, folder):
         raise SystemExit(f"ringdown: {name} failed ({failed[:2] or done.returncode}); see {folder / (name + '.log')}")
     table = np.loadtxt(folder / "ring.txt", ndmin=2)
     (folder / "ring.txt").rename(folder / f"{name}_ring.txt")
-    return table[:, 1]
+    if table.shape[1] != 8:
+        raise SystemExit(f"ringdown: {name}: expected four traces in the record, found {table.shape[1] // 2}")
+    ring, clear, kick, held_open = table[:, 1::2].T
+    check_sequence(clear, kick, held_open, float(os.environ["SIGNOFF_VDD"]) / 2)
+    return ring
+
+
+def check_sequence(clear, kick, held_open, threshold):
+    """Refuse a record in which the sequencer did not clear, kick once and ring with the loop open.
+
+    Each sample is taken mid phase 1, so a level seen there holds for the whole cycle: each angle must show the
+    kick held in exactly one cycle before its ring, and neither a clear nor a kick nor a closed loop while it rings.
+    """
+    spans, stop = schedule()
+    if len(clear) < stop:
+        raise SystemExit(f"ringdown: the record holds {len(clear)} cycles, the schedule {stop}")
+    faults = []
+    for sel, (start, length) in enumerate(spans):
+        lead, ring = slice(start, start + LEAD_CYCLES), slice(start + LEAD_CYCLES, start + length)
+        kicks = int(np.count_nonzero(kick[lead] > threshold))
+        if kicks != 1:
+            faults.append(f"sel {sel}: {kicks} kicks before the ring, not one")
+        for name, trace, bad in (("clear", clear, True), ("kick", kick, True), ("open", held_open, False)):
+            wrong = np.flatnonzero((trace[ring] > threshold) == bad)
+            if wrong.size:
+                state = "set" if bad else "off"
+                faults.append(f"sel {sel}: {name} {state} in ring cycle {int(wrong[0]) + LEAD_CYCLES} of {length}")
+    if faults:
+        raise SystemExit("ringdown: sequence wrong: " + "; ".join(faults))
 
 
 def notches(samples):

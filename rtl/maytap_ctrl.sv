@@ -83,16 +83,21 @@ module maytap_ctrl (
     end
   end
 
-  // decode the sequencer outputs into registers so that they never glitch
-  always_ff @(posedge clk or negedge resume_n) begin
+  // decode the sequencer outputs into registers on the falling edge, half a cycle after the state they
+  // decode: their inputs have settled, and kick, loop_open and dac_cross stay steady across the rising
+  // edge, where the clock generator's window latches take them (a kick launched on the rising edge raced
+  // the window that opens on that same edge)
+  always_ff @(negedge clk or negedge resume_n) begin
     if (!resume_n) begin
       int_reset <= 1'b1;
       kick      <= 1'b0;
       loop_open <= 1'b0;
+      dac_cross <= CROSS_BY_SEL[0];
     end else begin
       int_reset <= ringdown_q && (state == CLOSED || settings_changed || (state == CLEAR && !clear_count));
       kick      <= ringdown_q && !settings_changed && state == CLEAR && clear_count;
       loop_open <= ringdown_q;
+      dac_cross <= CROSS_BY_SEL[sel_q];
     end
   end
 
@@ -110,7 +115,6 @@ module maytap_ctrl (
       2'd2: {en_a1, en_b1, en_cb, en_cg, en_b2} = {EN_CA1_SEL2, EN_CB1_SEL2, EN_CB_SEL2, EN_CG_SEL2, EN_CB2_SEL2};
       default: {en_a1, en_b1, en_cb, en_cg, en_b2} = {EN_CA1_SEL3, EN_CB1_SEL3, EN_CB_SEL3, EN_CG_SEL3, EN_CB2_SEL3};
     endcase
-    dac_cross = CROSS_BY_SEL[sel_q];
   end
 
 endmodule

@@ -86,3 +86,45 @@ def test_ringdown_without_kick_is_refused():
     ringdown = load("ringdown")
     with pytest.raises(SystemExit, match="no kick"):
         ringdown.notches(ring_record(ringdown, 0.007))
+
+
+def sequence_record(ringdown, kick_cycles=None):
+    """Clear, kick and open levels of a right sequence, sampled once a cycle as the bench samples them."""
+    spans, stop = ringdown.schedule()
+    clear, kick, held_open = np.zeros(stop), np.zeros(stop), np.full(stop, 1.8)
+    for sel, (start, _) in enumerate(spans):
+        clear[start + 1: start + 3] = 1.8
+        kick[start + 4 if kick_cycles is None else kick_cycles[sel]] = 1.8
+    return clear, kick, held_open
+
+
+def test_ringdown_right_sequence_passes():
+    ringdown = load("ringdown")
+    ringdown.check_sequence(*sequence_record(ringdown), 0.9)
+
+
+def test_ringdown_lost_kick_is_refused():
+    ringdown = load("ringdown")
+    spans, _ = ringdown.schedule()
+    clear, kick, held_open = sequence_record(ringdown)
+    kick[spans[1][0] + 4] = 0.0
+    with pytest.raises(SystemExit, match="sel 1: 0 kicks"):
+        ringdown.check_sequence(clear, kick, held_open, 0.9)
+
+
+def test_ringdown_clear_while_ringing_is_refused():
+    ringdown = load("ringdown")
+    spans, _ = ringdown.schedule()
+    clear, kick, held_open = sequence_record(ringdown)
+    clear[spans[0][0] + ringdown.LEAD_CYCLES + 10] = 1.8
+    with pytest.raises(SystemExit, match="sel 0: clear set in ring cycle 16"):
+        ringdown.check_sequence(clear, kick, held_open, 0.9)
+
+
+def test_ringdown_closed_loop_while_ringing_is_refused():
+    ringdown = load("ringdown")
+    spans, _ = ringdown.schedule()
+    clear, kick, held_open = sequence_record(ringdown)
+    held_open[spans[3][0] + ringdown.LEAD_CYCLES] = 0.0
+    with pytest.raises(SystemExit, match="sel 3: open off"):
+        ringdown.check_sequence(clear, kick, held_open, 0.9)

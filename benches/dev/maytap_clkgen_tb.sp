@@ -16,14 +16,14 @@ xp out in vdrv vdrv sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.48
 xn out in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
-* drive the controls as kit logic would, 1 ns after clk rises
+* drive the controls as the control logic does, 1 ns after clk falls (its output registers take the falling edge)
 * assert open in cycles 0,8, kick in cycle 6, cross from cycle 5 on
-vopen open_src 0 pwl(0n {0} 301n {0} 301.2n {vsup} 2051n {vsup} 2051.2n {0} 2301n {0} 2301.2n
+vopen open_src 0 pwl(0n {0} 176n {0} 176.2n {vsup} 1926n {vsup} 1926.2n {0} 2176n {0} 2176.2n
 + {vsup})
 xopen open_src open vdrv driver
-vkick kick_src 0 pwl(0n {vsup} 1551n {vsup} 1551.2n {0} 1801n {0} 1801.2n {vsup})
+vkick kick_src 0 pwl(0n {vsup} 1426n {vsup} 1426.2n {0} 1676n {0} 1676.2n {vsup})
 xkick kick_src kick vdrv driver
-vcross cross_src 0 pwl(0n {vsup} 1301n {vsup} 1301.2n {0})
+vcross cross_src 0 pwl(0n {vsup} 1176n {vsup} 1176.2n {0})
 xcross cross_src cross vdrv driver
 
 * emulate the comparator, decisions 1011001010, late in cycles 3,6
