@@ -48,7 +48,9 @@ xint2 vdd 0 vcm vcmi refp refn ib2 x1p x1n x2p x2n
 + p1 p1b p2 p2b p1d p1db p2d p2db d2h d2hb d2l d2lb d2z d2zb clear2
 + en_cg_0 en_cg_1 en_cg_2 en_cg_3 en_b2_0 en_b2_1 en_b2_2 en_b2_3 maytap_int2
 
-.options reltol=1e-5 klu
+* reltol 1e-5 because the tone at the limit is tens of microvolts; trtol 20 moved a mismatch sample's tone by
+* 0.1 uV of 179 uV against the default and takes a third of the CPU time
+.options reltol=1e-5 klu trtol=20
 .save v(x1p) v(x1n)
 .tran {period} {record_stop} {record_start} 10n
 

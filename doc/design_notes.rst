@@ -61,8 +61,9 @@ Comparator decisions that depended on the last one
     same load in every state.
 
 Control levels changing within a phase
-    open, kick and cross change just after the rising clock edge, while p2d is still high, which would overlap dk
-    and dkz. They are held in latches that are transparent only in the gap before phase 1.
+    open, kick and cross came straight from registers on the rising clock edge, so they changed while p2d was
+    still high and would have cut dk and dkz short. They are held in latches that are transparent only in the
+    gap before phase 1 (see below for how wide that window must be).
 
 Window latches that lost their state in the whole circuit
     With chgtol fixed (see Simulation time), the ringdown of sel 0 was still no clean ring: integrator 1 jumped
@@ -120,14 +121,20 @@ Registers in the kit cells took wrong states in the whole circuit
     clock edge rather than on one. The ringdown bench still refuses a record that is no clean ring, which is what
     caught this.
 
-Kick lost after a change of sel (open)
-    After the latch change above, a ringdown at tt (signoff sim of cfca15c in a clean clone, schematic) cleared integrator 1 after the change to sel 1 and then never kicked it, while the same deck with
-    more nodes saved kicked it. At ff_hot the same commit cleared integrator 1 in the middle of the sel 0 ring,
-    with no change of any pin, and never kicked it again. So the sequencer's registers in kit cells, or the kick
-    latch of the clock generator, still depend on the steps the solver takes in the whole circuit, while the
-    logic alone simulates right. The cause is not found yet; the notch rows stay pending, and the ringdown bench
-    refuses such a record rather than fitting the residue of the clear. A 1 ns step limit gave the right sequence
-    in the 88-cycle scratch deck at twice the CPU time, and is the next thing to try across the ringdown runs.
+Kick launched into its own capture window
+    After the latch change above, a ringdown at tt (signoff sim of cfca15c in a clean clone, schematic) cleared
+    integrator 1 after the change to sel 1 and then never kicked it, while the same deck with more nodes saved
+    kicked it. The sequencer launched kick on the rising clock edge, and the clock generator took it in a window
+    that opened on that same edge. The window ran from p2d_gone falling to phase1_early rising, which is the
+    difference between one long-channel and one short inverter, about 1.2 ns at ss_cold (clock generator bench,
+    schematic). Whether the kick got in hung on the register's clock-to-output delay, on the corner and on the
+    solver's steps. At ss (trim condition of signoff sim of 804b592, chgtol 1e-13) the window let open through
+    only four cycles late and never let a kick through. The output registers of the logic (int_reset, kick,
+    loop_open, dac_cross) now take the falling edge, so their levels settle half a cycle before the window, and
+    the window spans the whole gap before phase 1 (clk high, p2d low, p1 low), 4.3 ns at tt, 5.3 ns at ss_cold
+    and 3.8 ns at ff_hot (clock generator bench, schematic, make dev). The ringdown bench now also reads the clear,
+    the held kick and the held open once a cycle and refuses a record unless each angle got one kick before its
+    ring and no clear, kick or closed loop while it rang.
 
 Whole-modulator tone run cost after the chgtol change
     chgtol 1e-16 kept the ringdown deck at its old CPU time, but the closed-loop tone run, where the comparator and

@@ -22,6 +22,8 @@ module maytap_ctrl (
 
   `include "maytap_enables.svh"
 
+  localparam int LINES = 30;
+
   typedef enum logic [1:0] {
     CLOSED  = 2'd0,
     CLEAR   = 2'd1,
@@ -36,6 +38,10 @@ module maytap_ctrl (
   logic       settings_changed;
   logic       clear_count;
   state_t     state;
+  logic [3:0] a1_segments, b1_segments, b_segments, g_segments, b2_segments;
+  logic [4:0] trim_reg;
+  logic       reset_reg, kick_reg, open_reg, cross_reg, decision_reg;
+  logic [LINES-1:0] lines, driven;
 
   // release reset on a clock edge
   always_ff @(posedge clk or negedge rst_n) begin
@@ -49,14 +55,14 @@ module maytap_ctrl (
   always_ff @(posedge clk or negedge resume_n) begin
     if (!resume_n) begin
       sel_q            <= 2'd0;
-      trim_q           <= 5'd16;
+      trim_reg         <= 5'd16;
       ringdown_q       <= 1'b0;
       settings_changed <= 1'b0;
     end else begin
       sel_q            <= sel;
-      trim_q           <= trim;
+      trim_reg         <= trim;
       ringdown_q       <= ringdown;
-      settings_changed <= (sel != sel_q) || (trim != trim_q);
+      settings_changed <= (sel != sel_q) || (trim != trim_reg);
     end
   end
 
@@ -89,32 +95,43 @@ module maytap_ctrl (
   // the window that opens on that same edge)
   always_ff @(negedge clk or negedge resume_n) begin
     if (!resume_n) begin
-      int_reset <= 1'b1;
-      kick      <= 1'b0;
-      loop_open <= 1'b0;
-      dac_cross <= CROSS_BY_SEL[0];
+      reset_reg <= 1'b1;
+      kick_reg      <= 1'b0;
+      open_reg <= 1'b0;
+      cross_reg <= CROSS_BY_SEL[0];
     end else begin
-      int_reset <= ringdown_q && (state == CLOSED || settings_changed || (state == CLEAR && !clear_count));
-      kick      <= ringdown_q && !settings_changed && state == CLEAR && clear_count;
-      loop_open <= ringdown_q;
-      dac_cross <= CROSS_BY_SEL[sel_q];
+      reset_reg <= ringdown_q && (state == CLOSED || settings_changed || (state == CLEAR && !clear_count));
+      kick_reg      <= ringdown_q && !settings_changed && state == CLEAR && clear_count;
+      open_reg <= ringdown_q;
+      cross_reg <= CROSS_BY_SEL[sel_q];
     end
   end
 
   // register the decision
   always_ff @(posedge clk or negedge resume_n) begin
-    if (!resume_n) bs <= 1'b0;
-    else bs <= v;
+    if (!resume_n) decision_reg <= 1'b0;
+    else decision_reg <= v;
   end
 
   // decode the angle into segment enables
   always_comb begin
     case (sel_q)
-      2'd0: {en_a1, en_b1, en_cb, en_cg, en_b2} = {EN_CA1_SEL0, EN_CB1_SEL0, EN_CB_SEL0, EN_CG_SEL0, EN_CB2_SEL0};
-      2'd1: {en_a1, en_b1, en_cb, en_cg, en_b2} = {EN_CA1_SEL1, EN_CB1_SEL1, EN_CB_SEL1, EN_CG_SEL1, EN_CB2_SEL1};
-      2'd2: {en_a1, en_b1, en_cb, en_cg, en_b2} = {EN_CA1_SEL2, EN_CB1_SEL2, EN_CB_SEL2, EN_CG_SEL2, EN_CB2_SEL2};
-      default: {en_a1, en_b1, en_cb, en_cg, en_b2} = {EN_CA1_SEL3, EN_CB1_SEL3, EN_CB_SEL3, EN_CG_SEL3, EN_CB2_SEL3};
+      2'd0: {a1_segments, b1_segments, b_segments, g_segments, b2_segments} = {EN_CA1_SEL0, EN_CB1_SEL0, EN_CB_SEL0, EN_CG_SEL0, EN_CB2_SEL0};
+      2'd1: {a1_segments, b1_segments, b_segments, g_segments, b2_segments} = {EN_CA1_SEL1, EN_CB1_SEL1, EN_CB_SEL1, EN_CG_SEL1, EN_CB2_SEL1};
+      2'd2: {a1_segments, b1_segments, b_segments, g_segments, b2_segments} = {EN_CA1_SEL2, EN_CB1_SEL2, EN_CB_SEL2, EN_CG_SEL2, EN_CB2_SEL2};
+      default: {a1_segments, b1_segments, b_segments, g_segments, b2_segments} = {EN_CA1_SEL3, EN_CB1_SEL3, EN_CB_SEL3, EN_CG_SEL3, EN_CB2_SEL3};
     endcase
   end
+
+  // drive every line into the analog cells from a buffer of its own, so that the load of the switch gates and
+  // the charge they couple back never reach a net that a register or the sequencer reads
+  assign lines = {a1_segments, b1_segments, b_segments, g_segments, b2_segments, cross_reg, trim_reg, reset_reg,
+                  kick_reg, open_reg, decision_reg};
+
+  for (genvar line = 0; line < LINES; line++) begin : drive
+    sky130_fd_sc_hd__buf_2 buffer (.A(lines[line]), .X(driven[line]));
+  end
+
+  assign {en_a1, en_b1, en_cb, en_cg, en_b2, dac_cross, trim_q, int_reset, kick, loop_open, bs} = driven;
 
 endmodule

@@ -2,7 +2,8 @@
 yosys -import
 set liberty $::env(LIBERTY)
 
-# read and elaborate
+# read and elaborate; the output buffers are kit cells
+yosys read_liberty -lib $liberty
 yosys read_slang -I build/design rtl/maytap_ctrl.sv --top maytap_ctrl
 synth -top maytap_ctrl -flatten
 
@@ -12,9 +13,8 @@ abc -liberty $liberty -dont_use *lpflow* -dont_use *_0
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
 
-# give every output bit a driver of its own, because one SPICE node can't be two ports
+# one SPICE node per port bit
 splitnets -ports
-insbuf -buf sky130_fd_sc_hd__buf_2 A X
 
 # report and write
 tee -o build/syn/maytap_ctrl.stat stat -liberty $liberty
