@@ -109,17 +109,22 @@ Device bypass flipped a latch
     cycles in a ringdown, and both DACs and the input switch ran with the loop meant to be open. Without bypass
     the same deck holds open in every cycle. No deck uses bypass.
 
-Registers in the kit cells took wrong states in the whole circuit
+Registers in the kit cells took wrong states in the whole circuit (open)
     With chgtol at 1e-13, the ringdown missed its kick after a change of sel, and the trim condition's record of
-    sel 0 was no clean ring in CI. The charge on a kit-cell node is a few fC, so a charge tolerance of 100 fC let
-    the step control accept a 0.2 ns step in which a flip-flop's master and slave both switched, and Newton
-    settled the kick register in its old state. The logic alone, with the same options, was right, because it
-    converged from a simpler state. An 88-cycle ringdown deck around the sel change (scratch runs on the schematic, tt, trtol 20,
-    10 ns step limit) gave the wrong sequence at chgtol 1e-13, 1e-14 (Gear) and 1e-15, and the right one at
-    1e-16, at the same CPU time, since the smaller steps converge in fewer iterations. The default trtol with a
-    1 ns step limit, or with Gear, was also right, at twice the CPU time. The decks use chgtol 1e-16, and release reset a quarter cycle after a
-    clock edge rather than on one. The ringdown bench still refuses a record that is no clean ring, which is what
-    caught this.
+    sel 0 was no clean ring in CI. An 88-cycle ringdown deck around the sel change (scratch runs on the
+    schematic, tt, trtol 20, 10 ns step limit) gave the wrong sequence at chgtol 1e-13, 1e-14 (Gear) and 1e-15
+    and the right one at 1e-16, so the decks moved to 1e-16. That was not the cause. Once the kick no longer raced
+    its window (next entry), the whole-modulator ringdown at tt still kicked twice after the change to sel 3, at
+    chgtol 1e-13 and at 1e-16 alike, and ff_hot kicked over and over (signoff sim of 2b7ca29 and af637eb,
+    schematic), while the logic alone in ngspice, and its gate-level netlist in Icarus, ran the same stimulus
+    right. A probe of the tt record with the sequencer's nodes saved showed the step at fault: at the rising edge
+    before the extra kick, ngspice stepped 0.215 ns from the start of the 1 ns clock edge, with clk still at
+    0.38 V, and in that one step the state registers settled in wrong states and the falling-edge kick register
+    raced through to 1. The solver accepted it because trtol 20 lets a large error through. Buffering every
+    line from the logic into the analog cells (30 kit buffers, so that no switch load hangs on a net the
+    sequencer reads) did not change it. The decks are back at chgtol 1e-13, since 1e-16 cost 1.8 times the CPU
+    time for the same wrong sequence, and the notch rows stay open until a clock source or step control that
+    resolves every edge is in place. The ringdown bench refuses each such record.
 
 Kick launched into its own capture window
     After the latch change above, a ringdown at tt (signoff sim of cfca15c in a clean clone, schematic) cleared
@@ -137,15 +142,25 @@ Kick launched into its own capture window
     ring and no clear, kick or closed loop while it rang.
 
 Whole-modulator tone run cost after the chgtol change
-    chgtol 1e-16 kept the ringdown deck at its old CPU time, but the closed-loop tone run, where the comparator and
-    the bitstream register switch every cycle, went from about 17 min to over 50 min of CPU (CI run of 882c54e,
-    killed after 1 h 45 min while the tone runs were still going); the ff_hot sel 0 tone run of 2b2efaa took
-    about 57 min (signoff sim, schematic). The whole-modulator benches got a
-    three-hour time-out.
+    chgtol 1e-16 took the closed-loop tone run from about 17 min to over 50 min of CPU (CI run of 882c54e,
+    killed after 1 h 45 min), and CI did not finish within its two hours. The tone runs are back at 1e-13, where
+    the only registers that switch are bs and its load, whose input settles half a cycle before the edge: tt
+    sel 0 took 1583 s of CPU (0.48 dB) and tt sel 3 took 1460 s (0.24 dB), signoff sim of 804b592 and af637eb,
+    schematic. The supply rejection deck runs at trtol 20, which moved a mismatch sample's output tone by 0.1 uV
+    of 179 uV and cut its CPU time from 1413 s to 533 s (scratch runs of the sel 3 sample 1 deck).
 
 Supply rejection across mismatch under the limit (open)
     With mismatch, the first integrator's rejection of 50 mV on vdd at pi/3 spread from 48.9 to 53.9 dB over four
-    samples at tt (signoff sim of 2b2efaa, schematic), against 50 dB; the nominal deck is symmetric and reads 185 dB. Which
-    mismatch carries the supply into the differential output (input pair, cascodes, CMFB capacitors or switch
-    charge) has not been isolated yet. In the CI run of 1972d58 the same sample set had one run leave the bench's
-    0.3 V window on its offset ramp; releasing the clear on the record's first edge cut that ramp to 0.298 V.
+    samples at tt (signoff sim of 2b2efaa, schematic), against 50 dB; the nominal deck is symmetric and reads 185
+    dB. Splitting the supply of sample 1 into domains, each rippled alone and fitted against a run with no ripple
+    (scratch runs of the signoff deck, schematic), showed that integrator 1 is not the main path. Integrator 2,
+    which the bench holds cleared, gave 34.9 uV of the 43.8 uV tone at x1: in reset its amplifier's offset drives
+    a current into the 1.2 kOhm reset switch, so x2 sits at about -1 mV and moves with the supply, and integrator
+    1 takes it through B, which is largest at pi/3. The bias cell gave 12.5 uV, integrator 1's amplifier 5.5 uV
+    and the clocks 1.5 uV. The same deck with no ripple at all still reads 49.1 dB, because ten clear cycles from
+    the operating point leave vcm, vcmi and the output common mode settling when the record opens, and the fit's
+    constant, ramp and square terms cannot absorb that. Attempt 1 widened integrator 2's reset switches four
+    times (270 Ohm): sample 1 rose to 60.9 dB, but sample 4, whose own 3.7 mV offset the x2 residue had partly
+    cancelled, ramped to 0.333 V, outside the bench's 0.3 V window. It is not merged. Next are a longer settling
+    before the record, a bench that fits against a run with no ripple, and a lower offset of integrator 1
+    (its current sinks run in weak inversion).

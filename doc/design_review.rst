@@ -110,5 +110,5 @@ covers it now. A second review of the plan added the cases R13 to R15.
        kick and the trim would lock onto the tone.
      - serious
      - With the loop open the clock generator holds the a1 sampling switches on vcm; the capacitors keep switching so
-       the load is unchanged. One ringdown runs with a -6 dBFS tone on the input at the notch.
+       the load is unchanged. One ringdown runs with a -6 dBFS tone on the input, 2% above the sel 0 notch.
      - ringdown_input_tone row
