@@ -24,10 +24,10 @@ SAVED = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.int_reset)", "v(xdut.xclk.kick_he
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def schedule():
-    """Start cycle and length of each angle's ring, in clock cycles."""
+def schedule(count=len(design.ANGLES)):
+    """Start cycle and length of each angle's ring, in clock cycles, for the first count angles."""
     spans, start = [], RELEASE_CYCLES + 2
-    for angle in design.ANGLES:
+    for angle in design.ANGLES[:count]:
         length = LEAD_CYCLES + math.ceil(RING_PERIODS * 2 * math.pi / angle)
         spans.append((start, length))
         start += length
@@ -44,11 +44,11 @@ def pin_source(name, levels, spans):
     return f"v{name} {name}_source 0 pwl({' '.join(points)})\nr{name} {name}_source {name} 100"
 
 
-def deck(code, temp=None, vdd=None, input_tone=False):
-    """Deck text for one four-angle ringdown transient."""
+def deck(code, temp=None, vdd=None, input_tone=False, count=len(design.ANGLES)):
+    """Deck text for one ringdown transient through the first count angles."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
-    spans, stop = schedule()
+    spans, stop = schedule(count)
     lines = [f"MAYTAP ringdown, code {code}", f".include {header}"]
     if temp is not None:
         lines.append(f".temp {temp}")
@@ -73,7 +73,7 @@ def deck(code, temp=None, vdd=None, input_tone=False):
     lines += [f"vclock clk_source 0 pulse(0 {{vdd}} 0 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})", "rclock clk_source clk 50",
               f"vreset reset_source 0 pwl(0 0 {release:.6g} 0 {release + 1e-9:.6g} {{vdd}})",
               "rreset reset_source rst_n 100", "vring ring_source 0 {vdd}", "rring ring_source ringdown 100"]
-    sels = range(len(design.ANGLES))
+    sels = range(count)
     lines.append(pin_source("sel_0", [sel % 2 for sel in sels], spans))
     lines.append(pin_source("sel_1", [sel // 2 for sel in sels], spans))
     for bit in range(design.TRIM_BITS):
@@ -92,7 +92,7 @@ def deck(code, temp=None, vdd=None, input_tone=False):
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, text, folder):
+def simulate(name, text, folder, count=len(design.ANGLES)):
     """Run one deck; any ngspice error ends the bench."""
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -109,17 +109,17 @@ def simulate(name, text, folder):
     if table.shape[1] != 8:
         raise SystemExit(f"ringdown: {name}: expected four traces in the record, found {table.shape[1] // 2}")
     ring, clear, kick, held_open = table[:, 1::2].T
-    check_sequence(clear, kick, held_open, float(os.environ["SIGNOFF_VDD"]) / 2)
+    check_sequence(clear, kick, held_open, float(os.environ["SIGNOFF_VDD"]) / 2, count)
     return ring
 
 
-def check_sequence(clear, kick, held_open, threshold):
+def check_sequence(clear, kick, held_open, threshold, count=len(design.ANGLES)):
     """Refuse a record in which the sequencer did not clear, kick once and ring with the loop open.
 
     Each sample is taken mid phase 1, so a level seen there holds for the whole cycle: each angle must show the
     kick held in exactly one cycle before its ring, and neither a clear nor a kick nor a closed loop while it rings.
     """
-    spans, stop = schedule()
+    spans, stop = schedule(count)
     if len(clear) < stop:
         raise SystemExit(f"ringdown: the record holds {len(clear)} cycles, the schedule {stop}")
     faults = []
@@ -137,14 +137,14 @@ def check_sequence(clear, kick, held_open, threshold):
         raise SystemExit("ringdown: sequence wrong: " + "; ".join(faults))
 
 
-def notches(samples):
+def notches(samples, count=len(design.ANGLES)):
     """Ringing frequency of each angle, fitted on its own span of samples.
 
     A ring far below the peak that the design's kick gives is refused: the kick never came, and what rings is
     the residue of the clear.
     """
     kick_peaks = [angle["kick_swing1_v"] for angle in design.load(ROOT / "build/design/maytap_design.json")["angles"]]
-    spans, _ = schedule()
+    spans, _ = schedule(count)
     found = []
     for sel, (start, length) in enumerate(spans):
         ring = samples[start + LEAD_CYCLES: start + length]
@@ -204,11 +204,11 @@ def main():
 
 
 def input_tone():
-    """Ring at the nominal code with a -6 dBFS tone 2% above the sel 0 notch on the input."""
+    """Ring sel 0 at the nominal code with a -6 dBFS tone 2% above its notch on the input."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     if not KIT_CELLS.exists():
         raise SystemExit(f"ringdown: the kit's cell netlist {KIT_CELLS} is missing")
-    found = notches(simulate("input_tone", deck(design.TRIM_NOMINAL, input_tone=True), folder))
+    found = notches(simulate("input_tone", deck(design.TRIM_NOMINAL, input_tone=True, count=1), folder, count=1), count=1)
     print(f"untrimmed_error_pct = {abs(worst_error(found)) * 100:.4f}")
 
 

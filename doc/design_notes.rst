@@ -152,7 +152,8 @@ Whole-modulator tone run cost after the chgtol change
 Supply rejection across mismatch under the limit (open)
     With mismatch, the first integrator's rejection of 50 mV on vdd at pi/3 spread from 48.9 to 53.9 dB over four
     samples at tt (signoff sim of 2b2efaa, schematic), against 50 dB; the nominal deck is symmetric and reads 185
-    dB. Splitting the supply of sample 1 into domains, each rippled alone and fitted against a run with no ripple
+    dB. In CI-4afa9c2, after the clock generator lost two devices and the mismatch draws moved with them, the
+    worst sample read 43.1 dB at pi/3 and two others ramped outside the bench's window. Splitting the supply of sample 1 into domains, each rippled alone and fitted against a run with no ripple
     (scratch runs of the signoff deck, schematic), showed that integrator 1 is not the main path. Integrator 2,
     which the bench holds cleared, gave 34.9 uV of the 43.8 uV tone at x1: in reset its amplifier's offset drives
     a current into the 1.2 kOhm reset switch, so x2 sits at about -1 mV and moves with the supply, and integrator

@@ -128,3 +128,11 @@ def test_ringdown_closed_loop_while_ringing_is_refused():
     held_open[spans[3][0] + ringdown.LEAD_CYCLES] = 0.0
     with pytest.raises(SystemExit, match="sel 3: open off"):
         ringdown.check_sequence(clear, kick, held_open, 0.9)
+
+
+def test_ringdown_single_angle_schedule_checks_its_span():
+    ringdown = load("ringdown")
+    spans, stop = ringdown.schedule(1)
+    assert spans == ringdown.schedule()[0][:1] and stop == spans[0][0] + spans[0][1]
+    clear, kick, held_open = (trace[:stop] for trace in sequence_record(ringdown))
+    ringdown.check_sequence(clear, kick, held_open, 0.9, 1)

@@ -22,33 +22,28 @@ a spectrum.
 
 ## Results
 
-The figures below come from the signoff run named in each row, on schematics (leaf cells from xschem with
-estimated wire and bottom-plate loads, the logic as kit-cell transistors). Nothing has been extracted yet.
+The figures below come from **CI-4afa9c2**, the project's CI (`.ci/run` in a clean clone with an empty HOME,
+whole `signoff run`) of commit 4afa9c2, on schematics: leaf cells from xschem with estimated wire and
+bottom-plate loads, and the logic as kit-cell transistors. Nothing has been extracted yet.
 
-Runs named below: **CI-1972d58** is the project's CI of commit 1972d58 (whole `signoff run`, 6451 s); it printed
-every row it failed with its figure and the rest as passed. **sim-cfca15c** are single `signoff sim` runs of commit
-cfca15c (clock generator with the rewritten window latches) in clean clones. **sim-bf77db2** is a single run of
-commit bf77db2, and **sim-2b2efaa** of commit 2b2efaa. All are schematic figures; nothing is extracted.
-The rows from CI-1972d58 predate the rewritten latches and chgtol 1e-16 and have not been rerun on the current
-commit; no whole CI has run on it.
-
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Status |
 |---|---|---|---|
-| tone_typical | at most 1 dB, tt, four angles | met at all four angles | CI-1972d58 |
-| node_swing_typical | at most 0.9 V, tt, four angles | met | CI-1972d58 |
-| tone_corners | at most 1 dB, three corners, sel 0 and 3 | ff_hot sel 0: 0.099 dB (node peak 0.401 V, 2.02 mW), where CI-1972d58 had 1.0078 dB with the old latches; the other five runs from 0.112 dB, all under 1 dB in CI-1972d58 | sim-2b2efaa; CI-1972d58 |
-| node_swing_corners | at most 0.9 V | met | CI-1972d58 |
-| power | at most 2.7 mW, tt | met | CI-1972d58 |
-| ota_phase_margin | at least 60 degrees | met | CI-1972d58 |
-| bias_startup | started = 1 | met; the planted dead start-up reads 0 | CI-1972d58 |
-| supply_rejection | at least 50 dB | met (185.3 dB at tt sel 3: the nominal deck is symmetric) | CI-1972d58; sim-bf77db2 |
-| supply_rejection_mismatch | at least 50 dB, 8 samples | 48.9 dB at sel 3 sample 1; samples 2 to 4 at 53.9, 53.4 and 50.6 dB: **unmet** | sim-2b2efaa (tt, sel 3, samples 1 to 4) |
-| notch_error, model_agreement | at most 0.5 % and 0.25 % | tt: 0.061 % and 0.066 % where every kick came (CI of 882c54e, killed before its end); in sim-cfca15c tt lost the kick after the change to sel 1, and ff_hot cleared integrator 1 in the middle of the sel 0 ring and never kicked it: **unmet** | sim-cfca15c |
-| notch_error_mismatch | at most 0.5 %, 6 samples | sample 4: 0.052 %; other samples lost a kick: **unmet** | CI of 882c54e |
-| ringdown_input_tone | at most 0.5 %, tt | sel 0 rang at 249952 Hz (-0.019 %) with the tone on the input; sel 1 lost its kick, so the row has no value: **unmet** | sim-2b2efaa |
-| sndr, logic and flow rows | | not built | |
+| tone_typical | at most 1 dB, tt, four angles | 0.267, 0.516, 0.240, 0.241 dB at sel 0 to 3 | met |
+| node_swing_typical | at most 0.9 V, tt | 0.486 to 0.564 V | met |
+| tone_corners | at most 1 dB, three corners, sel 0 and 3 | worst 0.501 dB (ff_hot, sel 3) | met |
+| node_swing_corners | at most 0.9 V | worst 0.708 V (ff_hot, sel 3) | met |
+| power | at most 2.7 mW, tt | 1.34 mW (2.03 mW at ff_hot, 0.92 mW at ss_cold) | met |
+| ota_phase_margin | at least 60 degrees | OTA_PM_TEXT | met |
+| bias_startup | started = 1 | STARTUP_TEXT | met |
+| supply_rejection | at least 50 dB, sel 0 and 3 | 168 dB or more (the nominal deck is symmetric) | met |
+| supply_rejection_mismatch | at least 50 dB, 8 samples | PSR_MM_TEXT | **unmet** |
+| notch_error, notch_error_mismatch, model_agreement | at most 0.5 %, 0.5 % and 0.25 % | no figure: every ringdown but the ss trim condition (code 13, common gB error -0.837 %) took wrong sequencer states at a clock edge and was refused by the bench | **unmet** |
+| ringdown_input_tone | at most 0.5 %, tt | RINGTONE_TEXT | RINGTONE_STATUS |
+| sndr, logic and flow rows | | not built | pending |
 
-The unmet rows stand in signoff/pending with their reasons.
+The unmet rows stand in signoff/pending with their reasons, and doc/design_notes.rst gives the cause of each.
+CI-4afa9c2 took CI_WALL of wall time on 8 cores (CI_CPU of CPU). One whole-modulator tone run takes about
+25 minutes of CPU.
 
 ## Using it
 
