@@ -149,6 +149,11 @@ Whole-modulator tone run cost after the chgtol change
     schematic. The supply rejection deck runs at trtol 20, which moved a mismatch sample's output tone by 0.1 uV
     of 179 uV and cut its CPU time from 1413 s to 533 s (scratch runs of the sel 3 sample 1 deck).
 
+Whole CI close to its two hours
+    CI-4afa9c2 took 6628 s of wall time on 8 cores (45068 s of CPU). signoff took the input-tone ringdown last,
+    and it ran alone for about 15 minutes at the end. That bench now rings sel 0 alone, the angle whose notch the
+    tone sits beside, which is about a third of the four-angle transient.
+
 Supply rejection across mismatch under the limit (open)
     With mismatch, the first integrator's rejection of 50 mV on vdd at pi/3 spread from 48.9 to 53.9 dB over four
     samples at tt (signoff sim of 2b2efaa, schematic), against 50 dB; the nominal deck is symmetric and reads 185

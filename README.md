@@ -33,17 +33,18 @@ bottom-plate loads, and the logic as kit-cell transistors. Nothing has been extr
 | tone_corners | at most 1 dB, three corners, sel 0 and 3 | worst 0.501 dB (ff_hot, sel 3) | met |
 | node_swing_corners | at most 0.9 V | worst 0.708 V (ff_hot, sel 3) | met |
 | power | at most 2.7 mW, tt | 1.34 mW (2.03 mW at ff_hot, 0.92 mW at ss_cold) | met |
-| ota_phase_margin | at least 60 degrees | OTA_PM_TEXT | met |
-| bias_startup | started = 1 | STARTUP_TEXT | met |
+| ota_phase_margin | at least 60 degrees | least 63.52 degrees (ff_hot, integrator 2 holding, differential loop) | met |
+| bias_startup | started = 1 | 1 at every corner; the planted dead start-up reads 0 | met |
 | supply_rejection | at least 50 dB, sel 0 and 3 | 168 dB or more (the nominal deck is symmetric) | met |
-| supply_rejection_mismatch | at least 50 dB, 8 samples | PSR_MM_TEXT | **unmet** |
+| supply_rejection_mismatch | at least 50 dB, 8 samples | 43.1 dB at sel 3 sample 7; sel 3 samples 3 and 4 ramped outside the bench's 0.3 V window; the others 54.8 to 69.9 dB | **unmet** |
 | notch_error, notch_error_mismatch, model_agreement | at most 0.5 %, 0.5 % and 0.25 % | no figure: every ringdown but the ss trim condition (code 13, common gB error -0.837 %) took wrong sequencer states at a clock edge and was refused by the bench | **unmet** |
-| ringdown_input_tone | at most 0.5 %, tt | RINGTONE_TEXT | RINGTONE_STATUS |
+| ringdown_input_tone | at most 0.5 %, tt | 0.254 % over four angles at the nominal code with the tone 2% above the sel 0 notch on the input; the bench now rings sel 0 alone, which gave 0.176 % (signoff sim of e3826e3) | met |
 | sndr, logic and flow rows | | not built | pending |
 
-The unmet rows stand in signoff/pending with their reasons, and doc/design_notes.rst gives the cause of each.
-CI-4afa9c2 took CI_WALL of wall time on 8 cores (CI_CPU of CPU). One whole-modulator tone run takes about
-25 minutes of CPU.
+The unmet rows stand in signoff/pending with their reasons, and the Design notes give the cause of each.
+CI-4afa9c2 took 6628 s of wall time on 8 cores (45068 s of CPU). One whole-modulator tone run takes about
+25 minutes of CPU (1583 s at tt sel 0, signoff sim of 804b592), and one four-angle ringdown transient about 16
+(939 s at ff_hot, signoff sim of 804b592).
 
 ## Using it
 
@@ -100,5 +101,6 @@ code, says so, and exits with status 1.
 
 ## Open items
 
-Every unmet figure and every part not yet built is listed in signoff/pending, which CI prints. The design review
-is in doc/design_review.rst, and the failures met while building the design are in doc/design_notes.rst.
+Every unmet figure and every part not yet built is listed in signoff/pending, which CI prints. The Design review
+(under doc) gives each review case with its fix, and the Design notes give each failure met while building the
+design with its cause and fix.
