@@ -123,8 +123,11 @@ Registers in the kit cells took wrong states in the whole circuit (open)
     raced through to 1. The solver accepted it because trtol 20 lets a large error through. Buffering every
     line from the logic into the analog cells (30 kit buffers, so that no switch load hangs on a net the
     sequencer reads) did not change it. The decks are back at chgtol 1e-13, since 1e-16 cost 1.8 times the CPU
-    time for the same wrong sequence, and the notch rows stay open until a clock source or step control that
-    resolves every edge is in place. The ringdown bench refuses each such record.
+    time for the same wrong sequence. The same tt trim-condition deck at the default trtol (7) rang all four
+    angles with one clean kick each, worst notch error 0.013% at code 16, in 1399 s of CPU against about 980 s
+    at trtol 20 (scratch run of af637eb's deck, schematic). The ringdown decks are to move to the default trtol
+    once the whole CI has room for the longer transients; until then the notch rows stay open and the bench
+    refuses each wrong record.
 
 Kick launched into its own capture window
     After the latch change above, a ringdown at tt (signoff sim of cfca15c in a clean clone, schematic) cleared
