@@ -53,8 +53,8 @@ xdut vdd 0 inp inn refp refn clk sel_0 sel_1 trim_0 trim_1 trim_2 trim_3 trim_4 
 * bitstream load: one kit flip-flop
 xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1
 
-* The ringdown deck needs chgtol 1e-16 for its sequencer. Here the only register that switches is bs, whose
-* input settles half a cycle before the edge, and 1e-13 costs a third of the CPU time
+* chgtol 1e-13: the only registers that switch here are bs and its load, whose input settles half a cycle
+* before the edge, and 1e-16 cost three times the CPU time
 .options klu trtol=20 chgtol=1e-13
 .save v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdd) v(refp_source) v(refn_source) i(vsupply) i(vrefp) i(vrefn)
 .tran {period} {record_stop} {record_start} 10n

@@ -135,12 +135,12 @@ Kick launched into its own capture window
     kicked it. The sequencer launched kick on the rising clock edge, and the clock generator took it in a window
     that opened on that same edge. The window ran from p2d_gone falling to phase1_early rising, which is the
     difference between one long-channel and one short inverter, about 1.2 ns at ss_cold (clock generator bench,
-    schematic). Whether the kick got in hung on the register's clock-to-output delay, on the corner and on the
+    make dev on 804b592, schematic). Whether the kick got in hung on the register's clock-to-output delay, on the corner and on the
     solver's steps. At ss (trim condition of signoff sim of 804b592, chgtol 1e-13) the window let open through
     only four cycles late and never let a kick through. The output registers of the logic (int_reset, kick,
     loop_open, dac_cross) now take the falling edge, so their levels settle half a cycle before the window, and
     the window spans the whole gap before phase 1 (clk high, p2d low, p1 low), 4.3 ns at tt, 5.3 ns at ss_cold
-    and 3.8 ns at ff_hot (clock generator bench, schematic, make dev). The ringdown bench now also reads the clear,
+    and 3.8 ns at ff_hot (clock generator bench, make dev on 2b7ca29, schematic). The ringdown bench now also reads the clear,
     the held kick and the held open once a cycle and refuses a record unless each angle got one kick before its
     ring and no clear, kick or closed loop while it rang.
 
@@ -150,19 +150,20 @@ Whole-modulator tone run cost after the chgtol change
     the only registers that switch are bs and its load, whose input settles half a cycle before the edge: tt
     sel 0 took 1583 s of CPU (0.48 dB) and tt sel 3 took 1460 s (0.24 dB), signoff sim of 804b592 and af637eb,
     schematic. The supply rejection deck runs at trtol 20, which moved a mismatch sample's output tone by 0.1 uV
-    of 179 uV and cut its CPU time from 1413 s to 533 s (scratch runs of the sel 3 sample 1 deck).
+    of 179 uV and cut its CPU time from 1413 s to 533 s (scratch runs of the sel 3 sample 1 deck of 804b592, schematic).
 
 Whole CI close to its two hours
     CI-4afa9c2 took 6628 s of wall time on 8 cores (45068 s of CPU). signoff took the input-tone ringdown last,
     and it ran alone for about 15 minutes at the end. That bench now rings sel 0 alone, the angle whose notch the
-    tone sits beside, which is about a third of the four-angle transient.
+    tone sits beside, at about half the CPU of the four-angle transient (454 s against 976 s, signoff sim of
+    e3826e3 and af637eb, schematic).
 
 Supply rejection across mismatch under the limit (open)
     With mismatch, the first integrator's rejection of 50 mV on vdd at pi/3 spread from 48.9 to 53.9 dB over four
     samples at tt (signoff sim of 2b2efaa, schematic), against 50 dB; the nominal deck is symmetric and reads 185
     dB. In CI-4afa9c2, after the clock generator lost two devices and the mismatch draws moved with them, the
     worst sample read 43.1 dB at pi/3 and two others ramped outside the bench's window. Splitting the supply of sample 1 into domains, each rippled alone and fitted against a run with no ripple
-    (scratch runs of the signoff deck, schematic), showed that integrator 1 is not the main path. Integrator 2,
+    (scratch runs of the signoff deck of 804b592, schematic), showed that integrator 1 is not the main path. Integrator 2,
     which the bench holds cleared, gave 34.9 uV of the 43.8 uV tone at x1: in reset its amplifier's offset drives
     a current into the 1.2 kOhm reset switch, so x2 sits at about -1 mV and moves with the supply, and integrator
     1 takes it through B, which is largest at pi/3. The bias cell gave 12.5 uV, integrator 1's amplifier 5.5 uV

@@ -96,12 +96,12 @@ module maytap_ctrl (
   always_ff @(negedge clk or negedge resume_n) begin
     if (!resume_n) begin
       reset_reg <= 1'b1;
-      kick_reg      <= 1'b0;
+      kick_reg  <= 1'b0;
       open_reg <= 1'b0;
       cross_reg <= CROSS_BY_SEL[0];
     end else begin
       reset_reg <= ringdown_q && (state == CLOSED || settings_changed || (state == CLEAR && !clear_count));
-      kick_reg      <= ringdown_q && !settings_changed && state == CLEAR && clear_count;
+      kick_reg  <= ringdown_q && !settings_changed && state == CLEAR && clear_count;
       open_reg <= ringdown_q;
       cross_reg <= CROSS_BY_SEL[sel_q];
     end
