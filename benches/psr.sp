@@ -40,7 +40,7 @@ vclear2 clear2 0 {vdd}
 xbias vdd 0 refp refn vcm vcmi ib1 ib2 maytap_bias
 xclk vdd 0 clk loop_open kick dac_cross q qb valid p1 p1b p2 p2b p1d p1db p2d p2db cclk
 + a1s a1sb a1z a1zb d1h d1hb d1l d1lb d1z d1zb d2h d2hb d2l d2lb d2z d2zb dk dkb dkz dkzb maytap_clkgen
-xint1 vdd 0 vcm vcmi refp refn ib1 inp inn x2p x2n x1p x1n
+xint1 vdd 0 vcm vcmi refp refn ib1 inp inn x2p x2n x1p x1n x1p x1n
 + p1 p1b p2 p2b p1d p1db p2d p2db a1s a1sb a1z a1zb d1h d1hb d1l d1lb d1z d1zb dk dkb dkz dkzb clear1
 + en_a1_0 en_a1_1 en_a1_2 en_a1_3 en_b1_0 en_b1_1 en_b1_2 en_b1_3 en_cb_0 en_cb_1 en_cb_2 en_cb_3
 + trim_q_0 trim_q_1 trim_q_2 trim_q_3 trim_q_4 maytap_int1

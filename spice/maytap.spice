@@ -6,7 +6,7 @@
 xbias vdd vss refp refn vcm vcmi ib1 ib2 maytap_bias
 
 * integrators
-xint1 vdd vss vcm vcmi refp refn ib1 inp inn x2p x2n x1p x1n
+xint1 vdd vss vcm vcmi refp refn ib1 inp inn x2p x2n x1p x1n x1p x1n
 + p1 p1b p2 p2b p1d p1db p2d p2db a1s a1sb a1z a1zb d1h d1hb d1l d1lb d1z d1zb dk dkb dkz dkzb int_reset
 + en_a1_0 en_a1_1 en_a1_2 en_a1_3 en_b1_0 en_b1_1 en_b1_2 en_b1_3 en_cb_0 en_cb_1 en_cb_2 en_cb_3
 + trim_q_0 trim_q_1 trim_q_2 trim_q_3 trim_q_4 maytap_int1
