@@ -29,10 +29,22 @@ BOTTOM_PLATE_FRACTION = 0.04  # met3 to substrate, estimate until extraction
 TRIM_BITS = 5
 TRIM_NOMINAL = 16
 
-# reference current (ib1) of the bias at each corner, from its own bench, and the window that tells a
-# started bias from one resting in its zero-current state
-BIAS_REFERENCE_A = {"tt": 10.09e-6, "ss_cold": 7.73e-6, "ff_hot": 13.98e-6}
+# bias outputs of a started cell at each corner, loaded by the amplifiers' bias diodes (startup bench of
+# bba5c3e, schematic); ib2 has three of ib1's four mirror units, and the divider sets vcm at the midpoint of
+# the reference and vcmi one eighth of the reference above refn
+BIAS_REFERENCE_A = {"tt": 10.28e-6, "ss_cold": 7.89e-6, "ff_hot": 14.20e-6}
+BIAS_IB2_RATIO = 0.75
 BIAS_WINDOW = 0.15
+VCM_V = 0.9
+VCMI_V = 0.5625
+LEVEL_WINDOW_V = 0.01
+
+
+def bias_targets(corner):
+    """Expected current or level of each bias output, with its window, at one corner."""
+    ib1 = BIAS_REFERENCE_A[corner]
+    return {"ib1": (ib1, BIAS_WINDOW * ib1), "ib2": (BIAS_IB2_RATIO * ib1, BIAS_WINDOW * BIAS_IB2_RATIO * ib1),
+            "vcm": (VCM_V, LEVEL_WINDOW_V), "vcmi": (VCMI_V, LEVEL_WINDOW_V)}
 
 SEARCH_CI1 = range(22, 35)
 SEARCH_CI2 = range(20, 49)
