@@ -10,7 +10,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from maytap import design, measure, model, trim  # noqa: E402
+import loop_gain  # noqa: E402
 
 PERIOD = 1 / design.SAMPLE_RATE
 RELEASE_CYCLES = 6
@@ -194,7 +196,9 @@ def main():
         trimmed = notches(simulate("corner", deck(result.code), folder))
     trimmed_error = worst_error(trimmed)
 
-    predicted = [model.notch_hz(drawn, sel, result.code, cap_corner) for sel in range(len(design.ANGLES))]
+    # the model at the corner's own amplifier loop gains, summing-node loads included
+    gains = loop_gain.loop_gains(folder)
+    predicted = [model.notch_hz(drawn, sel, result.code, cap_corner, gains[sel]) for sel in range(len(design.ANGLES))]
     agreement = measure.worst([p / t - 1 for p, t in zip(predicted, trimmed)])[1]
 
     print(f"trim_code = {result.code}")

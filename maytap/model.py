@@ -61,35 +61,27 @@ def realised_loop(design, sel, code, cap_corner="typ"):
                 b1=sign * entry["cb1"] / feedback, b2=entry["cb2"] / design["ci2"])
 
 
-def gain_factor(open_loop_gain, input_units, feedback_units):
-    """Charge-transfer gain of an SC integrator with a finite amplifier gain."""
-    if math.isinf(open_loop_gain):
-        return 1.0
-    if open_loop_gain <= 0:
-        raise ValueError(f"amplifier gain {open_loop_gain} is not a gain")
-    return 1 / (1 + (1 + input_units / feedback_units) / open_loop_gain)
+def loop_factor(loop_gain):
+    """Charge-transfer gain of an SC integrator whose amplifier loop gain is T.
 
-
-def summing_units(design, sel, code, cap_corner="typ"):
-    """Capacitance on each summing node while its integrator integrates, in units."""
-    entry = design["angles"][sel]
-    off_trim = (2 ** design.get("trim_bits", 5) - 1 - code) * trim_ratio(design, cap_corner)
-    first = entry["ca1"] + entry["cb1"] + entry["cb"] + design["kick"] + off_trim
-    second = entry["cg"] + entry["cb2"]
-    return first, second
-
-
-def notch_hz(design, sel, code, cap_corner="typ", gains=(math.inf, math.inf), extra_units=(0.0, 0.0)):
-    """Resonator frequency of the drawn capacitors, with the amplifiers' finite gain.
-
-    The LDI resonator rings at 2 - g B = 2 cos(theta); a finite gain A scales each
-    coefficient by 1 / (1 + (1 + Cin / Cf) / A).
+    T = A Cf / (Cf + Cin + Cp) holds the amplifier gain and every capacitor on the summing node,
+    and each coefficient of the integrator scales by T / (1 + T).
     """
-    loop = realised_loop(design, sel, code, cap_corner)
-    first, second = summing_units(design, sel, code, cap_corner)
-    gb = loop.gb
-    gb *= gain_factor(gains[0], first + extra_units[0], feedback_units(design, code, cap_corner))
-    gb *= gain_factor(gains[1], second + extra_units[1], design["ci2"])
+    if math.isinf(loop_gain):
+        return 1.0
+    if not loop_gain > 0:
+        raise ValueError(f"loop gain {loop_gain} is not a gain")
+    return loop_gain / (1 + loop_gain)
+
+
+def notch_hz(design, sel, code, cap_corner="typ", loop_gains=(math.inf, math.inf)):
+    """Resonator frequency of the drawn capacitors, with each integrator's finite loop gain.
+
+    The LDI resonator rings at 2 - g B = 2 cos(theta), and g B scales with both integrators'
+    charge-transfer gains.
+    """
+    gb = realised_loop(design, sel, code, cap_corner).gb
+    gb *= loop_factor(loop_gains[0]) * loop_factor(loop_gains[1])
     return math.acos(1 - gb / 2) * design["sample_rate_hz"] / (2 * math.pi)
 
 

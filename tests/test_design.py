@@ -67,3 +67,19 @@ def test_segments_add_up():
     assert [sum(s for s, on in zip(sizes, row) if on) for row in enables] == [14, 23, 29, 39]
     sizes, enables = design.segments([7, 7, 9, 7])
     assert [sum(s for s, on in zip(sizes, row) if on) for row in enables] == [7, 7, 9, 7]
+
+
+def test_finite_loop_gain_lowers_the_notch(built):
+    ideal = model.notch_hz(built, 3, design.TRIM_NOMINAL)
+    finite = model.notch_hz(built, 3, design.TRIM_NOMINAL, loop_gains=(1000.0, 1000.0))
+    # gB falls by 2/1001, and at pi/3 the notch moves by tan(theta/2)/theta of that
+    expected = -2 / 1001 * math.tan(math.pi / 6) / (math.pi / 3)
+    assert finite / ideal - 1 == pytest.approx(expected, rel=0.02)
+    assert model.notch_hz(built, 3, design.TRIM_NOMINAL, loop_gains=(1000.0, math.inf)) > finite
+
+
+def test_loop_gain_that_is_no_gain_fails():
+    with pytest.raises(ValueError):
+        model.loop_factor(0.0)
+    with pytest.raises(ValueError):
+        model.loop_factor(float("nan"))
