@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DESIGN := build/design/maytap_design.json build/design/maytap_units.spice build/design/maytap_enables.svh build/design/maytap_params.spice
 SEL ?= 0
 
-.PHONY: all venv design netlists syn build test sim check dev lock clean
+.PHONY: all venv design netlists syn build test sim check dev crossings lock clean
 
 all: build
 
@@ -60,6 +60,10 @@ CORNER ?= tt
 dev: build
 	$(PY) benches/dev/prepare.py --corner $(CORNER)
 	cd benches/dev && ngspice -b $(BENCH).sp
+
+# every block testbench at the crossings of the ranges, judged against the block budgets (not in CI)
+crossings: build
+	$(PY) benches/dev/crossings.py --out build/crossings
 
 # refresh the project's copy of the locked figures (not in CI)
 lock:
