@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DESIGN := build/design/maytap_design.json build/design/maytap_units.spice build/design/maytap_enables.svh build/design/maytap_params.spice
 SEL ?= 0
 
-.PHONY: all venv design netlists syn build test sim check dev lock clean
+.PHONY: all venv design netlists syn build layout picture test sim check dev lock clean
 
 all: build
 
@@ -40,6 +40,14 @@ build/syn/maytap_ctrl.spice: rtl/maytap_ctrl.sv syn/maytap_ctrl.tcl syn/netlist_
 	$(PY) syn/netlist_spice.py build/syn/maytap_ctrl.json $@
 
 build: design netlists syn
+
+# first integrator drawn by script; Magic writes the generated cells beside it
+layout: build/layout/maytap_int1.gds
+build/layout/maytap_int1.gds: layout/maytap_int1.tcl build/design/maytap_units.spice
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/maytap_int1.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	@grep "^layout:" build/layout/magic.log
+	test -s $@
 
 test: $(VENV)/.done design
 	$(PY) -m pytest -q tests
