@@ -44,8 +44,8 @@ set reset_size {2 4 2}
 set inverter_size {0.42 0.84}
 
 # routing pitches and margins (um)
-set track_pitch 0.7
-set lane_pitch 0.65
+set track_pitch 0.75
+set lane_pitch 0.75
 set device_gap 1.5
 set row_gap 1.6
 
@@ -642,14 +642,14 @@ foreach net $order {
     set xs [lsort -integer $reach($net)]
     set x1 [expr {[lindex $xs 0] - 60}]
     set x2 [expr {[lindex $xs end] + 60}]
-    rect metal3 $x1 [expr {$track($net) - 30}] $x2 [expr {$track($net) + 30}]
+    rect metal3 $x1 [expr {$track($net) - 42}] $x2 [expr {$track($net) + 42}]
     set start($net) $x1
 }
 
 # ports on their tracks, in the schematic's order
 set number 1
 foreach net $ports {
-    box $start($net) [expr {$track($net) - 30}] [expr {$start($net) + 60}] [expr {$track($net) + 30}]
+    box $start($net) [expr {$track($net) - 42}] [expr {$start($net) + 60}] [expr {$track($net) + 42}]
     label $net c metal3
     port make $number
     incr number
