@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := maytap_ota maytap_comp maytap_clkgen maytap_bias maytap_capnet1 maytap_capnet2
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DESIGN := build/design/maytap_design.json build/design/maytap_units.spice build/design/maytap_enables.svh build/design/maytap_params.spice
+DESIGN := build/design/maytap_design.json build/design/maytap_units.spice build/design/maytap_units_drawn.spice build/design/maytap_enables.svh build/design/maytap_params.spice
 SEL ?= 0
 
 .PHONY: all venv design netlists syn build layout picture test sim check dev lock clean

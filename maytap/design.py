@@ -306,14 +306,16 @@ def trim_table(ci1):
     return [nominal / integrating_units(ci1, code) for code in range(2 ** TRIM_BITS)]
 
 
-def units_netlist(design):
+def units_netlist(design, estimates=True):
     """One subcircuit per array segment, a separate instance per unit for mismatch."""
     lines = ["* MAYTAP capacitor arrays, written by maytap/design.py; do not edit", ""]
+    if not estimates:
+        lines[0] = "* MAYTAP capacitor arrays as drawn, without estimated parasitics, written by maytap/design.py; do not edit"
     def array(name, count, side=UNIT_SIDE_UM, capacitance=UNIT_F):
         lines.append(f".subckt maytap_{name} top bottom vss")
         for index in range(count):
             lines.append(f"XC{index} top bottom sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g} MF=1 m=1")
-        if count:
+        if count and estimates:
             parasitic = BOTTOM_PLATE_FRACTION * count * capacitance
             lines.append(f"Cbottom bottom vss {parasitic * 1e15:.4g}f $ estimated bottom-plate parasitic")
         lines.append(f".ends maytap_{name}")
@@ -378,6 +380,7 @@ def main():
     design = build()
     (out / "maytap_design.json").write_text(json.dumps(design, indent=1) + "\n")
     (out / "maytap_units.spice").write_text(units_netlist(design))
+    (out / "maytap_units_drawn.spice").write_text(units_netlist(design, estimates=False))
     (out / "maytap_enables.svh").write_text(enables_header(design))
     (out / "maytap_params.spice").write_text(bench_parameters(design))
 

@@ -15,12 +15,6 @@ xcap vdd vss vcm vcmi refp refn inp inn x2p x2n vgp vgn x1p x1n p1 p2 p1d p1db p
 * the amplifier outputs leave as o1p and o1n and join x1p and x1n one level up, so a bench can break the loop
 xota vdd vss ib vcm p1 p1b p2 p2b vgn vgp o1p o1n maytap_ota
 
-* estimated wire loads
-cwvgp vgp vss 8f
-cwvgn vgn vss 8f
-cwx1p x1p vss 25f
-cwx1n x1n vss 25f
-cwo1p o1p vss 5f
-cwo1n o1n vss 5f
+* The cell is drawn, so it carries no estimated wire loads; its extracted netlist holds the real ones.
 
 .ends maytap_int1
