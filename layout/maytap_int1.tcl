@@ -89,6 +89,10 @@ proc via2 {x y} {
     rect metal2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
     rect metal3 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
 }
+proc via4 {x y} {
+    rect via4 [expr {$x - 59}] [expr {$y - 59}] [expr {$x + 59}] [expr {$y + 59}]
+    rect metal5 [expr {$x - 160}] [expr {$y - 160}] [expr {$x + 160}] [expr {$y + 160}]
+}
 proc via3 {x y} {
     rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
     rect metal3 [expr {$x - 42}] [expr {$y - 42}] [expr {$x + 42}] [expr {$y + 42}]
@@ -601,6 +605,8 @@ foreach slot $slots {
     set cy [expr {$oy + $cy}]
     if {![llength $nets]} {
         rect metal4 $cx [expr {$cy - 30}] [expr {$ox + $tx}] [expr {$cy + 30}]
+        via4 $cx $cy
+        set dummy($i,$j) [list $cx $cy]
         continue
     }
     lassign $nets upper lower
@@ -612,6 +618,26 @@ foreach slot $slots {
     rect metal2 [expr {$lane - 26}] [expr {$cy - 26}] $vx [expr {$cy + 26}]
     lappend drops [list $lower $lane $cy m2]
 }
+
+# Tie the dummies to vss on a metal-5 ring, so that none floats in the extracted netlist. An inner
+# spare reaches the ring over its own column.
+lassign $dummy(-1,-1) ring_left ring_bottom
+lassign $dummy($columns,$rows) ring_right ring_top
+foreach y [list $ring_bottom $ring_top] {rect metal5 [expr {$ring_left - 160}] [expr {$y - 160}] [expr {$ring_right + 160}] [expr {$y + 160}]}
+foreach x [list $ring_left $ring_right] {rect metal5 [expr {$x - 160}] [expr {$ring_bottom - 160}] [expr {$x + 160}] [expr {$ring_top + 160}]}
+foreach {position centre} [array get dummy] {
+    lassign [split $position ,] i j
+    if {$i < 0 || $i >= $columns || $j < 0 || $j >= $rows} continue
+    lassign $centre x y
+    set ring [expr {$j < $rows / 2 ? $ring_bottom : $ring_top}]
+    rect metal5 [expr {$x - 160}] $y [expr {$x + 160}] $ring
+}
+set ty $track(vss)
+rect metal5 [expr {$ring_left - 160}] $ty [expr {$ring_left + 160}] $ring_bottom
+via4 $ring_left $ty
+via3 $ring_left $ty
+rect metal4 [expr {$ring_left - 118}] [expr {$ty - 118}] [expr {$ring_left + 118}] [expr {$ty + 118}]
+lappend reach(vss) $ring_left
 
 # wires from every terminal to its track
 foreach terminal $terminals {
