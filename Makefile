@@ -1,6 +1,7 @@
 # MAYTAP build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -48,6 +49,11 @@ build/layout/maytap_int1.gds: layout/maytap_int1.tcl build/design/maytap_units.s
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/maytap_int1.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	@grep "^layout:" build/layout/magic.log
 	test -s $@
+
+# picture of the first integrator for the design notes
+picture: doc/maytap_int1_layout.png
+doc/maytap_int1_layout.png: build/layout/maytap_int1.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 test: $(VENV)/.done design
 	$(PY) -m pytest -q tests
