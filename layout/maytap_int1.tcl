@@ -90,7 +90,7 @@ proc via2 {x y} {
     rect metal3 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
 }
 proc via4 {x y} {
-    rect via4 [expr {$x - 59}] [expr {$y - 59}] [expr {$x + 59}] [expr {$y + 59}]
+    rect via4 [expr {$x - 118}] [expr {$y - 118}] [expr {$x + 118}] [expr {$y + 118}]
     rect metal5 [expr {$x - 160}] [expr {$y - 160}] [expr {$x + 160}] [expr {$y + 160}]
 }
 proc via3 {x y} {
