@@ -347,6 +347,20 @@ proc amplifier_devices {} {
     }
 }
 
+# keep the switches on the summing nodes next to the amplifier, so the summing-node tracks stay short
+proc innermost {list} {
+    set outer {}
+    set inner {}
+    foreach device $list {
+        if {[string match *_sum [dict get $device name]] || [dict get $device name] eq "reset_vg"} {
+            lappend inner $device
+        } else {
+            lappend outer $device
+        }
+    }
+    return [concat $outer $inner]
+}
+
 # list the row: p network, amplifier, n network mirrored
 set devices {}
 inverters {en_a1_0 en_a1_1 en_a1_2 en_a1_3 en_cb_0 en_cb_1 en_cb_2 en_cb_3}
@@ -354,7 +368,7 @@ network_side p
 lassign $reset_size wn wp wvg
 fet reset_x1n nfet_01v8_lvt $wn 0.15 1 x1p rst x1n vss
 fet reset_vg nfet_01v8 $wvg 0.15 1 vgp rst vgn vss
-set left $devices
+set left [innermost $devices]
 
 set devices {}
 amplifier_devices
@@ -364,7 +378,7 @@ set devices {}
 inverters {en_b1_0 en_b1_1 en_b1_2 en_b1_3 trim_0 trim_1 trim_2 trim_3 trim_4 rst}
 network_side n
 fet reset_x1p pfet_01v8_lvt $wp 0.35 1 x1p rstb x1n vdd
-set right [lreverse $devices]
+set right [lreverse [innermost $devices]]
 
 # capacitor units of the grid: array name, top net, bottom net for each side
 set grid_arrays {}
@@ -556,7 +570,8 @@ for {set j 0} {$j < $rows} {incr j} {
     foreach i [list -1 $columns] {lappend slots [list [list $i $j] $unit_cell {}]}
 }
 
-# bus tracks: grid bottoms nearest the grid, then grid tops and the summing nodes, clocks and controls last
+# bus tracks: grid bottoms nearest the grid, then grid tops and the summing nodes between quiet tracks,
+# clocks and controls last
 set controls {}
 foreach net [lrange $ports 15 end] {lappend controls $net}
 foreach net {rst en_a1_0 en_a1_1 en_a1_2 en_a1_3 en_b1_0 en_b1_1 en_b1_2 en_b1_3 en_cb_0 en_cb_1 en_cb_2 en_cb_3 trim_0 trim_1 trim_2 trim_3 trim_4} {
@@ -571,7 +586,7 @@ foreach slot $slots {
     set nets [lindex $slot 2]
     if {[llength $nets] && [lindex $nets 0] ni {vgp vgn} && [lsearch $order [lindex $nets 0]] < 0} {lappend order [lindex $nets 0]}
 }
-lappend order vcmi vgp vgn
+lappend order vss vgp vcmi vgn vdd
 foreach terminal $terminals {
     set net [lindex $terminal 0]
     if {[lsearch $order $net] < 0 && [lsearch $controls $net] < 0} {lappend order $net}
