@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := maytap_ota maytap_comp maytap_clkgen maytap_bias maytap_capnet1 maytap_capnet2
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.sub.spice)
 DESIGN := build/design/maytap_design.json build/design/maytap_units.spice build/design/maytap_units_drawn.spice build/design/maytap_enables.svh build/design/maytap_params.spice
 SEL ?= 0
 
@@ -32,6 +32,11 @@ build/netlist/%.spice: xschem/%.sch xschem/*.sym xschem/xschemrc
 	mkdir -p build/netlist build/xschem_home/.xschem
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist $<
 	test -s $@
+
+# the same cells as subcircuits, for decks that load a cell that signoff does not supply
+build/netlist/%.sub.spice: build/netlist/%.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+ /+ /' $< > $@
+	grep -q '^\.ends' $@
 
 # control logic, synthesised to kit cells
 syn: build/syn/maytap_ctrl.spice

@@ -1,7 +1,14 @@
 MAYTAP first integrator loop gain, extracted layout
 .include ../build/design/maytap_params.spice
-.include ../spice/maytap_int2.spice
 .include static_pins.spice
+
+* The load stays schematic, so the deck loads it itself: bias, integrator 2 and the quantizer.
+.include ../spice/maytap_int2.spice
+.include ../build/netlist/maytap_ota.sub.spice
+.include ../build/netlist/maytap_capnet2.sub.spice
+.include ../build/netlist/maytap_bias.sub.spice
+.include ../build/netlist/maytap_comp.sub.spice
+.include ../build/design/maytap_units.spice
 
 .param sel=0
 .param code=16
