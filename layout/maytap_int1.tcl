@@ -37,9 +37,11 @@ set switch_size {
     ca1  {1.5 1.5 3 6}
     cb   {5   3   8 16}
     cb1  {0.5 0.5 1 2}
-    kick {1.5 0   2 4}
-    trim {0   0   1 2}
+    kick {1.5 -   2 4}
+    trim {-   -   1 2}
 }
+
+# reset switches: output pair (n, p), summing nodes
 set reset_size {2 4 2}
 set inverter_size {0.42 0.84}
 
@@ -114,6 +116,10 @@ proc device_cell {kind args} {
     set key [list $kind {*}$args]
     if {[dict exists $cells $key]} {return [dict get $cells $key]}
     set options {}
+
+    # Gates are contacted on top only, so sources and drains can leave on metal 2 clear of them, and
+    # the ring sides get metal 1 for the body tie. The MIM generator refuses a side under 2 um, but
+    # the trim units are 1.43 um and capm.1 allows 1 um.
     if {[string match *fet* $kind]} {set options {botc 0 viagl 100 viagr 100}}
     if {[string match res_high* $kind]} {set options {viagl 100 viagr 100}}
     if {[string match cap_mim* $kind]} {set options {wmin 1.0 lmin 1.0}}
@@ -138,36 +144,23 @@ proc pieces {file layers} {
         }
     }
     close $handle
-    set groups {}
-    foreach r $rects {
-        set merged $r
-        set rest {}
-        foreach g $groups {
-            lassign $g gx1 gy1 gx2 gy2
-            lassign $merged x1 y1 x2 y2
-            if {$x1 <= $gx2 && $gx1 <= $x2 && $y1 <= $gy2 && $gy1 <= $y2} {
-                set merged [list [expr {min($x1,$gx1)}] [expr {min($y1,$gy1)}] [expr {max($x2,$gx2)}] [expr {max($y2,$gy2)}]]
-            } else {
-                lappend rest $g
-            }
-        }
-        set groups [concat $rest [list $merged]]
-    }
-    # merge again until no two pieces touch
+
+    # merge until no two pieces touch
+    set groups $rects
     set changed 1
     while {$changed} {
         set changed 0
         set out {}
         foreach g $groups {
+            lassign $g x1 y1 x2 y2
             set hit -1
             for {set i 0} {$i < [llength $out]} {incr i} {
                 lassign [lindex $out $i] ox1 oy1 ox2 oy2
-                lassign $g x1 y1 x2 y2
                 if {$x1 <= $ox2 && $ox1 <= $x2 && $y1 <= $oy2 && $oy1 <= $y2} {set hit $i; break}
             }
-            if {$hit < 0} {lappend out $g} else {
-                lassign [lindex $out $hit] ox1 oy1 ox2 oy2
-                lassign $g x1 y1 x2 y2
+            if {$hit < 0} {
+                lappend out $g
+            } else {
                 lset out $hit [list [expr {min($x1,$ox1)}] [expr {min($y1,$oy1)}] [expr {max($x2,$ox2)}] [expr {max($y2,$oy2)}]]
                 set changed 1
             }
@@ -411,10 +404,10 @@ dict for {key definition} $cells {
     delete
 }
 
-# terminals of a placed device as {net x y}, with the metal that brings each one to a via1 or via2
+# place a device with its lower left corner at x y and list its terminals as {net x y layer}
 set terminals {}
 set row_top 0
-proc place {device x y {anchor ""}} {
+proc place {device x y} {
     global geometry terminals row_top
     set definition [dict get $device cell]
     set shape [dict get $geometry $definition]
@@ -464,6 +457,8 @@ proc place {device x y {anchor ""}} {
             lappend terminals [list $lower [expr {$ox + $vx}] [expr {$oy + $cy}] m2]
         }
         res {
+            # Both ends sit on one column, so the lower end's stub steps aside to clear the upper via.
+            # Each via stays on the end's outer edge, off the resistor body.
             lassign $nets first second body
             lassign [dict get $shape ends] low high
             lassign [centre $high] hx hy
