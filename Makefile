@@ -69,8 +69,9 @@ sim: build
 	$(PY) benches/spectrum.py --sel $(SEL) --out build/sim
 
 # what CI runs
-check: build test
+check: build layout test
 	signoff run signoff/maytap.toml
+	signoff run signoff/maytap_int1.toml
 	@echo "== signoff/pending"; cat signoff/pending
 
 # one block testbench at one corner, e.g. make dev BENCH=maytap_comp_tb CORNER=ss_cold

@@ -174,3 +174,106 @@ Supply rejection across mismatch under the limit (open)
     cancelled, ramped to 0.333 V, outside the bench's 0.3 V window. It is not merged. Next are a longer settling
     before the record, a bench that fits against a run with no ripple, and a lower offset of integrator 1
     (its current sinks run in weak inversion).
+
+First integrator layout
+-----------------------
+
+The first integrator is drawn by layout/maytap_int1.tcl (``make layout``) from the kit's device generators.
+Every transistor sits in one row with its own guard ring, the p network on the left, the amplifier about the
+axis and the n network mirrored on the right. Above the row, a bus holds one metal-3 track for each net, and
+every terminal reaches its track on a metal-2 stub. The capacitor units stand above the bus in one grid of 20
+by 12 units inside a ring of dummies tied to vss. Each array shares the grid with its other half in quads
+about the centre, so both halves of every array have the grid centre as their centroid, and the trim units
+sit in the ring of cells around Ci1. Each unit leaves on its own lane to the left of its column: the top plate
+on metal 4 and the bottom plate on metal 2 through a via inside its metal 3. The summing nodes run between the
+vss, vcmi and vdd tracks, and the clocks and control lines take the bottom of the bus.
+
+.. figure:: maytap_int1_layout.png
+
+   maytap_int1 as drawn by make picture from the layout of 1d945ca, 1254 by 232 um.
+
+Trim units below the generator's minimum side
+    The kit's MIM generator refuses a side under 2 um, and the trim units are 1.43 um (scratch trial of the
+    generator in Magic). The script passes wmin and lmin of 1 um, which capm.1 allows, and both DRC decks pass.
+
+Tie resistor shorted by its own stubs
+    The first draft matched everything but the metal-1 tie resistor, whose two ends were on one net, so ctrl and
+    cmfb were shorted (signoff extract of the draft before 5da117b). The resistor's ends were taken in the order
+    of the generator's file, so the stub of the lower end ran up through the via of the upper one. The ends are
+    now sorted by height and the lower end's stub steps aside.
+
+Spacing between via pads of one net
+    5da117b failed both DRC decks with 746 metal-3 and 534 metal-4 spacing errors in KLayout (signoff run --only
+    drc of 5da117b). The via pads were wider than the 0.3 um tracks and lanes, so two stubs of one net on one
+    track left a notch under the minimum space. The tracks are now as wide as the via pads (0.42 um) on a 0.75
+    um pitch, and the lanes are on a 0.75 um pitch, so that two via-3 pads of one net on one track keep their
+    space. fc17dd1 passes both decks.
+
+Estimated loads in the schematic of a drawn cell
+    LVS refused the schematic because it held 38 ideal capacitors, the estimated bottom-plate parasitics of the
+    arrays and the wire loads of maytap_int1 (signoff run --only lvs of fc17dd1). The design script now also
+    writes maytap_units_drawn.spice, the same arrays without estimates, for the drawn cell, and
+    spice/maytap_int1.spice has lost its wire loads. The benches that still take the schematic of integrator 1
+    now see no wire estimate on it until they take its extracted netlist.
+
+Floating dummy units in the extracted netlist
+    The first loop bench on the extracted cell found singular matrices, and gmin and source stepping failed,
+    because the dummies had their plates shorted but tied to nothing (signoff sim of be5e595 with the first
+    int1_loop deck, 347 s of CPU). They are now tied to vss on a metal-5 ring. That ring still floated in 3692ee1,
+    because via 4 was drawn at half the kit's minimum of 1.18 um and Magic wrote no cut, while neither DRC deck
+    flagged it. From 74b729d the bench runs cleanly in 62 s of CPU at tt.
+
+Loop row judged on the schematic
+    With the bias, the second integrator and the quantizer listed as cells of the configuration, signoff judged
+    the phase-margin row as met on the schematic only, because those cells have no layout (signoff run of
+    1d945ca). The bench now loads them as subcircuits of its own, which make netlists writes as
+    build/netlist/CELL.sub.spice, and the row is judged on the extracted first integrator.
+
+Summing nodes loaded by their lanes (open)
+    The extracted summing nodes carry 622 fF (vgp) and 671 fF (vgn) of wiring against the schematic's estimate
+    of 8 fF, 109 fF of it between the two, and the outputs 235 fF (o1p) and 215 fF (o1n) against 5 fF (signoff
+    run of bf83b29, extracted). Most of it is the metal-4 lanes of the 58 Ci1 and trim units on each side, which
+    run side by side down the grid and the bus. Moving the summing-node switches next to the amplifier and
+    running the summing nodes between quiet tracks cut the coupling between them from 148 to 109 fF (signoff
+    extract of 74b729d and 1d945ca). Doubling the lane pitch cut it to 78 fF but raised the total, because the
+    wider grid lengthened every track (scratch build). The parasitic lowers the feedback factor, which raises
+    the margin, but it slows settling and adds to the gain error. The next step is to give the summing-node
+    units shared lanes, hopping the other lanes on metal 5.
+
+Extracted arrays
+~~~~~~~~~~~~~~~~
+
+The table compares each array of the p side in the extracted netlist (signoff run of bf83b29, capacitance
+only) with the schematic. Every unit adds about 3 fF of metal 4 over metal 3 between its own plates, 6.0 to
+6.4% of a 50 fF unit, so the ratios of the unit arrays hold within 0.3% of Ci1, except the single-unit b1
+segment 2 at 0.8%. The n side agrees within 0.2%. The trim units are much smaller than their lanes, which add
+1.5 to 2.1 fF to a 5 fF unit, so the trim steps are no longer binary: code 16 adds 93 fF, not 80 fF, and the
+least significant bit is 6.8 fF. Ci1 with the trim at code 16 grows 0.6% more than the other arrays, which the
+trim corrects.
+
+=============== ===== ================ ================ ====================
+Array           Units Schematic (fF)   Extracted (fF)   Ratio to Ci1 (%)
+=============== ===== ================ ================ ====================
+Ci1             27    1350.0           1434.6           0.00
+kick            10    500.0            530.0            -0.25
+a1 segment 1    7     350.0            371.5            -0.11
+a1 segment 2    2     100.0            106.2            -0.09
+B segment 1     14    700.0            741.9            -0.26
+B segment 2     9     450.0            477.8            -0.09
+B segment 3     6     300.0            318.2            -0.19
+B segment 4     10    500.0            531.5            0.03
+b1 segment 1    1     50.0             53.2             0.16
+b1 segment 2    1     50.0             53.6             0.80
+b1 segment 3    1     50.0             53.2             0.06
+trim bit 0      1     5.0              6.8              27.96
+trim bit 4      16    79.9             93.2             9.84
+=============== ===== ================ ================ ====================
+
+The extracted capacitance of each array is taken between its own top and bottom nets, the units'
+model capacitance plus the wiring between those two nets. The ratio column gives the change of each array
+against Ci1 from the schematic's ratio.
+
+The amplifier's loop in its extracted network keeps 80.34 degrees at tt, 82.32 at ss_cold and 79.97 at
+ff_hot, least in the holding phase with the differential loop (signoff run of bf83b29, extracted). The
+schematic bench gives the same amplifier 68.79 degrees there at tt (signoff sim of bf83b29's ota bench,
+schematic), so the extra margin is the summing-node load above.

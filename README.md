@@ -48,13 +48,14 @@ CI-4afa9c2 took 6628 s of wall time on 8 cores (45068 s of CPU). One whole-modul
 
 ## Using it
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Yosys and `signoff` on the path. Two commands cover
+You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Yosys, Magic and `signoff` on the path. These commands cover
 normal use:
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds everything and runs the whole modulator at the typical corner with a -6 dBFS tone at the notch of `SEL` (default 0); the bitstream spectrum is written to build/sim |
-| `make check` | what CI runs: builds everything from source, runs the unit tests, runs `signoff run signoff/maytap.toml` whole and prints signoff/pending |
+| `make check` | what CI runs: builds everything from source, draws the first integrator, runs the unit tests, runs `signoff run signoff/maytap.toml` and `signoff run signoff/maytap_int1.toml` whole and prints signoff/pending |
+| `make layout` | draws the first integrator with Magic into build/layout/maytap_int1.gds; `make picture` redraws doc/maytap_int1_layout.png from it with KLayout's Python module (`PYTHON_EXE`) |
 
 Both create the Python environment in `.venv` on first use (NumPy, pytest, Matplotlib from PyPI).
 
@@ -85,6 +86,7 @@ only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the verdi
 | maytap_bias | xschem/maytap_bias.sch | benches/startup.sp |
 | maytap_capnet1, maytap_capnet2 | xschem/maytap_capnet1.sch, xschem/maytap_capnet2.sch | benches/dev/maytap_capnet_tb.sp |
 | maytap_int1, maytap_int2 | spice/maytap_int1.spice, spice/maytap_int2.spice | benches/psr.sp |
+| maytap_int1 layout | layout/maytap_int1.tcl, drawn by `make layout` into build/layout; signoff/maytap_int1.toml | benches/int1_loop.sp |
 | maytap | spice/maytap.spice | benches/modulator.sp, benches/ringdown.py |
 | maytap_ctrl | rtl/maytap_ctrl.sv, synthesised by syn/maytap_ctrl.tcl | in every whole-modulator bench |
 
