@@ -565,14 +565,15 @@ for {set j 0} {$j < $rows} {incr j} {
     foreach i [list -1 $columns] {lappend slots [list [list $i $j] $unit_cell {}]}
 }
 
-# bus tracks: grid bottoms nearest the grid, then grid tops and the summing nodes between quiet tracks,
-# clocks and controls last
+# Bus tracks, from the grid down: the summing nodes' grid tracks about vcmi, the grid bottoms and tops,
+# the summing nodes' device tracks, the rest, and the clocks and controls last. Each summing node has
+# two tracks, so that neither its grid lanes nor its device stubs cross the whole bus.
 set controls {}
 foreach net [lrange $ports 15 end] {lappend controls $net}
 foreach net {rst en_a1_0 en_a1_1 en_a1_2 en_a1_3 en_b1_0 en_b1_1 en_b1_2 en_b1_3 en_cb_0 en_cb_1 en_cb_2 en_cb_3 trim_0 trim_1 trim_2 trim_3 trim_4} {
     lappend controls ${net}b
 }
-set order {}
+set order {vgp.grid vcmi vgn.grid}
 foreach slot $slots {
     set nets [lindex $slot 2]
     if {[llength $nets] && [lsearch $order [lindex $nets 1]] < 0} {lappend order [lindex $nets 1]}
@@ -581,7 +582,7 @@ foreach slot $slots {
     set nets [lindex $slot 2]
     if {[llength $nets] && [lindex $nets 0] ni {vgp vgn} && [lsearch $order [lindex $nets 0]] < 0} {lappend order [lindex $nets 0]}
 }
-lappend order vss vgp vcmi vgn vdd
+lappend order vgp vdd vgn
 foreach terminal $terminals {
     set net [lindex $terminal 0]
     if {[lsearch $order $net] < 0 && [lsearch $controls $net] < 0} {lappend order $net}
@@ -664,6 +665,7 @@ foreach terminal $terminals {
 }
 foreach drop $drops {
     lassign $drop net x y layer
+    if {$net in {vgp vgn}} {set net $net.grid}
     set ty $track($net)
     if {$layer eq "m2"} {
         rect metal2 [expr {$x - 26}] $ty [expr {$x + 26}] [expr {$y + 26}]
@@ -673,6 +675,15 @@ foreach drop $drops {
         via3 $x $ty
     }
     lappend reach($net) $x
+}
+# join the two tracks of each summing node beside the grid, where no stub runs
+foreach {net side} {vgp -1 vgn 1} {
+    set x [expr {$side * ($edge - [nm 2])}]
+    rect metal2 [expr {$x - 26}] $track($net) [expr {$x + 26}] $track($net.grid)
+    via2 $x $track($net)
+    via2 $x $track($net.grid)
+    lappend reach($net) $x
+    lappend reach($net.grid) $x
 }
 foreach net $order {
     set xs [lsort -integer $reach($net)]
