@@ -606,25 +606,28 @@ foreach slot $slots {
     lassign [dict get $shape plate] qx1 qy1 qx2 qy2
     set x [expr {round(($i - ($columns - 1) / 2.0) * $pitch_x)}]
     set y [expr {$grid_bottom + ($j + 1) * $pitch_y + ($py2 - $py1) / 2}]
-    set ox [expr {$x - ($qx1 + $qx2) / 2}]
+
+    # flip the right half, so that its units and lanes mirror the left half's
+    set flip [expr {$i >= $columns / 2 ? -1 : 1}]
+    set ox [expr {$x - $flip * ($qx1 + $qx2) / 2}]
     set oy [expr {$y - ($qy1 + $qy2) / 2}]
     box 0 0 0 0
-    getcell $cell child 0 0 parent $ox $oy
+    getcell $cell {*}[expr {$flip < 0 ? "h" : ""}] child 0 0 parent $ox $oy
     lassign [centre [dict get $shape capm]] cx cy
     lassign [centre [dict get $shape tab]] tx ty
-    set cx [expr {$ox + $cx}]
+    set cx [expr {$ox + $flip * $cx}]
     set cy [expr {$oy + $cy}]
     if {![llength $nets]} {
-        rect metal4 $cx [expr {$cy - 30}] [expr {$ox + $tx}] [expr {$cy + 30}]
+        rect metal4 $cx [expr {$cy - 30}] [expr {$ox + $flip * $tx}] [expr {$cy + 30}]
         via4 $cx $cy
         set dummy($i,$j) [list $cx $cy]
         continue
     }
     lassign $nets upper lower
-    set lane [expr {$x - ($px2 - $px1) / 2 - [nm 0.8] - $j * [nm $lane_pitch]}]
+    set lane [expr {$x - $flip * (($px2 - $px1) / 2 + [nm 0.8] + $j * [nm $lane_pitch])}]
     rect metal4 [expr {$lane - 30}] [expr {$cy - 30}] $cx [expr {$cy + 30}]
     lappend drops [list $upper $lane $cy m4]
-    set vx [expr {$ox + ([lindex [dict get $shape capm] 2] + [lindex [dict get $shape tab] 0]) / 2}]
+    set vx [expr {$ox + $flip * ([lindex [dict get $shape capm] 2] + [lindex [dict get $shape tab] 0]) / 2}]
     via2 $vx $cy
     rect metal2 [expr {$lane - 26}] [expr {$cy - 26}] $vx [expr {$cy + 26}]
     lappend drops [list $lower $lane $cy m2]
