@@ -407,15 +407,15 @@ dict for {key definition} $cells {
 # place a device with its lower left corner at x y and list its terminals as {net x y layer}
 set terminals {}
 set row_top 0
-proc place {device x y} {
+proc place {device x y {flip 1}} {
     global geometry terminals row_top
     set definition [dict get $device cell]
     set shape [dict get $geometry $definition]
     lassign [dict get $shape extent] ex1 ey1 ex2 ey2
-    set ox [expr {$x - $ex1}]
+    set ox [expr {$flip > 0 ? $x - $ex1 : $x + $ex2}]
     set oy [expr {$y - $ey1}]
     box 0 0 0 0
-    getcell $definition child 0 0 parent $ox $oy
+    getcell $definition {*}[expr {$flip < 0 ? "h" : ""}] child 0 0 parent $ox $oy
     identify [dict get $device name]
     set nets [dict get $device nets]
     set top [expr {$oy + $ey2}]
@@ -423,13 +423,13 @@ proc place {device x y} {
         fet {
             lassign $nets drain gate source body
             lassign [centre [lindex [dict get $shape ring] 0]] rx ry
-            via1 [expr {$ox + $rx}] [expr {$oy + $ry}]
-            lappend terminals [list $body [expr {$ox + $rx}] [expr {$oy + $ry}] m2]
+            via1 [expr {$ox + $flip * $rx}] [expr {$oy + $ry}]
+            lappend terminals [list $body [expr {$ox + $flip * $rx}] [expr {$oy + $ry}] m2]
             set index 0
             foreach strip [dict get $shape strips] {
                 lassign [centre $strip] sx sy
-                via1 [expr {$ox + $sx}] [expr {$oy + $sy}]
-                lappend terminals [list [expr {$index % 2 ? $drain : $source}] [expr {$ox + $sx}] [expr {$oy + $sy}] m2]
+                via1 [expr {$ox + $flip * $sx}] [expr {$oy + $sy}]
+                lappend terminals [list [expr {$index % 2 ? $drain : $source}] [expr {$ox + $flip * $sx}] [expr {$oy + $sy}] m2]
                 incr index
             }
 
@@ -437,13 +437,13 @@ proc place {device x y} {
             set gates [dict get $shape gates]
             lassign [lindex $gates 0] gx1 gy1
             lassign [lindex $gates end] - - gx2 gy2
-            rect metal1 [expr {$ox + $gx1}] [expr {$oy + $gy1}] [expr {$ox + $gx2}] [expr {$oy + $gy2}]
+            rect metal1 [expr {$ox + $flip * $gx1}] [expr {$oy + $gy1}] [expr {$ox + $flip * $gx2}] [expr {$oy + $gy2}]
             set riser [lindex [centre [lindex $gates end]] 0]
             set last [lindex [centre [lindex [dict get $shape strips] end]] 0]
             set jog [expr {$oy + [dict get $shape ring_top] + 80}]
-            set gx [expr {$ox + $last + 90}]
-            rect metal1 [expr {$ox + $riser - 23}] [expr {$oy + $gy1}] [expr {$ox + $riser + 23}] [expr {$jog + 30}]
-            rect metal1 [expr {$ox + $riser - 23}] [expr {$jog - 30}] [expr {$gx + 26}] [expr {$jog + 30}]
+            set gx [expr {$ox + $flip * ($last + 90)}]
+            rect metal1 [expr {$ox + $flip * $riser - 23}] [expr {$oy + $gy1}] [expr {$ox + $flip * $riser + 23}] [expr {$jog + 30}]
+            rect metal1 [expr {$ox + $flip * ($riser - 23)}] [expr {$jog - 30}] [expr {$gx + $flip * 26}] [expr {$jog + 30}]
             via1 $gx $jog
             lappend terminals [list $gate $gx $jog m2]
             set top [expr {max($top, $jog + 40)}]
@@ -451,10 +451,10 @@ proc place {device x y} {
         cap {
             lassign $nets upper lower
             lassign [centre [dict get $shape capm]] cx cy
-            lappend terminals [list $upper [expr {$ox + $cx}] [expr {$oy + $cy}] m4]
+            lappend terminals [list $upper [expr {$ox + $flip * $cx}] [expr {$oy + $cy}] m4]
             set vx [expr {([lindex [dict get $shape capm] 2] + [lindex [dict get $shape tab] 0]) / 2}]
-            via2 [expr {$ox + $vx}] [expr {$oy + $cy}]
-            lappend terminals [list $lower [expr {$ox + $vx}] [expr {$oy + $cy}] m2]
+            via2 [expr {$ox + $flip * $vx}] [expr {$oy + $cy}]
+            lappend terminals [list $lower [expr {$ox + $flip * $vx}] [expr {$oy + $cy}] m2]
         }
         res {
             # Both ends sit on one column, so the lower end's stub steps aside to clear the upper via.
@@ -463,17 +463,17 @@ proc place {device x y} {
             lassign [dict get $shape ends] low high
             lassign [centre $high] hx hy
             set hy [expr {min($hy, [lindex $high 3] - 21)}]
-            via1 [expr {$ox + $hx}] [expr {$oy + $hy}]
-            lappend terminals [list $second [expr {$ox + $hx}] [expr {$oy + $hy}] m2]
+            via1 [expr {$ox + $flip * $hx}] [expr {$oy + $hy}]
+            lappend terminals [list $second [expr {$ox + $flip * $hx}] [expr {$oy + $hy}] m2]
             lassign [centre $low] lx ly
             set ly [expr {max($ly, [lindex $low 1] + 21)}]
-            via1 [expr {$ox + $lx}] [expr {$oy + $ly}]
-            rect metal2 [expr {$ox + $lx - 26}] [expr {$oy + $ly - 26}] [expr {$ox + $lx + 116}] [expr {$oy + $ly + 26}]
-            lappend terminals [list $first [expr {$ox + $lx + 90}] [expr {$oy + $ly}] m2]
+            via1 [expr {$ox + $flip * $lx}] [expr {$oy + $ly}]
+            rect metal2 [expr {$ox + $flip * ($lx - 26)}] [expr {$oy + $ly - 26}] [expr {$ox + $flip * ($lx + 116)}] [expr {$oy + $ly + 26}]
+            lappend terminals [list $first [expr {$ox + $flip * ($lx + 90)}] [expr {$oy + $ly}] m2]
             if {$body ne ""} {
                 lassign [centre [lindex [dict get $shape ring] 0]] rx ry
-                via1 [expr {$ox + $rx}] [expr {$oy + $ry}]
-                lappend terminals [list $body [expr {$ox + $rx}] [expr {$oy + $ry}] m2]
+                via1 [expr {$ox + $flip * $rx}] [expr {$oy + $ry}]
+                lappend terminals [list $body [expr {$ox + $flip * $rx}] [expr {$oy + $ry}] m2]
             }
         }
     }
@@ -481,14 +481,19 @@ proc place {device x y} {
     return [expr {$ex2 - $ex1}]
 }
 
-# place the amplifier about the axis
+# place the amplifier about the axis, its right half flipped
 set widths 0
 foreach device $middle {
     set extent [dict get $geometry [dict get $device cell] extent]
     incr widths [expr {[lindex $extent 2] - [lindex $extent 0] + [nm $device_gap]}]
 }
 set x [expr {-$widths / 2}]
-foreach device $middle {incr x [expr {[place $device $x 0] + [nm $device_gap]}]}
+foreach device $middle {
+    set extent [dict get $geometry [dict get $device cell] extent]
+    set width [expr {[lindex $extent 2] - [lindex $extent 0]}]
+    place $device $x 0 [expr {$x + $width / 2 > 0 ? -1 : 1}]
+    incr x [expr {$width + [nm $device_gap]}]
+}
 set amplifier_edge [expr {$widths / 2}]
 
 # capacitor grid: columns and rows of the common-centroid interior
@@ -512,7 +517,7 @@ foreach device [lreverse $left] {
     incr x [expr {-[nm $device_gap]}]
 }
 set x $edge
-foreach device $right {incr x [expr {[place $device $x 0] + [nm $device_gap]}]}
+foreach device $right {incr x [expr {[place $device $x 0 -1] + [nm $device_gap]}]}
 
 # quads of grid positions, nearest the centre first
 set quads {}
@@ -565,15 +570,15 @@ for {set j 0} {$j < $rows} {incr j} {
     foreach i [list -1 $columns] {lappend slots [list [list $i $j] $unit_cell {}]}
 }
 
-# Bus tracks, from the grid down: the summing nodes' grid tracks about vcmi, the grid bottoms and tops,
-# the summing nodes' device tracks, the rest, and the clocks and controls last. Each summing node has
-# two tracks, so that neither its grid lanes nor its device stubs cross the whole bus.
+# Bus tracks, from the grid down: the summing nodes' grid tracks between the references and vcmi, the
+# grid bottoms and tops, the summing nodes' device tracks, the rest, and the clocks and controls last.
+# Each summing node has two tracks, so that neither its grid lanes nor its device stubs cross the bus.
 set controls {}
 foreach net [lrange $ports 15 end] {lappend controls $net}
 foreach net {rst en_a1_0 en_a1_1 en_a1_2 en_a1_3 en_b1_0 en_b1_1 en_b1_2 en_b1_3 en_cb_0 en_cb_1 en_cb_2 en_cb_3 trim_0 trim_1 trim_2 trim_3 trim_4} {
     lappend controls ${net}b
 }
-set order {vgp.grid vcmi vgn.grid}
+set order {refp vgp.grid vcmi vgn.grid refn}
 foreach slot $slots {
     set nets [lindex $slot 2]
     if {[llength $nets] && [lsearch $order [lindex $nets 1]] < 0} {lappend order [lindex $nets 1]}
