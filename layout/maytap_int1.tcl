@@ -501,7 +501,8 @@ set columns 20
 set rows 12
 set unit_shape [dict get $geometry $unit_cell]
 lassign [dict get $unit_shape plate] px1 py1 px2 py2
-set lane_width [expr {$rows * [nm $lane_pitch] + [nm 1.6]}]
+set top_pitch [nm 1.2]
+set lane_width [expr {max($rows * [nm $lane_pitch], 9 * $top_pitch) + [nm 1.6]}]
 set pitch_x [expr {$px2 - $px1 + $lane_width}]
 set pitch_y [expr {$py2 - $py1 + [nm $row_gap]}]
 set grid_half [expr {($columns + 2) * $pitch_x / 2}]
@@ -561,8 +562,9 @@ dict for {array sides} $grid_arrays {
         lappend slots [list $a $cell $pnets] [list $b $cell $nnets]
     }
 }
-foreach position $spare {lappend slots [list $position $unit_cell {}]}
-while {$next < [llength $quads]} {foreach position [take_quad] {lappend slots [list $position $unit_cell {}]}}
+# inner spares are tied to vcmi through lanes of their own
+foreach position $spare {lappend slots [list $position $unit_cell {vcmi vcmi}]}
+while {$next < [llength $quads]} {foreach position [take_quad] {lappend slots [list $position $unit_cell {vcmi vcmi}]}}
 for {set i -1} {$i <= $columns} {incr i} {
     foreach j [list -1 $rows] {lappend slots [list [list $i $j] $unit_cell {}]}
 }
@@ -629,28 +631,44 @@ foreach slot $slots {
         continue
     }
     lassign $nets upper lower
-    set lane [expr {$x - $flip * (($px2 - $px1) / 2 + [nm 0.8] + $j * [nm $lane_pitch])}]
-    rect metal4 [expr {$lane - 30}] [expr {$cy - 30}] $cx [expr {$cy + 30}]
-    lappend drops [list $upper $lane $cy m4]
+    set side_x [expr {$x - $flip * (($px2 - $px1) / 2 + [nm 0.8])}]
+
+    # bottom plate: via 2 inside its metal 3, then metal 2 to the lane of its row
+    set lane [expr {$side_x - $flip * $j * [nm $lane_pitch]}]
     set vx [expr {$ox + $flip * ([lindex [dict get $shape capm] 2] + [lindex [dict get $shape tab] 0]) / 2}]
     via2 $vx $cy
     rect metal2 [expr {$lane - 26}] [expr {$cy - 26}] $vx [expr {$cy + 26}]
     lappend drops [list $lower $lane $cy m2]
+
+    # Top plate: metal 4 to a via 4 beside the unit, then over the other lanes on metal 5 to the one lane
+    # of its net in this column. A via 4 over the plate would cut the MIM contact under it.
+    if {![info exists top_lane($i,$upper)]} {
+        set taken [llength [lsearch -all -glob [array names top_lane] $i,*]]
+        set top_lane($i,$upper) [expr {$side_x - $flip * ($taken + 2) * $top_pitch}]
+        set top_end($i,$upper) $cy
+    }
+    set lx $top_lane($i,$upper)
+    set top_end($i,$upper) [expr {max($top_end($i,$upper), $cy)}]
+    rect metal4 $side_x [expr {$cy - 30}] $cx [expr {$cy + 30}]
+    foreach px [list $side_x $lx] {
+        rect metal4 [expr {$px - 118}] [expr {$cy - 118}] [expr {$px + 118}] [expr {$cy + 118}]
+        via4 $px $cy
+    }
+    rect metal5 $side_x [expr {$cy - 160}] $lx [expr {$cy + 160}]
+}
+foreach key [array names top_lane] {
+    lassign [split $key ,] i net
+    if {abs($top_lane($key) - round(($i - ($columns - 1) / 2.0) * $pitch_x)) + 118 > ($px2 - $px1) / 2 + $lane_width - [nm 0.6]} {
+        error "column $i has more top-plate nets than its lanes hold"
+    }
+    lappend drops [list $net $top_lane($key) $top_end($key) m4]
 }
 
-# Tie the dummies to vss on a metal-5 ring, so that none floats in the extracted netlist. An inner
-# spare reaches the ring over its own column.
+# tie the ring of dummies to vss on metal 5, so that none floats in the extracted netlist
 lassign $dummy(-1,-1) ring_left ring_bottom
 lassign $dummy($columns,$rows) ring_right ring_top
 foreach y [list $ring_bottom $ring_top] {rect metal5 [expr {$ring_left - 160}] [expr {$y - 160}] [expr {$ring_right + 160}] [expr {$y + 160}]}
 foreach x [list $ring_left $ring_right] {rect metal5 [expr {$x - 160}] [expr {$ring_bottom - 160}] [expr {$x + 160}] [expr {$ring_top + 160}]}
-foreach {position centre} [array get dummy] {
-    lassign [split $position ,] i j
-    if {$i < 0 || $i >= $columns || $j < 0 || $j >= $rows} continue
-    lassign $centre x y
-    set ring [expr {$j < $rows / 2 ? $ring_bottom : $ring_top}]
-    rect metal5 [expr {$x - 160}] $y [expr {$x + 160}] $ring
-}
 set ty $track(vss)
 rect metal5 [expr {$ring_left - 160}] $ty [expr {$ring_left + 160}] $ring_bottom
 via4 $ring_left $ty
