@@ -340,18 +340,23 @@ proc amplifier_devices {} {
     }
 }
 
-# keep the switches on the summing nodes next to the amplifier, so the summing-node tracks stay short
+# keep the switches on the outputs and then those on the summing nodes next to the amplifier, so that
+# their tracks stay short
 proc innermost {list} {
     set outer {}
-    set inner {}
+    set output {}
+    set summing {}
     foreach device $list {
-        if {[string match *_sum [dict get $device name]] || [dict get $device name] eq "reset_vg"} {
-            lappend inner $device
+        set name [dict get $device name]
+        if {[string match *_sum $name] || $name eq "reset_vg"} {
+            lappend summing $device
+        } elseif {[string match trim* $name] || [string match reset_* $name]} {
+            lappend output $device
         } else {
             lappend outer $device
         }
     }
-    return [concat $outer $inner]
+    return [concat $outer $output $summing]
 }
 
 # list the row: p network, amplifier, n network mirrored
@@ -581,6 +586,9 @@ foreach net {rst en_a1_0 en_a1_1 en_a1_2 en_a1_3 en_b1_0 en_b1_1 en_b1_2 en_b1_3
     lappend controls ${net}b
 }
 set order {refp vgp.grid vcmi vgn.grid refn}
+foreach side {p n} {
+    foreach net [list trim${side}_b0 trim${side}_b1 trim${side}_b2 trim${side}_b3 trim${side}_b4 x1$side] {lappend order $net}
+}
 foreach slot $slots {
     set nets [lindex $slot 2]
     if {[llength $nets] && [lsearch $order [lindex $nets 1]] < 0} {lappend order [lindex $nets 1]}
