@@ -641,12 +641,20 @@ foreach slot $slots {
     lassign $nets upper lower
     set side_x [expr {$x - $flip * (($px2 - $px1) / 2 + [nm 0.8])}]
 
-    # bottom plate: via 2 inside its metal 3, then metal 2 to the lane of its row
-    set lane [expr {$side_x - $flip * $j * [nm $lane_pitch]}]
+    # bottom plate: via 2 inside its metal 3, then under the other lanes on metal 1 to the one metal-2
+    # lane of its net in this column
+    if {![info exists bottom_lane($i,$lower)]} {
+        set taken [llength [lsearch -all -glob [array names bottom_lane] $i,*]]
+        set bottom_lane($i,$lower) [expr {$side_x - $flip * $taken * [nm $lane_pitch]}]
+        set bottom_end($i,$lower) $cy
+    }
+    set lane $bottom_lane($i,$lower)
+    set bottom_end($i,$lower) [expr {max($bottom_end($i,$lower), $cy)}]
     set vx [expr {$ox + $flip * ([lindex [dict get $shape capm] 2] + [lindex [dict get $shape tab] 0]) / 2}]
     via2 $vx $cy
-    rect metal2 [expr {$lane - 26}] [expr {$cy - 26}] $vx [expr {$cy + 26}]
-    lappend drops [list $lower $lane $cy m2]
+    via1 $vx $cy
+    rect metal1 [expr {$lane - 26}] [expr {$cy - 26}] $vx [expr {$cy + 26}]
+    via1 $lane $cy
 
     # Top plate: metal 4 to a via 4 beside the unit, then over the other lanes on metal 5 to the one lane
     # of its net in this column. A via 4 over the plate would cut the MIM contact under it.
@@ -670,6 +678,10 @@ foreach key [array names top_lane] {
         error "column $i has more top-plate nets than its lanes hold"
     }
     lappend drops [list $net $top_lane($key) $top_end($key) m4]
+}
+foreach key [array names bottom_lane] {
+    lassign [split $key ,] i net
+    lappend drops [list $net $bottom_lane($key) $bottom_end($key) m2]
 }
 
 # tie the ring of dummies to vss on metal 5, so that none floats in the extracted netlist
