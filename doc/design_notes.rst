@@ -180,17 +180,19 @@ First integrator layout
 
 The first integrator is drawn by layout/maytap_int1.tcl (``make layout``) from the kit's device generators.
 Every transistor sits in one row with its own guard ring, the p network on the left, the amplifier about the
-axis and the n network mirrored on the right. Above the row, a bus holds one metal-3 track for each net, and
-every terminal reaches its track on a metal-2 stub. The capacitor units stand above the bus in one grid of 20
-by 12 units inside a ring of dummies tied to vss. Each array shares the grid with its other half in quads
-about the centre, so both halves of every array have the grid centre as their centroid, and the trim units
-sit in the ring of cells around Ci1. Each unit leaves on its own lane to the left of its column: the top plate
-on metal 4 and the bottom plate on metal 2 through a via inside its metal 3. The summing nodes run between the
-vss, vcmi and vdd tracks, and the clocks and control lines take the bottom of the bus.
+axis and the n network on the right, mirrored. The switches on the summing nodes stand next to the
+amplifier, and the trim and reset switches next to them. Above the row, a bus holds one metal-3 track for each
+net, two for each summing node, and every terminal reaches its track on a metal-2 stub. The capacitor units
+stand above the bus in one grid of 20 by 12 units inside a ring of dummies tied to vss. Each array shares the
+grid with its other half in quads about the centre, so both halves of every array have the grid centre as
+their centroid, and the trim units sit in the ring of cells around Ci1. Each net of a column has one lane
+beside it, metal 4 for top plates and metal 2 for bottom plates. A top plate reaches its lane over the others
+on metal 5 and a bottom plate, through a via inside its metal 3, under them on metal 1. The summing nodes'
+grid tracks run between the references and vcmi, and the clocks and control lines take the bottom of the bus.
 
 .. figure:: maytap_int1_layout.png
 
-   maytap_int1 as drawn by make picture from the layout of 1d945ca, 1254 by 232 um.
+   maytap_int1 as drawn by make picture from the layout of f27af02, 1254 by 234 um.
 
 Trim units below the generator's minimum side
     The kit's MIM generator refuses a side under 2 um, and the trim units are 1.43 um (scratch trial of the
@@ -219,9 +221,10 @@ Estimated loads in the schematic of a drawn cell
 Floating dummy units in the extracted netlist
     The first loop bench on the extracted cell found singular matrices, and gmin and source stepping failed,
     because the dummies had their plates shorted but tied to nothing (signoff sim of be5e595 with the first
-    int1_loop deck, 347 s of CPU). They are now tied to vss on a metal-5 ring. That ring still floated in 3692ee1,
-    because via 4 was drawn at half the kit's minimum of 1.18 um and Magic wrote no cut, while neither DRC deck
-    flagged it. From 74b729d the bench runs cleanly in 62 s of CPU at tt.
+    int1_loop deck, 347 s of CPU). They are now tied to vss on a metal-5 ring, and the two spare cells inside
+    the grid to vcmi. The ring still floated in 3692ee1, because via 4 was drawn at half the kit's minimum of
+    1.18 um and Magic wrote no cut, while neither DRC deck flagged it. From 74b729d the bench runs cleanly in 62
+    s of CPU at tt.
 
 Loop row judged on the schematic
     With the bias, the second integrator and the quantizer listed as cells of the configuration, signoff judged
@@ -229,51 +232,76 @@ Loop row judged on the schematic
     1d945ca). The bench now loads them as subcircuits of its own, which make netlists writes as
     build/netlist/CELL.sub.spice, and the row is judged on the extracted first integrator.
 
-Summing nodes loaded by their lanes (open)
-    The extracted summing nodes carry 622 fF (vgp) and 671 fF (vgn) of wiring against the schematic's estimate
-    of 8 fF, 109 fF of it between the two, and the outputs 235 fF (o1p) and 215 fF (o1n) against 5 fF (signoff
-    run of bf83b29, extracted). Most of it is the metal-4 lanes of the 58 Ci1 and trim units on each side, which
-    run side by side down the grid and the bus. Moving the summing-node switches next to the amplifier and
-    running the summing nodes between quiet tracks cut the coupling between them from 148 to 109 fF (signoff
-    extract of 74b729d and 1d945ca). Doubling the lane pitch cut it to 78 fF but raised the total, because the
-    wider grid lengthened every track (scratch build). The parasitic lowers the feedback factor, which raises
-    the margin, but it slows settling and adds to the gain error. The next step is to give the summing-node
-    units shared lanes, hopping the other lanes on metal 5.
+Via 4 over a MIM contact
+    The first lanes shared by the units of one net reached each top plate with a via 4 at the unit's centre. LVS
+    then found every such top plate on a net of its own, while both DRC decks passed (signoff run --only lvs of
+    the draft of 6aff980). Painting via 4 over the MIM contact replaces the contact under it, so the plate lost
+    its connection. The via 4 now sits beside the unit, at the end of a metal-4 stub. The first lane of each
+    column was then 1.2 um from that via and broke via4.2 89 times, so the shared lanes start one pitch further
+    out.
+
+Summing nodes and outputs loaded by the wiring (open)
+    The extracted summing nodes carry 503 fF (vgp) and 575 fF (vgn) of wiring and the network outputs 583 fF
+    (x1p) and 602 fF (x1n), against the schematic's estimates of 8 fF and 25 fF (signoff run of f27af02,
+    extracted). The first cut with a lane for every unit carried 622 and 671 fF on the summing nodes and 621 and
+    651 fF on the outputs (signoff run of bf83b29). Two tracks for each summing node, the references and vcmi
+    around them, separate output tracks, the switches on those nodes next to the amplifier and one lane for each
+    net of a column took off 19% on vgp, 14% on vgn and 6 to 8% on the outputs, each step measured by signoff
+    extract of the commits between. About a
+    quarter of what is left is to vss and 74 fF is between each summing node and its own output, in parallel
+    with Ci1. The load lowers the feedback factor, which raises the margin but halves the crossover of the
+    integrating phase, from 22 MHz in the schematic bench to 11 MHz, while linear settling to 0.05% in 100 ns
+    with one pole needs about 12 MHz. The settling rows must be run on the extracted netlist before it replaces the schematic, and the
+    single device row, 1254 um long, is where the wiring can be shortened next.
 
 Extracted arrays
 ~~~~~~~~~~~~~~~~
 
-The table compares each array of the p side in the extracted netlist (signoff run of bf83b29, capacitance
-only) with the schematic. Every unit adds about 3 fF of metal 4 over metal 3 between its own plates, 6.0 to
-6.4% of a 50 fF unit, so the ratios of the unit arrays hold within 0.3% of Ci1, except the single-unit b1
-segment 2 at 0.8%. The n side agrees within 0.2%. The trim units are much smaller than their lanes, which add
-1.5 to 2.1 fF to a 5 fF unit, so the trim steps are no longer binary: code 16 adds 93 fF, not 80 fF, and the
-least significant bit is 6.8 fF. Ci1 with the trim at code 16 grows 0.6% more than the other arrays, which the
-trim corrects.
+The table compares each array of the p side in the extracted netlist (signoff run of f27af02, capacitance
+only) with the schematic. The n side's unit arrays agree with the p side's within 0.1% and its trim bits
+within 1.5%. Every unit adds about 2.8 fF of wiring between its own plates, 5.5 to 6.2% of a 50 fF unit, so
+the ratios of the unit arrays hold within 0.45% of Ci1, and the single-unit b1 segments within 0.7%. The trim
+units add 0.5 to 0.9 fF each, so the trim steps stay close to binary (bit 0 is 5.9 fF and bit 4 is 87.8 fF,
+or 5.5 fF a step). Ci1 with the trim at code 16 grows 5.7%, as the whole B array does, so the nominal gB at
+pi/3 moves by less than 0.1%.
 
 =============== ===== ================ ================ ====================
 Array           Units Schematic (fF)   Extracted (fF)   Ratio to Ci1 (%)
 =============== ===== ================ ================ ====================
-Ci1             27    1350.0           1434.6           0.00
-kick            10    500.0            530.0            -0.25
-a1 segment 1    7     350.0            371.5            -0.11
-a1 segment 2    2     100.0            106.2            -0.09
-B segment 1     14    700.0            741.9            -0.26
-B segment 2     9     450.0            477.8            -0.09
-B segment 3     6     300.0            318.2            -0.19
-B segment 4     10    500.0            531.5            0.03
-b1 segment 1    1     50.0             53.2             0.16
-b1 segment 2    1     50.0             53.6             0.80
-b1 segment 3    1     50.0             53.2             0.06
-trim bit 0      1     5.0              6.8              27.96
-trim bit 4      16    79.9             93.2             9.84
+Ci1             27    1350.0           1424.0           0.00
+kick            10    500.0            528.3            0.18
+a1 segment 1    7     350.0            370.2            0.27
+a1 segment 2    2     100.0            105.7            0.21
+B segment 1     14    700.0            739.0            0.09
+B segment 2     9     450.0            476.7            0.43
+B segment 3     6     300.0            316.7            0.07
+B segment 4     10    500.0            528.2            0.14
+b1 segment 1    1     50.0             53.1             0.67
+b1 segment 2    1     50.0             53.1             0.67
+b1 segment 3    1     50.0             53.1             0.71
+trim bit 0      1     5.0              5.9              12.64
+trim bit 1      2     10.0             11.5             9.35
+trim bit 2      4     20.0             22.3             5.80
+trim bit 3      8     39.9             44.5             5.51
+trim bit 4      16    79.9             87.8             4.18
 =============== ===== ================ ================ ====================
 
-The extracted capacitance of each array is taken between its own top and bottom nets, the units'
-model capacitance plus the wiring between those two nets. The ratio column gives the change of each array
-against Ci1 from the schematic's ratio.
+Each extracted figure is the units' model capacitance plus the wiring between the array's own top and bottom
+nets. The ratio column gives the change of each array against Ci1 from the schematic's ratio.
 
-The amplifier's loop in its extracted network keeps 80.34 degrees at tt, 82.32 at ss_cold and 79.97 at
-ff_hot, least in the holding phase with the differential loop (signoff run of bf83b29, extracted). The
-schematic bench gives the same amplifier 68.79 degrees there at tt (signoff sim of bf83b29's ota bench,
-schematic), so the extra margin is the summing-node load above.
+Loop of the extracted first integrator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The amplifier's loop in its extracted network keeps its least margin in the holding phase with the
+differential loop (signoff run of f27af02, extracted, with the schematic bias and second integrator as load).
+
+========== ================ ==================== ==========================
+Corner     Margin (deg)     Crossover (MHz)      Integrating crossover (MHz)
+========== ================ ==================== ==========================
+tt         78.36            58.0                 11.4
+ss_cold    80.33            53.4                 9.5
+ff_hot     77.91            61.8                 13.2
+========== ================ ==================== ==========================
+
+The schematic bench gives the same amplifier 68.79 degrees at 203 MHz there, and 22.2 MHz in the integrating
+phase, at tt (signoff sim of bf83b29's ota bench, schematic).
