@@ -45,9 +45,14 @@ set switch_size {
 set reset_size {2 4 2}
 set inverter_size {0.42 0.84}
 
+# capacitor grid inside its dummy ring
+set columns 20
+set rows 12
+
 # routing pitches and margins (um)
 set track_pitch 0.75
 set lane_pitch 0.75
+set top_lane_pitch 1.2
 set device_gap 1.5
 set row_gap 1.6
 
@@ -501,12 +506,11 @@ foreach device $middle {
 }
 set amplifier_edge [expr {$widths / 2}]
 
-# capacitor grid: columns and rows of the common-centroid interior
-set columns 20
-set rows 12
+# capacitor grid pitch, with room beside each column for a lane per row, or for seven top-plate lanes
+# past the via 4 of each unit
 set unit_shape [dict get $geometry $unit_cell]
 lassign [dict get $unit_shape plate] px1 py1 px2 py2
-set top_pitch [nm 1.2]
+set top_pitch [nm $top_lane_pitch]
 set lane_width [expr {max($rows * [nm $lane_pitch], 9 * $top_pitch) + [nm 1.6]}]
 set pitch_x [expr {$px2 - $px1 + $lane_width}]
 set pitch_y [expr {$py2 - $py1 + [nm $row_gap]}]
