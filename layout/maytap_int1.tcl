@@ -365,6 +365,7 @@ proc innermost {list} {
 }
 
 # list the row: p network, amplifier, n network mirrored
+puts "layout: generating the devices"
 set devices {}
 inverters {en_a1_0 en_a1_1 en_a1_2 en_a1_3 en_cb_0 en_cb_1 en_cb_2 en_cb_3}
 network_side p
@@ -492,6 +493,7 @@ proc place {device x y {flip 1}} {
 }
 
 # place the amplifier about the axis, its right half flipped
+puts "layout: placing [dict size $cells] generated cells"
 set widths 0
 foreach device $middle {
     set extent [dict get $geometry [dict get $device cell] extent]
@@ -701,6 +703,7 @@ rect metal4 [expr {$ring_left - 118}] [expr {$ty - 118}] [expr {$ring_left + 118
 lappend reach(vss) $ring_left
 
 # wires from every terminal to its track
+puts "layout: routing [llength $terminals] device terminals and [llength $drops] lanes"
 foreach terminal $terminals {
     lassign $terminal net x y layer
     set ty $track($net)
