@@ -1,15 +1,16 @@
 # MAYTAP build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := maytap_ota maytap_comp maytap_clkgen maytap_bias maytap_capnet1 maytap_capnet2
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DESIGN := build/design/maytap_design.json build/design/maytap_units.spice build/design/maytap_enables.svh build/design/maytap_params.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.sub.spice)
+DESIGN := build/design/maytap_design.json build/design/maytap_units.spice build/design/maytap_units_drawn.spice build/design/maytap_enables.svh build/design/maytap_params.spice
 SEL ?= 0
 
-.PHONY: all venv design netlists syn build test sim check dev crossings lock clean
+.PHONY: all venv design netlists syn build layout picture test sim check dev crossings lock clean
 
 all: build
 
@@ -32,6 +33,11 @@ build/netlist/%.spice: xschem/%.sch xschem/*.sym xschem/xschemrc
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist $<
 	test -s $@
 
+# the same cells as subcircuits, for decks that load a cell that signoff does not supply
+build/netlist/%.sub.spice: build/netlist/%.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+ /+ /' $< > $@
+	grep -q '^\.ends' $@
+
 # control logic, synthesised to kit cells
 syn: build/syn/maytap_ctrl.spice
 build/syn/maytap_ctrl.spice: rtl/maytap_ctrl.sv syn/maytap_ctrl.tcl syn/netlist_spice.py build/design/maytap_enables.svh
@@ -40,6 +46,19 @@ build/syn/maytap_ctrl.spice: rtl/maytap_ctrl.sv syn/maytap_ctrl.tcl syn/netlist_
 	$(PY) syn/netlist_spice.py build/syn/maytap_ctrl.json $@
 
 build: design netlists syn
+
+# first integrator drawn by script; Magic writes the generated cells beside it
+layout: build/layout/maytap_int1.gds
+build/layout/maytap_int1.gds: layout/maytap_int1.tcl build/design/maytap_units.spice
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/maytap_int1.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	@grep "^layout:" build/layout/magic.log
+	test -s $@
+
+# picture of the first integrator for the design notes
+picture: doc/maytap_int1_layout.png
+doc/maytap_int1_layout.png: build/layout/maytap_int1.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 test: $(VENV)/.done design
 	$(PY) -m pytest -q tests
@@ -50,8 +69,9 @@ sim: build
 	$(PY) benches/spectrum.py --sel $(SEL) --out build/sim
 
 # what CI runs
-check: build test
+check: build layout test
 	signoff run signoff/maytap.toml
+	signoff run signoff/maytap_int1.toml
 	@echo "== signoff/pending"; cat signoff/pending
 
 # one block testbench at one corner, e.g. make dev BENCH=maytap_comp_tb CORNER=ss_cold
