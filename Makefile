@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DESIGN := build/design/maytap_design.json build/design/maytap_units.spice build/design/maytap_enables.svh build/design/maytap_params.spice
 SEL ?= 0
 
-.PHONY: all venv design netlists syn build test sim check dev lock clean
+.PHONY: all venv design netlists syn cosim kit-cells logic-match build test sim check dev lock clean
 
 all: build
 
@@ -38,8 +38,33 @@ build/syn/maytap_ctrl.spice: rtl/maytap_ctrl.sv syn/maytap_ctrl.tcl syn/netlist_
 	mkdir -p build/syn
 	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/syn/yosys.log -c syn/maytap_ctrl.tcl
 	$(PY) syn/netlist_spice.py build/syn/maytap_ctrl.json $@
+build/syn/maytap_ctrl.v: build/syn/maytap_ctrl.spice
 
-build: design netlists syn
+# gate netlist for ngspice's d_cosim, with the kit's functional models
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GATE_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+cosim: build/syn/maytap_ctrl.vvp
+build/syn/maytap_ctrl.vvp: build/syn/maytap_ctrl.v syn/maytap_ctrl_cosim.v
+	iverilog -g2012 $(GATE_MODELS) -s maytap_ctrl_cosim -o $@ syn/maytap_ctrl_cosim.v build/syn/maytap_ctrl.v
+
+# kit cells that the benches simulate as transistors, with junction areas
+kit-cells: build/syn/kit_cells.spice
+build/syn/kit_cells.spice: syn/kit_cells.py build/syn/maytap_ctrl.spice
+	$(PY) syn/kit_cells.py --netlist build/syn/maytap_ctrl.spice --out $@
+
+# gate netlist against the RTL on the ringdown stimulus
+logic-match: build/syn/maytap_ctrl.v
+	iverilog -g2012 -DRTL -I build/design -s maytap_ctrl_match_tb -o build/syn/match_rtl.vvp \
+	  syn/maytap_ctrl_match_tb.v syn/maytap_ctrl_cosim.v rtl/maytap_ctrl.sv
+	iverilog -g2012 $(GATE_MODELS) -s maytap_ctrl_match_tb -o build/syn/match_gate.vvp \
+	  syn/maytap_ctrl_match_tb.v syn/maytap_ctrl_cosim.v build/syn/maytap_ctrl.v
+	vvp -n build/syn/match_rtl.vvp > build/syn/match_rtl.txt
+	vvp -n build/syn/match_gate.vvp > build/syn/match_gate.txt
+	@if cmp -s build/syn/match_rtl.txt build/syn/match_gate.txt; then \
+	  echo "logic-match: RTL and gate netlist agree in all $$(grep -c ' high \| low ' build/syn/match_gate.txt) half cycles"; \
+	else diff build/syn/match_rtl.txt build/syn/match_gate.txt | head -20; echo "logic-match: RTL and gate netlist differ"; exit 1; fi
+
+build: design netlists syn cosim kit-cells
 
 test: $(VENV)/.done design
 	$(PY) -m pytest -q tests

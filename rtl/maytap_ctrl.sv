@@ -22,8 +22,6 @@ module maytap_ctrl (
 
   `include "maytap_enables.svh"
 
-  localparam int LINES = 30;
-
   typedef enum logic [1:0] {
     CLOSED  = 2'd0,
     CLEAR   = 2'd1,
@@ -32,7 +30,7 @@ module maytap_ctrl (
   } state_t;
 
   logic [1:0] reset_sync;
-  logic       resume_n;
+  logic       resume_n, resume_rise_n;
   logic [1:0] sel_q;
   logic       ringdown_q;
   logic       settings_changed;
@@ -41,7 +39,6 @@ module maytap_ctrl (
   logic [3:0] a1_segments, b1_segments, b_segments, g_segments, b2_segments;
   logic [4:0] trim_reg;
   logic       reset_reg, kick_reg, open_reg, cross_reg, decision_reg;
-  logic [LINES-1:0] lines, driven;
 
   // release reset on a clock edge
   always_ff @(posedge clk or negedge rst_n) begin
@@ -51,9 +48,18 @@ module maytap_ctrl (
 
   assign resume_n = reset_sync[1];
 
+  // release the rising-edge registers on the falling edge
+  // Released by resume_n, they would leave reset one clock-to-output delay after the edge that clocks them,
+  // inside the kit flip-flop's removal time (0.3 to 0.9 ns), so the transistors could leave reset one edge
+  // earlier than the RTL. Each group now leaves reset half a cycle before its own edge.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) resume_rise_n <= 1'b0;
+    else resume_rise_n <= resume_n;
+  end
+
   // register the pins; only flip-flops see them
-  always_ff @(posedge clk or negedge resume_n) begin
-    if (!resume_n) begin
+  always_ff @(posedge clk or negedge resume_rise_n) begin
+    if (!resume_rise_n) begin
       sel_q            <= 2'd0;
       trim_reg         <= 5'd16;
       ringdown_q       <= 1'b0;
@@ -67,8 +73,8 @@ module maytap_ctrl (
   end
 
   // ringdown sequencer: clear two cycles, kick one, then ring with the loop open
-  always_ff @(posedge clk or negedge resume_n) begin
-    if (!resume_n) begin
+  always_ff @(posedge clk or negedge resume_rise_n) begin
+    if (!resume_rise_n) begin
       state       <= CLOSED;
       clear_count <= 1'b0;
     end else if (!ringdown_q) begin
@@ -108,8 +114,8 @@ module maytap_ctrl (
   end
 
   // register the decision
-  always_ff @(posedge clk or negedge resume_n) begin
-    if (!resume_n) decision_reg <= 1'b0;
+  always_ff @(posedge clk or negedge resume_rise_n) begin
+    if (!resume_rise_n) decision_reg <= 1'b0;
     else decision_reg <= v;
   end
 
@@ -123,15 +129,8 @@ module maytap_ctrl (
     endcase
   end
 
-  // drive every line into the analog cells from a buffer of its own, so that the load of the switch gates and
-  // the charge they couple back never reach a net that a register or the sequencer reads
-  assign lines = {a1_segments, b1_segments, b_segments, g_segments, b2_segments, cross_reg, trim_reg, reset_reg,
-                  kick_reg, open_reg, decision_reg};
-
-  for (genvar line = 0; line < LINES; line++) begin : drive
-    sky130_fd_sc_hd__buf_2 buffer (.A(lines[line]), .X(driven[line]));
-  end
-
-  assign {en_a1, en_b1, en_cb, en_cg, en_b2, dac_cross, trim_q, int_reset, kick, loop_open, bs} = driven;
+  assign {en_a1, en_b1, en_cb, en_cg, en_b2} = {a1_segments, b1_segments, b_segments, g_segments, b2_segments};
+  assign {dac_cross, trim_q, int_reset, kick, loop_open, bs} = {cross_reg, trim_reg, reset_reg, kick_reg, open_reg,
+                                                                decision_reg};
 
 endmodule
