@@ -3,7 +3,10 @@ MAYTAP whole modulator, -6 dBFS tone in the coherent bin nearest the notch
 .include ../spice/maytap.spice
 .include ../spice/maytap_int1.spice
 .include ../spice/maytap_int2.spice
-.include ../build/syn/maytap_ctrl.spice
+.include ../build/syn/kit_cells.spice
+
+* control logic in Icarus
+.model maytap_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/syn/maytap_ctrl.vvp"]
 
 .param sel=0
 .param code=16
@@ -53,13 +56,25 @@ xdut vdd 0 inp inn refp refn clk sel_0 sel_1 trim_0 trim_1 trim_2 trim_3 trim_4 
 * bitstream load: one kit flip-flop
 xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1
 
+* breakpoints across the comparator's regeneration window
+* The StrongARM regenerates in 35 to 50 ps, and a step across the split of its latch can flip the decision.
+* A breakpoint every 0.2 ns from 1.2 to 3.2 ns after the clock's falling edge starts holds the step short there
+* at every corner, for far less than a tight truncation-error limit over the whole cycle.
+.param split={period / 2}
+vbreak break 0 pwl(0 0 {split + 1.2n} 0 {split + 1.4n} 0 {split + 1.6n} 0 {split + 1.8n} 0 {split + 2.0n} 0
++ {split + 2.2n} 0 {split + 2.4n} 0 {split + 2.6n} 0 {split + 2.8n} 0 {split + 3.0n} 0 {split + 3.2n} 0 {period} 0) r=0
+rbreak break 0 1meg
+
 * chgtol 1e-13: the only registers that switch here are bs and its load, whose input settles half a cycle
 * before the edge, and 1e-16 cost three times the CPU time
-.options klu trtol=20 chgtol=1e-13
-.save v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdd) v(refp_source) v(refn_source) i(vsupply) i(vrefp) i(vrefn)
-.tran {period} {record_stop} {record_start} 10n
+.options klu chgtol=1e-13
+.save v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.q) v(xdut.int_reset) v(xdut.xclk.kick_held)
++ v(xdut.xclk.open_held) v(vdd) v(refp_source) v(refn_source) i(vsupply) i(vrefp) i(vrefn)
+.tran {period / 4} {record_stop} {record_start} 10n
 
 .control
+* set the truncation-error factor here, since any XSPICE device makes ngspice force trtol to 1 without xtrtol
+set xtrtol=7
 run
 let first = abs(v(xdut.x1p) - v(xdut.x1n))
 let second = abs(v(xdut.x2p) - v(xdut.x2n))
@@ -69,9 +84,11 @@ let node_peak_v = (first_peak + second_peak + abs(first_peak - second_peak)) / 2
 print node_peak_v
 let drawn = -(v(vdd) * i(vsupply) + v(refp_source) * i(vrefp) + v(refn_source) * i(vrefn))
 meas tran drawn_power avg drawn
-let power_mw = 1e3 * drawn_power
-print power_mw
-linearize v(bs)
-wrdata bitstream.txt v(bs)
+let analog_power_mw = 1e3 * drawn_power
+print analog_power_mw > analog_power.txt
+
+* sample four times a cycle from the clock's falling edge for the post script
+linearize v(bs) v(xdut.q) v(xdut.x2p) v(xdut.x2n) v(xdut.int_reset) v(xdut.xclk.kick_held) v(xdut.xclk.open_held)
+wrdata record.txt v(bs) v(xdut.q) v(xdut.x2p) - v(xdut.x2n) v(xdut.int_reset) v(xdut.xclk.kick_held) v(xdut.xclk.open_held)
 quit
 .endc

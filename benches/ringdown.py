@@ -15,13 +15,20 @@ from maytap import design, measure, model, trim  # noqa: E402
 PERIOD = 1 / design.SAMPLE_RATE
 RELEASE_CYCLES = 6
 LEAD_CYCLES = 6  # pin change to the first ringing sample: register, clear two cycles, kick, one spare
-RING_PERIODS = 4
+RING_PERIODS = 2
 KICK_FLOOR = 0.5  # a kicked ring peaks near the design's kick swing; the residue of a clear is millivolts
 SAMPLE_OFFSET = 60e-9  # mid phase 1, while integrator 1 holds
+PHASES = 4  # samples a cycle: mid phase 1, x2 just before the comparator fires, its decision, and a spare
+XTRTOL = 7
+BREAK_NS = [1.2 + 0.2 * step for step in range(11)]  # after the clock's falling edge, across the comparator's split
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-SAVED = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.int_reset)", "v(xdut.xclk.kick_held)", "v(xdut.xclk.open_held)"]
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SAVED = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.int_reset)", "v(xdut.xclk.kick_held)", "v(xdut.xclk.open_held)",
+         "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.q)"]
+TRACES = ["v(xdut.x1p) - v(xdut.x1n)", "v(xdut.int_reset)", "v(xdut.xclk.kick_held)", "v(xdut.xclk.open_held)",
+          "v(xdut.x2p) - v(xdut.x2n)", "v(xdut.q)"]
+KIT_CELLS = ROOT / "build/syn/kit_cells.spice"
+LOGIC = ROOT / "build/syn/maytap_ctrl.vvp"
 
 
 def schedule(count=len(design.ANGLES)):
@@ -53,8 +60,8 @@ def deck(code, temp=None, vdd=None, input_tone=False, count=len(design.ANGLES)):
     if temp is not None:
         lines.append(f".temp {temp}")
     lines += [f".param vdd={vdd}", f".include {netlist}", f".include {KIT_CELLS}"]
-    lines += [f".include {ROOT / path}" for path in ("spice/maytap.spice", "spice/maytap_int1.spice", "spice/maytap_int2.spice",
-                                                      "build/syn/maytap_ctrl.spice")]
+    lines += [f".include {ROOT / path}" for path in ("spice/maytap.spice", "spice/maytap_int1.spice", "spice/maytap_int2.spice")]
+    lines.append(f'.model maytap_ctrl_cosim d_cosim simulation="ivlng" sim_args=["{LOGIC}"]')
 
     # supply, reference and input
     lines += ["vsupply vdd 0 {vdd}", "vrefp refp_source 0 1.35", "vrefn refn_source 0 0.45",
@@ -81,14 +88,17 @@ def deck(code, temp=None, vdd=None, input_tone=False, count=len(design.ANGLES)):
         lines += [f"vtrim_{bit} trim_{bit}_source 0 {{vdd * {level}}}", f"rtrim_{bit} trim_{bit}_source trim_{bit} 100"]
 
     lines += ["xdut vdd 0 inp inn refp refn clk sel_0 sel_1 trim_0 trim_1 trim_2 trim_3 trim_4 ringdown rst_n bs maytap",
-              "xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1",
-              ".options klu trtol=20 chgtol=1e-13",
-              # the sequencer's clear and the kick and open held by the clock generator, read by check_sequence
-              f".save {' '.join(SAVED)}",
-              f".tran {PERIOD:.6g} {stop * PERIOD:.6g} {SAMPLE_OFFSET:.6g} 10n",
-              ".control", "run", f"linearize {' '.join(SAVED)}",
-              "wrdata ring.txt v(xdut.x1p) - v(xdut.x1n) v(xdut.int_reset) v(xdut.xclk.kick_held) v(xdut.xclk.open_held)",
-              "quit", ".endc", ".end"]
+              "xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1"]
+
+    # breakpoints across the comparator's regeneration window, each cycle
+    points = " ".join(f"{PERIOD / 2 + step * 1e-9:.6g} 0" for step in BREAK_NS)
+    lines += [f"vbreak break 0 pwl(0 0 {points} {PERIOD:.6g} 0) r=0", "rbreak break 0 1meg"]
+
+    # the ring, the sequencer's clear, the kick and open held by the clock generator, and each decision with its input
+    lines += [".options klu chgtol=1e-13", f".save {' '.join(SAVED)}",
+              f".tran {PERIOD / PHASES:.6g} {stop * PERIOD:.6g} {SAMPLE_OFFSET:.6g} 10n",
+              ".control", f"set xtrtol={XTRTOL}", "run", f"linearize {' '.join(SAVED)}",
+              f"wrdata ring.txt {' '.join(TRACES)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -104,13 +114,42 @@ def simulate(name, text, folder, count=len(design.ANGLES)):
               if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line or "Timestep too small" in line]
     if done.returncode != 0 or failed or not (folder / "ring.txt").exists():
         raise SystemExit(f"ringdown: {name} failed ({failed[:2] or done.returncode}); see {folder / (name + '.log')}")
-    table = np.loadtxt(folder / "ring.txt", ndmin=2)
     (folder / "ring.txt").rename(folder / f"{name}_ring.txt")
-    if table.shape[1] != 8:
-        raise SystemExit(f"ringdown: {name}: expected four traces in the record, found {table.shape[1] // 2}")
-    ring, clear, kick, held_open = table[:, 1::2].T
-    check_sequence(clear, kick, held_open, float(os.environ["SIGNOFF_VDD"]) / 2, count)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    ring, clear, kick, held_open, x2, decision = read_ring(folder / f"{name}_ring.txt")
+    check_sequence(clear, kick, held_open, vdd / 2, count)
+    checked = check_decisions(x2, decision, vdd)
+    print(f"ringdown: {name}: {checked} decisions agree with sign(x2) within the comparator's resolution and offset")
     return ring
+
+
+def read_ring(path):
+    """The ring, clear, held kick and held open mid phase 1, x2 just before each decision, and the decision."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SystemExit(f"ringdown: {path} holds a line that is no row of numbers ({error})") from None
+    if table.shape[1] != 2 * len(TRACES):
+        raise SystemExit(f"ringdown: expected {len(TRACES)} traces in {path}, found {table.shape[1] // 2}")
+    if not np.all(np.isfinite(table)):
+        raise SystemExit(f"ringdown: {path} holds values that are not finite")
+    cycles = len(table) // PHASES
+    traces = table[:cycles * PHASES, 1::2].T
+    ring, clear, kick, held_open = (trace[0::PHASES] for trace in traces[:4])
+    return ring, clear, kick, held_open, traces[4][1::PHASES], traces[5][2::PHASES]
+
+
+def check_decisions(x2, decision, vdd, bound=design.COMPARATOR_RESOLUTION_V + design.COMPARATOR_OFFSET_V):
+    """Refuse a record in which the comparator decided against an input larger than its resolution and offset."""
+    undecided = np.abs(decision - vdd / 2) < 0.3 * vdd
+    if undecided.any():
+        raise SystemExit(f"ringdown: {undecided.sum()} decisions lie between the logic levels")
+    wrong = np.flatnonzero((x2 > 0) != (decision > vdd / 2))
+    wrong = wrong[np.abs(x2[wrong]) > bound]
+    if wrong.size:
+        shown = ", ".join(f"cycle {int(cycle)} at {x2[cycle] * 1e3:+.1f} mV" for cycle in wrong[:4])
+        raise SystemExit(f"ringdown: {wrong.size} decisions against sign(x2) beyond {bound * 1e3:.1f} mV: {shown}")
+    return len(x2)
 
 
 def check_sequence(clear, kick, held_open, threshold, count=len(design.ANGLES)):
@@ -175,8 +214,9 @@ def main():
     drawn = design.load(ROOT / "build/design/maytap_design.json")
     cap_corner = os.environ.get("SIGNOFF_CAP", "typ")
     corner_temp, corner_vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    if not KIT_CELLS.exists():
-        raise SystemExit(f"ringdown: the kit's cell netlist {KIT_CELLS} is missing")
+    for path in (KIT_CELLS, LOGIC):
+        if not path.exists():
+            raise SystemExit(f"ringdown: {path} is missing; run make build")
 
     # ring at the nominal code under the trim condition
     nominal = notches(simulate("trim_condition", deck(design.TRIM_NOMINAL, TRIM_TEMP, TRIM_VDD), folder))
@@ -206,8 +246,9 @@ def main():
 def input_tone():
     """Ring sel 0 at the nominal code with a -6 dBFS tone 2% above its notch on the input."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    if not KIT_CELLS.exists():
-        raise SystemExit(f"ringdown: the kit's cell netlist {KIT_CELLS} is missing")
+    for path in (KIT_CELLS, LOGIC):
+        if not path.exists():
+            raise SystemExit(f"ringdown: {path} is missing; run make build")
     found = notches(simulate("input_tone", deck(design.TRIM_NOMINAL, input_tone=True, count=1), folder, count=1), count=1)
     print(f"untrimmed_error_pct = {abs(worst_error(found)) * 100:.4f}")
 

@@ -34,6 +34,11 @@ TRIM_NOMINAL = 16
 BIAS_REFERENCE_A = {"tt": 10.09e-6, "ss_cold": 7.73e-6, "ff_hot": 13.98e-6}
 BIAS_WINDOW = 0.15
 
+# comparator input below which a decision against sign(x2) is no fault: the smallest step its own bench
+# decides right at every corner, and the worst input offset over its mismatch samples at tt
+COMPARATOR_RESOLUTION_V = 1e-3
+COMPARATOR_OFFSET_V = 10e-3
+
 SEARCH_CI1 = range(22, 35)
 SEARCH_CI2 = range(20, 49)
 LEAST_B2_UNITS = 6  # keeps the pole radius within a few percent after rounding

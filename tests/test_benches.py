@@ -20,7 +20,7 @@ def load(name):
 def test_ringdown_pin_steps_at_each_angle():
     ringdown = load("ringdown")
     spans, stop = ringdown.schedule()
-    assert [length for _, length in spans] == [6 + 64, 6 + 48, 6 + 32, 6 + 24]
+    assert [length for _, length in spans] == [6 + 32, 6 + 24, 6 + 16, 6 + 12]
     assert stop == spans[-1][0] + spans[-1][1]
     text = ringdown.pin_source("sel_0", [0, 1, 0, 1], spans).split("\n")[0]
     words = re.search(r"pwl\((.*)\)", text)[1].split()
@@ -38,31 +38,104 @@ def test_ringdown_high_pin_stays_high():
     assert set(words[1::2]) == {"{vdd}"}
 
 
-def test_bitstream_between_levels_fails(tmp_path):
+def tone_record(path, cycles=256, vdd=1.8, flip=None, drop_trace=False, garble=False):
+    """A closed-loop record as the tone deck writes it, four samples a cycle, each decision the sign of x2."""
     post = load("modulator_post")
-    n = np.arange(256)
-    levels = np.where(np.sin(n) > 0, 1.8, 0.0)
-    levels[7] = 0.9
-    np.savetxt(tmp_path / "bitstream.txt", np.column_stack([n * 250e-9, levels]))
-    with pytest.raises(SystemExit):
-        post.read_bitstream(tmp_path / "bitstream.txt", 1.8)
+    n = np.arange(cycles)
+    x2 = 0.2 * np.sin(0.4 * n + 0.3) + 0.003
+    decision = np.where(x2 > 0, vdd, 0.0)
+    if flip is not None:
+        decision[flip] = vdd - decision[flip]
+    bs = np.roll(decision, 1)
+    time = np.arange(post.PHASES * cycles) * 62.5e-9
+    traces = {name: np.zeros(len(time)) for name in post.TRACES}
+    for name, trace in (("x2", x2), ("q", decision), ("bs", bs)):
+        traces[name] = np.repeat(trace, post.PHASES)
+    names = post.TRACES[:-1] if drop_trace else post.TRACES
+    table = np.column_stack([column for name in names for column in (time, traces[name])])
+    np.savetxt(path, table)
+    if garble:
+        lines = path.read_text().splitlines()
+        lines[40] = lines[40][:30] + " nan-ish " + lines[40][30:]
+        path.write_text("\n".join(lines) + "\n")
+    return post, x2
 
 
-def test_bitstream_short_or_missing_fails(tmp_path):
+def test_tone_record_passes(tmp_path):
+    post, x2 = tone_record(tmp_path / "record.txt")
+    record = post.read_record(tmp_path / "record.txt", 1.8)
+    assert record["x2"] == pytest.approx(x2)
+    post.check_closed_loop(record, 1.8)
+    assert post.check_decisions(record["x2"], record["q"], 1.8) == 256
+
+
+def test_tone_record_with_one_flipped_decision_fails(tmp_path):
+    post, x2 = tone_record(tmp_path / "record.txt", flip=100)
+    record = post.read_record(tmp_path / "record.txt", 1.8)
+    with pytest.raises(SystemExit, match="1 decisions against sign"):
+        post.check_decisions(record["x2"], record["q"], 1.8)
+
+
+def test_tone_record_flip_within_resolution_passes(tmp_path):
     post = load("modulator_post")
-    with pytest.raises(SystemExit):
-        post.read_bitstream(tmp_path / "absent.txt", 1.8)
-    np.savetxt(tmp_path / "short.txt", np.column_stack([np.arange(10), np.zeros(10)]))
-    with pytest.raises(SystemExit):
-        post.read_bitstream(tmp_path / "short.txt", 1.8)
+    bound = post.design.COMPARATOR_RESOLUTION_V + post.design.COMPARATOR_OFFSET_V
+    x2 = np.array([0.1, -0.1, 0.5 * bound, -0.2])
+    q = np.array([1.8, 0.0, 0.0, 0.0])
+    assert post.check_decisions(x2, q, 1.8) == 4
 
 
-def test_bitstream_levels_map_to_signs(tmp_path):
+def test_tone_record_missing_trace_fails(tmp_path):
+    post, _ = tone_record(tmp_path / "record.txt", drop_trace=True)
+    with pytest.raises(SystemExit, match="traces"):
+        post.read_record(tmp_path / "record.txt", 1.8)
+
+
+def test_tone_record_garbled_line_fails(tmp_path):
+    post, _ = tone_record(tmp_path / "record.txt", garble=True)
+    with pytest.raises(SystemExit, match="no row of numbers"):
+        post.read_record(tmp_path / "record.txt", 1.8)
+
+
+def test_tone_record_short_or_missing_fails(tmp_path):
+    post, _ = tone_record(tmp_path / "short.txt", cycles=100)
+    with pytest.raises(SystemExit, match="cycles"):
+        post.read_record(tmp_path / "short.txt", 1.8)
+    with pytest.raises(SystemExit, match="missing"):
+        post.read_record(tmp_path / "absent.txt", 1.8)
+
+
+def test_tone_record_between_levels_fails(tmp_path):
+    post, _ = tone_record(tmp_path / "record.txt")
+    table = np.loadtxt(tmp_path / "record.txt")
+    table[4 * 7, 1] = 0.9
+    np.savetxt(tmp_path / "record.txt", table)
+    with pytest.raises(SystemExit, match="between the logic levels"):
+        post.read_record(tmp_path / "record.txt", 1.8)
+
+
+def test_tone_record_with_a_kick_fails(tmp_path):
+    post, _ = tone_record(tmp_path / "record.txt")
+    record = post.read_record(tmp_path / "record.txt", 1.8)
+    record["kick"][30] = 1.8
+    with pytest.raises(SystemExit, match="kick set"):
+        post.check_closed_loop(record, 1.8)
+
+
+def test_printed_value_is_read(tmp_path):
     post = load("modulator_post")
-    levels = np.tile([1.8, 0.0], 128)
-    np.savetxt(tmp_path / "bitstream.txt", np.column_stack([np.arange(256), levels]))
-    bits = post.read_bitstream(tmp_path / "bitstream.txt", 1.8)
-    assert list(bits[:4]) == [1.0, -1.0, 1.0, -1.0]
+    (tmp_path / "power.txt").write_text("analog_power_mw = 1.234500e+00\n")
+    assert post.read_printed(tmp_path / "power.txt", "analog_power_mw") == pytest.approx(1.2345)
+    (tmp_path / "power.txt").write_text("analog_power_mw = \n")
+    with pytest.raises(SystemExit):
+        post.read_printed(tmp_path / "power.txt", "analog_power_mw")
+
+
+def test_logic_deck_drives_every_pin():
+    post = load("modulator_post")
+    text = post.logic_deck("header.spice", 2, 16, 1.8, np.tile([True, False], 40))
+    instance = next(line for line in text.splitlines() if line.startswith("xlogic"))
+    assert len(instance.split()) == 1 + 2 + 11 + 30 + 1
+    assert "v(" not in instance and "sel_1_source 0 {vdd * 1}" in text and "trim_4_source 0 {vdd * 1}" in text
 
 
 def ring_record(ringdown, peak):
@@ -128,6 +201,59 @@ def test_ringdown_closed_loop_while_ringing_is_refused():
     held_open[spans[3][0] + ringdown.LEAD_CYCLES] = 0.0
     with pytest.raises(SystemExit, match="sel 3: open off"):
         ringdown.check_sequence(clear, kick, held_open, 0.9)
+
+
+def ring_file(ringdown, path, flip=None, drop_trace=False, garble=False):
+    """A ringdown record as the deck writes it, four samples a cycle from mid phase 1."""
+    spans, stop = ringdown.schedule()
+    clear, kick, held_open = sequence_record(ringdown)
+    ring = ring_record(ringdown, 0.3)
+    x2 = np.roll(ring, -1) * 0.8 + 0.002
+    decision = np.where(x2 > 0, 1.8, 0.0)
+    if flip is not None:
+        decision[flip] = 1.8 - decision[flip]
+    per_cycle = [ring, clear, kick, held_open, x2, decision]
+    columns = []
+    time = np.arange(4 * stop) * 62.5e-9 + 60e-9
+    for trace in per_cycle:
+        columns += [time, np.repeat(trace, 4)]
+    if drop_trace:
+        columns = columns[:-2]
+    np.savetxt(path, np.column_stack(columns))
+    if garble:
+        lines = path.read_text().splitlines()
+        lines[9] = "Reference value : " + lines[9]
+        path.write_text("\n".join(lines) + "\n")
+    return per_cycle
+
+
+def test_ringdown_record_reads_back_and_passes(tmp_path):
+    ringdown = load("ringdown")
+    per_cycle = ring_file(ringdown, tmp_path / "ring.txt")
+    read = ringdown.read_ring(tmp_path / "ring.txt")
+    for expected, found in zip(per_cycle, read):
+        assert found == pytest.approx(expected)
+    ringdown.check_sequence(*read[1:4], 0.9)
+    assert ringdown.check_decisions(read[4], read[5], 1.8) == len(read[4])
+
+
+def test_ringdown_flipped_decision_is_refused(tmp_path):
+    ringdown = load("ringdown")
+    spans, _ = ringdown.schedule()
+    ring_file(ringdown, tmp_path / "ring.txt", flip=spans[2][0] + ringdown.LEAD_CYCLES + 3)
+    read = ringdown.read_ring(tmp_path / "ring.txt")
+    with pytest.raises(SystemExit, match="1 decisions against sign"):
+        ringdown.check_decisions(read[4], read[5], 1.8)
+
+
+def test_ringdown_missing_trace_or_garbled_line_is_refused(tmp_path):
+    ringdown = load("ringdown")
+    ring_file(ringdown, tmp_path / "short.txt", drop_trace=True)
+    with pytest.raises(SystemExit, match="traces"):
+        ringdown.read_ring(tmp_path / "short.txt")
+    ring_file(ringdown, tmp_path / "garbled.txt", garble=True)
+    with pytest.raises(SystemExit, match="no row of numbers"):
+        ringdown.read_ring(tmp_path / "garbled.txt")
 
 
 def test_ringdown_single_angle_schedule_checks_its_span():

@@ -18,9 +18,10 @@ xdrv2p clk clk_mid vdrv vdrv sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487
 xdrv2n clk clk_mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * step the differential input while clk is low, one value per cycle
-* (+500m -10m +10m -1m +1m -500m +1m -10m)
+* (+500m -10m +10m -1m +1m -500m +1m -10m), then ramp it from -30 mV to +30 mV over 120 cycles
 vdiff diff 0 pwl(0 0.5 260n 0.5 261n -0.01 510n -0.01 511n 0.01 760n 0.01 761n -0.001
-+ 1010n -0.001 1011n 0.001 1260n 0.001 1261n -0.5 1510n -0.5 1511n 0.001 1760n 0.001 1761n -0.01)
++ 1010n -0.001 1011n 0.001 1260n 0.001 1261n -0.5 1510n -0.5 1511n 0.001 1760n 0.001 1761n -0.01
++ 2010n -0.01 2011n -0.03 32010n 0.03)
 bsrcp srcp 0 v={vcm + v(diff)/2}
 bsrcn srcn 0 v={vcm - v(diff)/2}
 
@@ -38,7 +39,7 @@ xcvalid valid 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45 MF=1 m=1
 xdut vdd 0 clk inp inn q qb valid maytap_comp
 
 .save v(clk) v(inp) v(inn) v(srcp) v(srcn) v(q) v(qb) v(valid) i(vdd)
-.tran 20p 2000n
+.tran 20p 32100n
 
 * measure the decision delay from clk to q and qb at vdd/2
 .meas tran dq1 trig v(clk) val='vsup/2' rise=2 targ v(q) val='vsup/2' cross=1 td=370n
@@ -77,6 +78,10 @@ xdut vdd 0 clk inp inn q qb valid maytap_comp
 .meas tran kick1 max par('abs(v(inp)-v(inn)-v(srcp)+v(srcn))') from=374n to=500n
 .meas tran kick5 max par('abs(v(inp)-v(inn)-v(srcp)+v(srcn))') from=1374n to=1500n
 .meas tran kickcm max par('abs(v(inp)+v(inn)-v(srcp)-v(srcn))/2') from=374n to=500n
+
+* read the input offset where the ramp first turns the decision over, half a step each side
+.meas tran flip_time when v(q)='vsup/2' rise=1 td=2140n
+.meas tran offset_v find v(diff) at=flip_time
 
 * average the supply current over six cycles
 .meas tran ivdd avg i(vdd) from=250n to=1750n
