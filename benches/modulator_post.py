@@ -14,8 +14,8 @@ from maytap import design, measure, model  # noqa: E402
 SETTLE = 1024
 TRACES = ("bs", "q", "x2", "clear", "kick", "open")
 PHASES = 4  # samples a cycle, from the clock's falling edge
-LOGIC_CYCLES = 12
-LOGIC_SETTLE = 4  # cycles after the reset release before the logic's supply charge is taken
+LOGIC_CYCLES = 8
+LOGIC_SETTLE = 2  # cycles after the reset release before the logic's supply charge is taken
 
 
 def read_record(path, vdd, cycles=design.TONE_RECORD):
@@ -71,10 +71,10 @@ def check_closed_loop(record, vdd):
 def logic_deck(header, sel, code, vdd, decisions):
     """Gate netlist of the logic as kit-cell transistors, driven as in the tone run, on its own supply."""
     period = 1 / design.SAMPLE_RATE
-    release = 2.25 * period
-    stop = (LOGIC_SETTLE + LOGIC_CYCLES + 3) * period
+    release = 1.25 * period
+    stop = (LOGIC_SETTLE + LOGIC_CYCLES + 2) * period
     points, level = ["0 0"], 0.0
-    for cycle, decision in enumerate(decisions[:LOGIC_SETTLE + LOGIC_CYCLES + 3]):
+    for cycle, decision in enumerate(decisions[:LOGIC_SETTLE + LOGIC_CYCLES + 2]):
         time = cycle * period + period / 2 + 3e-9
         points.append(f"{time:.9g} {level} {time + 0.2e-9:.9g} {vdd if decision else 0.0}")
         level = vdd if decision else 0.0
@@ -95,8 +95,8 @@ def logic_deck(header, sel, code, vdd, decisions):
     lines.append(f"xlogic logic_vdd 0 {' '.join(pins + outputs)} maytap_ctrl")
     # load each line with its kit buffer, as in the modulator, powered apart so its charge is not counted
     lines += [f"xload_{name} {name} 0 0 vdd vdd {name}_out sky130_fd_sc_hd__buf_2" for name in outputs]
-    start = (LOGIC_SETTLE + 3) * period
-    lines += [".options klu", ".save i(vlogic)", f".tran {period / 100:.6g} {stop:.6g} 0 2n", ".control", "run",
+    start = (LOGIC_SETTLE + 2) * period
+    lines += [".options klu", ".save i(vlogic)", f".tran {period / 4:.6g} {stop:.6g}", ".control", "run",
               f"meas tran logic_current avg i(vlogic) from={start:.6g} to={stop:.6g}",
               f"let logic_power_mw = -1e3 * {vdd} * logic_current",
               "print logic_power_mw > logic_power.txt", "quit", ".endc", ".end"]
