@@ -38,8 +38,23 @@ xcvalid valid 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45 MF=1 m=1
 
 xdut vdd 0 clk inp inn q qb valid maytap_comp
 
+* hold the step to 20 ps for 2.5 ns after each rising clock edge, where the latch regenerates, and let it
+* grow between decisions; a 20 ps limit on the whole ramp would cost a hundred times more
+vbreak break 0 pwl(0 0 125.00n 0 125.02n 0 125.04n 0 125.06n 0 125.08n 0 125.10n 0 125.12n 0 125.14n 0 125.16n 0 125.18n 0 125.20n 0 125.22n 0
++ 125.24n 0 125.26n 0 125.28n 0 125.30n 0 125.32n 0 125.34n 0 125.36n 0 125.38n 0 125.40n 0 125.42n 0 125.44n 0 125.46n 0
++ 125.48n 0 125.50n 0 125.52n 0 125.54n 0 125.56n 0 125.58n 0 125.60n 0 125.62n 0 125.64n 0 125.66n 0 125.68n 0 125.70n 0
++ 125.72n 0 125.74n 0 125.76n 0 125.78n 0 125.80n 0 125.82n 0 125.84n 0 125.86n 0 125.88n 0 125.90n 0 125.92n 0 125.94n 0
++ 125.96n 0 125.98n 0 126.00n 0 126.02n 0 126.04n 0 126.06n 0 126.08n 0 126.10n 0 126.12n 0 126.14n 0 126.16n 0 126.18n 0
++ 126.20n 0 126.22n 0 126.24n 0 126.26n 0 126.28n 0 126.30n 0 126.32n 0 126.34n 0 126.36n 0 126.38n 0 126.40n 0 126.42n 0
++ 126.44n 0 126.46n 0 126.48n 0 126.50n 0 126.52n 0 126.54n 0 126.56n 0 126.58n 0 126.60n 0 126.62n 0 126.64n 0 126.66n 0
++ 126.68n 0 126.70n 0 126.72n 0 126.74n 0 126.76n 0 126.78n 0 126.80n 0 126.82n 0 126.84n 0 126.86n 0 126.88n 0 126.90n 0
++ 126.92n 0 126.94n 0 126.96n 0 126.98n 0 127.00n 0 127.02n 0 127.04n 0 127.06n 0 127.08n 0 127.10n 0 127.12n 0 127.14n 0
++ 127.16n 0 127.18n 0 127.20n 0 127.22n 0 127.24n 0 127.26n 0 127.28n 0 127.30n 0 127.32n 0 127.34n 0 127.36n 0 127.38n 0
++ 127.40n 0 127.42n 0 127.44n 0 127.46n 0 127.48n 0 127.50n 0 250n 0) r=0
+rbreak break 0 1meg
+
 .save v(clk) v(inp) v(inn) v(srcp) v(srcn) v(q) v(qb) v(valid) i(vdd)
-.tran 20p 32100n
+.tran 20p 32100n 0 2n
 
 * measure the decision delay from clk to q and qb at vdd/2
 .meas tran dq1 trig v(clk) val='vsup/2' rise=2 targ v(q) val='vsup/2' cross=1 td=370n
@@ -79,9 +94,8 @@ xdut vdd 0 clk inp inn q qb valid maytap_comp
 .meas tran kick5 max par('abs(v(inp)-v(inn)-v(srcp)+v(srcn))') from=1374n to=1500n
 .meas tran kickcm max par('abs(v(inp)+v(inn)-v(srcp)-v(srcn))/2') from=374n to=500n
 
-* read the input offset where the ramp first turns the decision over, half a step each side
-.meas tran flip_time when v(q)='vsup/2' rise=1 td=2140n
-.meas tran offset_v find v(diff) at=flip_time
+* read the input offset where the ramp first turns the decision over, to within one 0.5 mV step
+.meas tran offset_v find v(diff) when v(q)='vsup/2' rise=1 td=2140n
 
 * average the supply current over six cycles
 .meas tran ivdd avg i(vdd) from=250n to=1750n
