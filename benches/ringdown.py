@@ -20,7 +20,6 @@ KICK_FLOOR = 0.5  # a kicked ring peaks near the design's kick swing; the residu
 SAMPLE_OFFSET = 60e-9  # mid phase 1, while integrator 1 holds
 PHASES = 4  # samples a cycle: mid phase 1, x2 just before the comparator fires, its decision, and a spare
 XTRTOL = 7
-BREAK_NS = [1.2 + 0.2 * step for step in range(11)]  # after the clock's falling edge, across the comparator's split
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 SAVED = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.int_reset)", "v(xdut.xclk.kick_held)", "v(xdut.xclk.open_held)",
@@ -90,11 +89,9 @@ def deck(code, temp=None, vdd=None, input_tone=False, count=len(design.ANGLES)):
     lines += ["xdut vdd 0 inp inn refp refn clk sel_0 sel_1 trim_0 trim_1 trim_2 trim_3 trim_4 ringdown rst_n bs maytap",
               "xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1"]
 
-    # breakpoints across the comparator's regeneration window, each cycle
-    points = " ".join(f"{PERIOD / 2 + step * 1e-9:.6g} 0" for step in BREAK_NS)
-    lines += [f"vbreak break 0 pwl(0 0 {points} {PERIOD:.6g} 0) r=0", "rbreak break 0 1meg"]
-
-    # the ring, the sequencer's clear, the kick and open held by the clock generator, and each decision with its input
+    # save the ring, the clear, the held kick and open, and each decision with its input
+    # The deck sets no breakpoints across the comparator's split: the loop is open, so no decision feeds the ring,
+    # and such breakpoints moved the ring further from the trtol 1 result than none did.
     lines += [".options klu chgtol=1e-13", f".save {' '.join(SAVED)}",
               f".tran {PERIOD / PHASES:.6g} {stop * PERIOD:.6g} {SAMPLE_OFFSET:.6g} 10n",
               ".control", f"set xtrtol={XTRTOL}", "run", f"linearize {' '.join(SAVED)}",
