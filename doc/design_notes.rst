@@ -90,6 +90,17 @@ Reserved word as a port name
     A port named cross is a keyword of SystemVerilog (coverage), so read_slang refused the file. The port is
     dac_cross.
 
+Registers leaving reset inside the flip-flop's removal time
+    The rising-edge registers took their asynchronous reset from the synchroniser's last stage, which is itself
+    clocked on the rising edge, so their reset ended one clock-to-output delay after the edge that clocks them.
+    That is inside the removal time of sky130_fd_sc_hd__dfrtp_1 (0.30 to 0.94 ns in the typical Liberty), so in
+    transistors a register could leave reset on that edge, one edge before the RTL does. The kit's functional
+    models have no removal check, so Icarus cannot show the hazard: the gate netlist and the RTL agreed there
+    before the change too. The rising-edge registers are now released by a falling-edge stage, and the
+    falling-edge registers by the synchroniser, so every register leaves reset half a cycle before its own edge.
+    make logic-match (the gate netlist with unit delays against the RTL in Icarus, on the ringdown stimulus
+    with a sel step every 30 cycles and a trim change) agrees in all 320 half cycles.
+
 Simulation time
 ---------------
 

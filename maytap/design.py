@@ -34,10 +34,12 @@ TRIM_NOMINAL = 16
 BIAS_REFERENCE_A = {"tt": 10.09e-6, "ss_cold": 7.73e-6, "ff_hot": 13.98e-6}
 BIAS_WINDOW = 0.15
 
-# comparator input below which a decision against sign(x2) is no fault: the smallest step its own bench
-# decides right at every corner, and the worst input offset over its mismatch samples at tt
+# Comparator input below which a decision against sign(x2) is no fault. The resolution is the smallest step
+# that its own bench decides right at tt, ss_cold and ff_hot. The offset is the worst over eight mismatch
+# samples at tt, -23.8 mV read to within the ramp's 0.5 mV step (scratch runs of 3879092's maytap_comp_tb,
+# schematic, seeds 1 to 8).
 COMPARATOR_RESOLUTION_V = 1e-3
-COMPARATOR_OFFSET_V = 10e-3
+COMPARATOR_OFFSET_V = 24.3e-3
 
 SEARCH_CI1 = range(22, 35)
 SEARCH_CI2 = range(20, 49)
