@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from maytap import design, measure, model  # noqa: E402
 
+LOGIC = ROOT / "build/syn/maytap_ctrl.vvp"
 SETTLE = 1024
 TRACES = ("bs", "q", "x2", "clear", "kick", "open")
 PHASES = 4  # samples a cycle, from the clock's falling edge
@@ -140,6 +141,10 @@ def main():
     drawn = design.load(ROOT / "build/design/maytap_design.json")
 
     print(f"modulator_post: sel {sel}, capacitor corner {cap_corner}")
+
+    # A missing .vvp only warns in ngspice and leaves a dead loop behind idle buffers.
+    if not LOGIC.exists():
+        raise SystemExit(f"modulator_post: {LOGIC} is missing, so the logic never ran; run make build")
     record = read_record(folder / "record.txt", vdd)
     check_closed_loop(record, vdd)
     checked = check_decisions(record["x2"], record["q"], vdd)
