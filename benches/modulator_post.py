@@ -1,6 +1,7 @@
 """Tone bin of the transistor bitstream against the model"""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -113,7 +114,9 @@ def logic_power_mw(folder, sel, code, vdd, decisions):
     deck.write_text(logic_deck(header, sel, code, vdd, decisions))
     (folder / "logic_power.txt").unlink(missing_ok=True)
     print("modulator_post: running the logic's supply run", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    print(f"modulator_post: the supply run took {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f} s of CPU time")
     (folder / "logic_power.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not (folder / "logic_power.txt").exists():
         raise SystemExit(f"modulator_post: the logic's supply run failed; see {folder / 'logic_power.log'}")

@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -105,7 +106,9 @@ def simulate(name, text, folder, count=len(design.ANGLES)):
     path.write_text(text)
     (folder / "ring.txt").unlink(missing_ok=True)
     print(f"ringdown: running {name}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    print(f"ringdown: {name} took {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f} s of CPU time")
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     failed = [line for line in (done.stdout + done.stderr).splitlines()
               if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line or "Timestep too small" in line]
