@@ -138,7 +138,10 @@ Registers in the kit cells took wrong states in the whole circuit (open)
     angles with one clean kick each, worst notch error 0.013% at code 16, in 1399 s of CPU against about 980 s
     at trtol 20 (scratch run of af637eb's deck, schematic). The ringdown decks are to move to the default trtol
     once the whole CI has room for the longer transients; until then the notch rows stay open and the bench
-    refuses each wrong record.
+    refuses each wrong record. With the logic in Icarus (see below) its registers left the solver, and the
+    four-angle ringdown at tt, xtrtol 7 and two periods an angle, rang every angle after one kick, with a notch
+    error of 0.018% at code 16 and a model error of 0.011% (signoff sim of 6b3cd20, schematic). The corners
+    are still to be run.
 
 Kick launched into its own capture window
     After the latch change above, a ringdown at tt (signoff sim of cfca15c in a clean clone, schematic) cleared
@@ -168,6 +171,86 @@ Whole CI close to its two hours
     and it ran alone for about 15 minutes at the end. That bench now rings sel 0 alone, the angle whose notch the
     tone sits beside, at about half the CPU of the four-angle transient (454 s against 976 s, signoff sim of
     e3826e3 and af637eb, schematic).
+
+Logic run as transistors in every whole-modulator iteration
+    The synthesised logic and its 30 line buffers were 904 kit transistors, next to 687 in the analog cells,
+    and every Newton iteration evaluated them all. The gate netlist now runs in Icarus through ngspice's
+    d_cosim (the kit's functional models, 1 ns unit delays), behind adc_bridge inputs at half the supply and
+    dac_bridge outputs with 0.2 ns edges, and each output drives its own sky130_fd_sc_hd__buf_2 as transistors.
+    The buffers moved out of the RTL into spice/maytap.spice, so the deck holds 867 transistors (the buffers'
+    180 among them) besides the bitstream's load flip-flop. Any XSPICE device makes ngspice force trtol to 1, so each deck sets xtrtol in its
+    control section before run. A scratch run whose d_cosim model named a missing .vvp only warned
+    ("mismatched XSPICE/co-simulator input counts: 11/0") and gave a dead loop (0.56 mV peak), so both benches
+    refuse to start without build/syn/maytap_ctrl.vvp. Icarus draws no supply current, so the tone bench runs
+    the gate netlist as kit-cell transistors for 12 cycles on its own supply, clocked and pinned as in the tone
+    run, with the record's decisions on q through 1 kOhm and the 30 buffers as its load on another supply, and
+    adds that power to power_mw. At tt it is 1.7 µW (0.93 µA) for 21 s of CPU time (scratch run of the post
+    deck of 18924c4, schematic).
+
+Comparator decisions resolved by breakpoints, options chosen against trtol 1
+    Each option was compared with xtrtol 1 on a short tone record (tt, sel 0, 8.5 cycles of settling and 24
+    decisions) and on one ringdown span (sel 0, code 16, 27 C and 1.8 V, two periods of ring). The tone runs
+    are scratch runs of 4654685's deck cut short, the ringdown runs scratch runs of its ringdown deck, all on
+    the schematic.
+
+    +--------------------------------------+--------+------------+-------------------------------------------+
+    | Tone record, tt                      | CPU s  | timepoints | decisions against sign(x2); x1, x2 peaks  |
+    +======================================+========+============+===========================================+
+    | xtrtol 1, no breakpoints             | 313    | 8284       | none; 0.332 V, 0.264 V                    |
+    +--------------------------------------+--------+------------+-------------------------------------------+
+    | xtrtol 7, breakpoints every 0.2 ns   | 168    | 4486       | none; 0.392 V, 0.280 V                    |
+    +--------------------------------------+--------+------------+-------------------------------------------+
+    | the same at ss_cold                  | 172    | 4657       | none; 0.429 V, 0.257 V                    |
+    +--------------------------------------+--------+------------+-------------------------------------------+
+    | the same at ff_hot                   | 197    | 4700       | the first, at -0.03 mV; 0.439 V, 0.268 V  |
+    +--------------------------------------+--------+------------+-------------------------------------------+
+
+    The first decision after the reset is taken on an x2 below 0.01 mV in every run, so the records part from
+    the first cycle on (9 of the 24 decisions differ between xtrtol 1 and 7) and cannot be compared decision by
+    decision. Each record is judged against its own x2 instead: the smallest input decided after the first was
+    9.7 mV at xtrtol 1 and 6.4 mV at xtrtol 7, each decided right. The open loop of the ringdown allows a
+    one-to-one comparison.
+
+    +--------------------------------------+--------+---------------------+---------------------------------+
+    | Ringdown span, sel 0                 | CPU s  | ring frequency      | decisions against sign(x2)      |
+    +======================================+========+=====================+=================================+
+    | xtrtol 1, no breakpoints             | 429    | 249939.3 Hz         | only below 0.7 mV               |
+    +--------------------------------------+--------+---------------------+---------------------------------+
+    | xtrtol 3, breakpoints every 0.2 ns   | 349    | +52 ppm             | only below 0.6 mV               |
+    +--------------------------------------+--------+---------------------+---------------------------------+
+    | xtrtol 7, no breakpoints             | 234    | +344 ppm            | only below 0.3 mV               |
+    +--------------------------------------+--------+---------------------+---------------------------------+
+    | xtrtol 7, breakpoints every 0.2 ns   | 252    | +707 ppm            | only below 0.1 mV               |
+    +--------------------------------------+--------+---------------------+---------------------------------+
+
+    Every ringdown variant cleared, kicked once and held the loop open, and its undecided inputs fall at the
+    ring's zero crossings. The breakpoints sit across the comparator's regeneration: the clock generator's cclk
+    crosses 0.9 V, the latch outputs split by 0.2 V and then by 1.4 V at 1.95, 2.03 to 2.20 and 2.12 to 2.29 ns
+    after the clock's falling edge starts at tt, 2.28 to 2.35, 2.40 to 2.60 and 2.56 to 2.78 ns at ss_cold, and
+    1.74 to 1.75, 1.80 to 1.91 and 1.85 to 2.00 ns at ff_hot, so 1.2 to 3.2 ns covers every corner. The tone
+    deck uses xtrtol 7 with a breakpoint every 0.2 ns over that span. The ringdown deck uses xtrtol 7 without them, because no decision feeds its
+    open loop and the breakpoints moved its ring further from the trtol 1 result. Its ring frequency thus holds
+    about 0.03 to 0.07% of solver error against 0.5% for the notch rows and 0.25% for model agreement, and
+    xtrtol 3 would take most of it away for 1.5 times the CPU time. Rings are now two periods an angle, 116
+    cycles for the four angles in place of 200.
+
+    Both long benches now refuse a record with a decision against the sign of x2 by more than the comparator's
+    resolution and offset. Its own bench decides ±1 mV right at tt, ss_cold and ff_hot, and with a slow ramp
+    after the steps it reads a nominal offset of 0.2 mV and, over eight mismatch samples at tt, -23.8, -4.8,
+    -1.3, 0.2, 4.2, 6.2, 6.2 and 7.2 mV (scratch runs of 3879092's maytap_comp_tb, schematic). The bound is thus
+    25.3 mV, wider than the 11 mV error of the earlier trtol 7 trial. That bench needed breakpoints too: with a
+    0.5 ns step limit and none, it decided ±1 mV wrong at tt and ss_cold and read 6.8 mV of offset at tt.
+
+Kit cells without junction areas (open)
+    The kit's netlists give the standard cells no ad, as, pd or ps, so their edges are faster than silicon.
+    syn/kit_cells.py writes build/syn/kit_cells.spice with the kit cells the benches use, each transistor with
+    its width times 0.29 µm of area and the matching perimeter, as xschem's sky130 symbols draw them. The
+    ringdown bench and the logic's supply run include it. A plain deck's include of it is dropped by signoff,
+    which puts the kit's own cells into the run's cells.spice (signoff sim of 4654685, tt), so the tone run
+    still simulates its buffers and load flip-flop without junctions. A [[cell]] entry for
+    sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__dfxtp_1 with schematic = "build/syn/kit_cells.spice" in
+    signoff/maytap.toml makes signoff take the file's cells (a scratch copy of that configuration under
+    another name, tt).
 
 Supply rejection across mismatch under the limit (open)
     With mismatch, the first integrator's rejection of 50 mV on vdd at pi/3 spread from 48.9 to 53.9 dB over four
