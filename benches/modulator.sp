@@ -76,6 +76,7 @@ rbreak break 0 1meg
 * set the truncation-error factor here, since any XSPICE device makes ngspice force trtol to 1 without xtrtol
 set xtrtol=7
 run
+rusage time
 let first = abs(v(xdut.x1p) - v(xdut.x1n))
 let second = abs(v(xdut.x2p) - v(xdut.x2n))
 meas tran first_peak max first

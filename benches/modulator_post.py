@@ -105,13 +105,33 @@ def logic_deck(header, sel, code, vdd, decisions):
     return "\n".join(lines) + "\n"
 
 
+def run_header(folder):
+    """The corner's model lines, from $SIGNOFF_HEADER or else from the top of the run's own deck.
+
+    signoff gives a deck's post no $SIGNOFF_HEADER, so the lines above the deck's cells, which signoff wrote for
+    this corner and sample, are copied into a header of the post's own.
+    """
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        if not Path(header).exists():
+            raise SystemExit(f"modulator_post: SIGNOFF_HEADER names {header}, which does not exist")
+        return Path(header)
+    deck = folder / "run.sp"
+    if not deck.exists():
+        raise SystemExit(f"modulator_post: neither SIGNOFF_HEADER nor {deck} is there, so the logic's supply run has no models")
+    lines = deck.read_text().splitlines()
+    cells = [index for index, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
+    if not cells or not any(line.startswith(".include") for line in lines[:cells[0]]):
+        raise SystemExit(f"modulator_post: {deck} holds no model lines above its cells")
+    header = folder / "logic_header.spice"
+    header.write_text("\n".join(lines[1:cells[0]]) + "\n")
+    return header
+
+
 def logic_power_mw(folder, sel, code, vdd, decisions):
     """Supply power of the logic from a short transistor run of its gate netlist."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header or not Path(header).exists():
-        raise SystemExit("modulator_post: SIGNOFF_HEADER names no file, so the logic's supply run cannot start")
     deck = folder / "logic_power.sp"
-    deck.write_text(logic_deck(header, sel, code, vdd, decisions))
+    deck.write_text(logic_deck(run_header(folder), sel, code, vdd, decisions))
     (folder / "logic_power.txt").unlink(missing_ok=True)
     print("modulator_post: running the logic's supply run", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
