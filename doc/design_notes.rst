@@ -184,8 +184,9 @@ Logic run as transistors in every whole-modulator iteration
     refuse to start without build/syn/maytap_ctrl.vvp. Icarus draws no supply current, so the tone bench runs
     the gate netlist as kit-cell transistors for 12 cycles on its own supply, clocked and pinned as in the tone
     run, with the record's decisions on q through 1 kOhm and the 30 buffers as its load on another supply, and
-    adds that power to power_mw. At tt it is 1.7 µW (0.93 µA) for 21 s of CPU time (scratch run of the post
-    deck of 18924c4, schematic).
+    adds that power to power_mw. signoff gives a deck's post no $SIGNOFF_HEADER (signoff sim of 18924c4, tt),
+    so this run takes its model lines from the top of the run's own deck. At tt it is 1.7 µW (0.93 µA) for
+    20 s of CPU time (the post of 852a312 on the record of that run, schematic).
 
 Comparator decisions resolved by breakpoints, options chosen against trtol 1
     Each option was compared with xtrtol 1 on a short tone record (tt, sel 0, 8.5 cycles of settling and 24
