@@ -229,11 +229,11 @@ Comparator decisions resolved by breakpoints, options chosen against trtol 1
     crosses 0.9 V, the latch outputs split by 0.2 V and then by 1.4 V at 1.95, 2.03 to 2.20 and 2.12 to 2.29 ns
     after the clock's falling edge starts at tt, 2.28 to 2.35, 2.40 to 2.60 and 2.56 to 2.78 ns at ss_cold, and
     1.74 to 1.75, 1.80 to 1.91 and 1.85 to 2.00 ns at ff_hot, so 1.2 to 3.2 ns covers every corner. The tone
-    deck uses xtrtol 7 with a breakpoint every 0.2 ns over that span. The ringdown deck uses xtrtol 7 without them, because no decision feeds its
-    open loop and the breakpoints moved its ring further from the trtol 1 result. Its ring frequency thus holds
-    about 0.03 to 0.07% of solver error against 0.5% for the notch rows and 0.25% for model agreement, and
-    xtrtol 3 would take most of it away for 1.5 times the CPU time. Rings are now two periods an angle, 116
-    cycles for the four angles in place of 200.
+    deck uses xtrtol 7 with a breakpoint every 0.2 ns over that span. At xtrtol 7 the ring frequency holds 0.03
+    to 0.07% of solver error, against 0.5% for the notch rows and 0.25% for model agreement, and at ff it kept
+    a kick for two cycles (next entry), so the ringdown deck uses xtrtol 3. It sets no breakpoints, because no
+    decision feeds its open loop and at xtrtol 7 they moved the ring further from the trtol 1 result. Rings are
+    now two periods an angle, 116 cycles for the four angles in place of 200.
 
     Both long benches now refuse a record with a decision against the sign of x2 by more than the comparator's
     resolution and offset. Its own bench decides ±1 mV right at tt, ss_cold and ff_hot, and with a slow ramp
@@ -241,6 +241,17 @@ Comparator decisions resolved by breakpoints, options chosen against trtol 1
     -1.3, 0.2, 4.2, 6.2, 6.2 and 7.2 mV (scratch runs of 3879092's maytap_comp_tb, schematic). The bound is thus
     25.3 mV, wider than the 11 mV error of the earlier trtol 7 trial. That bench needed breakpoints too: with a
     0.5 ns step limit and none, it decided ±1 mV wrong at tt and ss_cold and read 6.8 mV of offset at tt.
+
+Kick latch set back as its window closed, ff and xtrtol 7
+    The four-angle ringdown at ff_hot's process under the trim condition (27 C, 1.8 V) held the kick in two
+    cycles before the first ring, so integrator 1 took two kicks (0.58 V), and the bench refused the record
+    (signoff sim of 4906866, xtrtol 7, 513 s of CPU time, schematic). The other three angles kicked once. A
+    probe of that deck cut to 16 cycles (scratch run, 82 s) showed the latch's input node written to 0 V and
+    its held node to -0.07 V within 1.94 ns of the next clock edge, and both back at 1.8 V as the window closed
+    at 5.4 ns. The buffered kick line and p1 showed the trapezoidal rule's step-to-step ringing there (1.69 to
+    1.90 V on kick). Over the first span alone (scratch runs of the same deck) xtrtol 7 kicked twice (213 s,
+    250563 Hz), xtrtol 3 kicked once (289 s, 250514.2 Hz) and Gear at xtrtol 7 kicked once (309 s, 250515.0
+    Hz), so the ringdown now runs at xtrtol 3.
 
 Kit cells without junction areas (open)
     The kit's netlists give the standard cells no ad, as, pd or ps, so their edges are faster than silicon.
