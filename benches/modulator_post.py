@@ -108,17 +108,16 @@ def logic_deck(header, sel, code, vdd, decisions):
 def run_header(folder):
     """The corner's model lines, from $SIGNOFF_HEADER or else from the top of the run's own deck.
 
-    signoff gives a deck's post no $SIGNOFF_HEADER, so the lines above the deck's cells, which signoff wrote for
-    this corner and sample, are copied into a header of the post's own.
+    signoff names a header for a deck's post but writes none, so the lines above the deck's cells, which signoff
+    wrote for this corner and sample, are copied into a header of the post's own.
     """
     header = os.environ.get("SIGNOFF_HEADER")
-    if header:
-        if not Path(header).exists():
-            raise SystemExit(f"modulator_post: SIGNOFF_HEADER names {header}, which does not exist")
+    if header and Path(header).exists():
         return Path(header)
     deck = folder / "run.sp"
+    print(f"modulator_post: SIGNOFF_HEADER names {header or 'nothing'}, which does not exist; the models come from {deck}")
     if not deck.exists():
-        raise SystemExit(f"modulator_post: neither SIGNOFF_HEADER nor {deck} is there, so the logic's supply run has no models")
+        raise SystemExit(f"modulator_post: {deck} is missing too, so the logic's supply run has no models")
     lines = deck.read_text().splitlines()
     cells = [index for index, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
     if not cells or not any(line.startswith(".include") for line in lines[:cells[0]]):
