@@ -184,9 +184,13 @@ Logic run as transistors in every whole-modulator iteration
     refuse to start without build/syn/maytap_ctrl.vvp. Icarus draws no supply current, so the tone bench runs
     the gate netlist as kit-cell transistors for 12 cycles on its own supply, clocked and pinned as in the tone
     run, with the record's decisions on q through 1 kOhm and the 30 buffers as its load on another supply, and
-    adds that power to power_mw. signoff gives a deck's post no $SIGNOFF_HEADER (signoff sim of 18924c4, tt),
-    so this run takes its model lines from the top of the run's own deck. At tt it is 1.7 µW (0.93 µA) for
-    20 s of CPU time (the post of 852a312 on the record of that run, schematic).
+    adds that power to power_mw. signoff names a $SIGNOFF_HEADER for a deck's post but writes no such file
+    (signoff sim of 18924c4 and 852a312, tt), so this run takes its model lines from the top of the run's own
+    deck. At tt it is 1.7 µW (0.93 µA) for 22 s of CPU time (the post of 36b0db5 on the record of 852a312,
+    schematic). The tone run at tt and sel 0 took 1528 s of analysis time against a budget of 900 s, with a
+    tone error of 0.110 dB, a node peak of 0.432 V and 1.335 mW (signoff sim of 852a312, schematic). The
+    four-angle ringdown at tt took 540 s of CPU time at xtrtol 7 and 725 s at xtrtol 3 (signoff sim of 4906866
+    and b91e65d) against 350 s, and the sel 0 ring with the input tone 221 s at xtrtol 7 against 200 s.
 
 Comparator decisions resolved by breakpoints, options chosen against trtol 1
     Each option was compared with xtrtol 1 on a short tone record (tt, sel 0, 8.5 cycles of settling and 24
