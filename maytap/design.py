@@ -46,6 +46,13 @@ def bias_targets(corner):
     return {"ib1": (ib1, BIAS_WINDOW * ib1), "ib2": (BIAS_IB2_RATIO * ib1, BIAS_WINDOW * BIAS_IB2_RATIO * ib1),
             "vcm": (VCM_V, LEVEL_WINDOW_V), "vcmi": (VCMI_V, LEVEL_WINDOW_V)}
 
+# Comparator input below which a decision against sign(x2) is no fault. The resolution is the smallest step
+# that its own bench decides right at tt, ss_cold and ff_hot. The offset is the worst over eight mismatch
+# samples at tt, -23.8 mV read to within the ramp's 0.5 mV step (scratch runs of 3879092's maytap_comp_tb,
+# schematic, seeds 1 to 8).
+COMPARATOR_RESOLUTION_V = 1e-3
+COMPARATOR_OFFSET_V = 24.3e-3
+
 SEARCH_CI1 = range(22, 35)
 SEARCH_CI2 = range(20, 49)
 LEAST_B2_UNITS = 6  # keeps the pole radius within a few percent after rounding
