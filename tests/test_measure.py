@@ -70,6 +70,14 @@ def test_tone_on_a_ramp():
     assert measure.tone_on_ramp(record, angle) == pytest.approx(50e-6, rel=1e-6)
 
 
+@pytest.mark.parametrize("cycles, length", [(16, 32), (12, 36), (8, 32), (6, 30)])
+def test_tone_on_a_ramp_in_the_psr_records(cycles, length):
+    n = np.arange(length)
+    angle = 2 * math.pi / cycles
+    record = 20e-6 * np.cos(angle * n - 1.1) - 0.05 + 6e-3 * n + 3e-5 * n ** 2
+    assert measure.tone_on_ramp(record, angle) == pytest.approx(20e-6, rel=1e-6)
+
+
 def test_integrator_gain():
     assert measure.integrator_gain(0.25, math.pi / 3) == pytest.approx(0.25)
     assert measure.integrator_gain(0.25, math.pi / 8) == pytest.approx(0.25 / (2 * math.sin(math.pi / 16)))
