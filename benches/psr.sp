@@ -101,9 +101,10 @@ cwqb qb 0 15f
 cwvcm vcm 0 40f
 cwvcmi vcmi 0 40f
 
-* reltol 1e-5 because the tone at the limit is tens of microvolts; trtol 20 moved a mismatch sample's tone by
-* 0.1 uV of 179 uV against the default and takes a third of the CPU time
-.options reltol=1e-5 klu trtol=20
+* The tone at the limit is about 40 uV at x1. Against reltol 1e-5, reltol 1e-4 moved sel 3 sample 1's tone from
+* 10.21 to 10.51 uV for half the CPU time, and chgtol 1e-13 on top of it moved the tone to 18.5 uV, so chgtol
+* stays at its default.
+.options reltol=1e-4 klu trtol=20
 .save v(x1p) v(x1n)
 .tran {period} {record_stop} {record_start} 10n
 
