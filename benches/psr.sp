@@ -12,7 +12,9 @@ MAYTAP integrator 1 supply rejection at the notch frequency
 * The record holds whole ripple periods at every angle, the nearest to 32 cycles: 32, 36, 32 and 30.
 .param record_cycles={notch_cycles * floor(32 / notch_cycles + 0.5)}
 * Integrator 1 is released on the clock edge that opens the record, so its offset ramps over the record only.
-.param lead_cycles=10
+* The common-mode levels need 20 cycles from the operating point. After 10, sel 3 sample 2 read 44.6 uV of tone
+* with no ripple at all, and after 20 it read 1.3 uV.
+.param lead_cycles=20
 .param clear={lead_cycles * period + 0.5n}
 .param record_start={lead_cycles * period + 60n}
 .param record_stop={record_start + (record_cycles - 1) * period}
