@@ -103,7 +103,7 @@ cwqb qb 0 15f
 cwvcm vcm 0 40f
 cwvcmi vcmi 0 40f
 
-* The tone at the limit is about 40 uV at x1. Against reltol 1e-5, reltol 1e-4 moved sel 3 sample 1's tone from
+* At sel 3 the tone at the limit is 39 uV at x1. Against reltol 1e-5, reltol 1e-4 moved sel 3 sample 1's tone from
 * 10.21 to 10.51 uV for half the CPU time, and chgtol 1e-13 on top of it moved the tone to 18.5 uV, so chgtol
 * stays at its default.
 .options reltol=1e-4 klu trtol=20
