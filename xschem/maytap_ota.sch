@@ -85,7 +85,7 @@ N 220 -420 320 -420 {lab=vdd}
 C {devices/lab_pin.sym} 320 -420 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {W/L 20/1, copy of ibias for vcn, vck} 90 -335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -420 0 0 {name=MPC
-W=1.65
+W=2.5
 L=1
 nf=1
 mult=1
@@ -105,7 +105,7 @@ N 520 -390 520 -360 {lab=vcp}
 C {devices/lab_pin.sym} 520 -360 0 1 {name=l15 sig_type=std_logic lab=vcp}
 N 520 -420 620 -420 {lab=vdd}
 C {devices/lab_pin.sym} 620 -420 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {W/L 1.65/1, 0.2 V on the top sources} 390 -335 0 0 0.2 0.2 {}
+T {W/L 2.5/1, 0.17 V on the top sources at 1.35 V out, 1.71 V} 390 -335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -420 0 0 {name=MPR
 W=40
 L=1
@@ -151,7 +151,7 @@ N -80 -180 20 -180 {lab=vss}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {W/L 10/1, sink replica at 1.1 uA/um, CMFB reference} -210 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -180 0 0 {name=MNC
-W=2
+W=3
 L=1
 nf=1
 mult=1
@@ -171,7 +171,7 @@ N 220 -150 220 -120 {lab=vck}
 C {devices/lab_pin.sym} 220 -120 0 1 {name=l27 sig_type=std_logic lab=vck}
 N 220 -180 320 -180 {lab=vss}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {W/L 2/1, folding nodes at 0.28 V} 90 -95 0 0 0.2 0.2 {}
+T {W/L 3/1, folding nodes at 0.24 V, 0.21 V on the cascode at 0.45 V out} 90 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 220 60 0 0 {name=RCK W=0.35 L=17 model=res_high_po spiceprefix=X mult=1}
 N 220 30 220 0 {lab=vck}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l29 sig_type=std_logic lab=vck}
@@ -358,9 +358,9 @@ N 2220 -420 2320 -420 {lab=vdd}
 C {devices/lab_pin.sym} 2320 -420 0 1 {name=l63 sig_type=std_logic lab=vdd}
 T {W/L 340/1, 92 uA, Vdsat 0.1 V, regular Vt for ro} 2090 -335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -180 0 0 {name=MCPP
-W=150
+W=400
 L=1.5
-nf=10
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -378,7 +378,7 @@ N 2220 -150 2220 -120 {lab=outp}
 C {devices/lab_pin.sym} 2220 -120 0 1 {name=l66 sig_type=std_logic lab=outp}
 N 2220 -180 2320 -180 {lab=vdd}
 C {devices/lab_pin.sym} 2320 -180 0 1 {name=l67 sig_type=std_logic lab=vdd}
-T {W/L 150/1.5, gm ro 450, Vdsat 0.16 V, long L carries the gain} 2090 -95 0 0 0.2 0.2 {}
+T {W/L 400/1.5, Vdsat 0.09 V, keeps 1.35 V out in saturation at ss, 1.71 V, -20 C} 2090 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 60 0 0 {name=MCNP
 W=45
 L=0.7
@@ -445,9 +445,9 @@ C {devices/lab_pin.sym} 2620 -360 0 1 {name=l78 sig_type=std_logic lab=srcn}
 N 2620 -420 2720 -420 {lab=vdd}
 C {devices/lab_pin.sym} 2720 -420 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -180 0 0 {name=MCPN
-W=150
+W=400
 L=1.5
-nf=10
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
