@@ -5,10 +5,10 @@ set amplifier {
     MPD   pfet_01v8_lvt 20  1    4  ibias ibias vdd  vdd
     MPB1  pfet_01v8_lvt 20  1    4  vcmb  ibias vdd  vdd
     MPB2  pfet_01v8_lvt 20  1    4  vcn   ibias vdd  vdd
-    MPC   pfet_01v8     1.65 1   1  vcp   vcp   vdd  vdd
+    MPC   pfet_01v8     2.5 1    1  vcp   vcp   vdd  vdd
     MPR   pfet_01v8     40  1    4  vtop  vtop  vdd  vdd
     MNR   nfet_01v8     10  1    2  vcmb  vcmb  vss  vss
-    MNC   nfet_01v8     2   1    1  vcn   vcn   vck  vss
+    MNC   nfet_01v8     3   1    1  vcn   vcn   vck  vss
     MNB   nfet_01v8     10  1    2  vcp   vcmb  vss  vss
     MNT   nfet_01v8     10  1    2  vtop  vcmb  vss  vss
     MPT   pfet_01v8_lvt 300 1    60 tail  ibias vdd  vdd
@@ -17,11 +17,11 @@ set amplifier {
     MKP   pfet_01v8_lvt 56  0.35 8  foldn vck   pairn tail
     MKN   pfet_01v8_lvt 56  0.35 8  foldp vck   pairp tail
     MTP   pfet_01v8     340 1    34 srcp  vtop  vdd  vdd
-    MCPP  pfet_01v8     150 1.5  10 outp  vcp   srcp vdd
+    MCPP  pfet_01v8     400 1.5  20 outp  vcp   srcp vdd
     MCNP  nfet_01v8     45  0.7  3  outp  vcn   foldp vss
     MSP   nfet_01v8     165 1    33 foldp ctrl  vss  vss
     MTN   pfet_01v8     340 1    34 srcn  vtop  vdd  vdd
-    MCPN  pfet_01v8     150 1.5  10 outn  vcp   srcn vdd
+    MCPN  pfet_01v8     400 1.5  20 outn  vcp   srcn vdd
     MCNN  nfet_01v8     45  0.7  3  outn  vcn   foldn vss
     MSN   nfet_01v8     165 1    33 foldn ctrl  vss  vss
 }
