@@ -369,19 +369,29 @@ puts "layout: generating the devices"
 set devices {}
 inverters {en_a1_0 en_a1_1 en_a1_2 en_a1_3 en_cb_0 en_cb_1 en_cb_2 en_cb_3}
 network_side p
+set left [innermost $devices]
+
+# Place the reset switches beside the input quad, under the grid tracks of the summing nodes, so that
+# neither the summing-node nor the output tracks have to cross the whole row for them.
+set devices {}
+amplifier_devices
+set amplifier_row $devices
+set devices {}
 lassign $reset_size wn wp wvg
 fet reset_x1n nfet_01v8_lvt $wn 0.15 1 x1p rst x1n vss
 fet reset_vg nfet_01v8 $wvg 0.15 1 vgp rst vgn vss
-set left [innermost $devices]
-
+set left_resets $devices
 set devices {}
-amplifier_devices
-set middle $devices
+fet reset_x1p pfet_01v8_lvt $wp 0.35 1 x1p rstb x1n vdd
+set names [lmap device $amplifier_row {dict get $device name}]
+set first [lsearch -exact $names DUMMYL]
+set last [lsearch -exact $names DUMMYR]
+set middle [concat [lrange $amplifier_row 0 [expr {$first - 1}]] $left_resets \
+    [lrange $amplifier_row $first $last] $devices [lrange $amplifier_row [expr {$last + 1}] end]]
 
 set devices {}
 inverters {en_b1_0 en_b1_1 en_b1_2 en_b1_3 trim_0 trim_1 trim_2 trim_3 trim_4 rst}
 network_side n
-fet reset_x1p pfet_01v8_lvt $wp 0.35 1 x1p rstb x1n vdd
 set right [lreverse [innermost $devices]]
 
 # capacitor units of the grid: array name, top net, bottom net for each side
@@ -519,7 +529,7 @@ set pitch_y [expr {$py2 - $py1 + [nm $row_gap]}]
 set grid_half [expr {($columns + 2) * $pitch_x / 2}]
 
 # switches beyond both the amplifier and the grid
-set edge [expr {max($amplifier_edge, $grid_half) + [nm 4]}]
+set edge [expr {max($amplifier_edge, $grid_half) + [nm 8]}]
 set x [expr {-$edge}]
 foreach device [lreverse $left] {
     set extent [dict get $geometry [dict get $device cell] extent]
@@ -584,31 +594,35 @@ for {set j 0} {$j < $rows} {incr j} {
 }
 
 # Bus tracks, from the grid down: the summing nodes' grid tracks between the references and vcmi, the
-# grid bottoms and tops, the summing nodes' device tracks, the rest, and the clocks and controls last.
-# Each summing node has two tracks, so that neither its grid lanes nor its device stubs cross the bus.
+# grid bottoms and tops, the rest, the summing nodes' and outputs' device tracks, and the clocks and
+# controls last. Each summing node has two tracks, so that neither its grid lanes nor its device stubs
+# cross the bus. An empty track on each side of the summing nodes and outputs cuts their coupling.
 set controls {}
 foreach net [lrange $ports 15 end] {lappend controls $net}
 foreach net {rst en_a1_0 en_a1_1 en_a1_2 en_a1_3 en_b1_0 en_b1_1 en_b1_2 en_b1_3 en_cb_0 en_cb_1 en_cb_2 en_cb_3 trim_0 trim_1 trim_2 trim_3 trim_4} {
     lappend controls ${net}b
 }
-set order {refp vgp.grid vcmi vgn.grid refn}
+set order {refp gap vgp.grid gap vcmi gap vgn.grid gap refn}
 foreach side {p n} {
-    foreach net [list trim${side}_b0 trim${side}_b1 trim${side}_b2 trim${side}_b3 trim${side}_b4 x1$side] {lappend order $net}
+    foreach net [list trim${side}_b0 trim${side}_b1 trim${side}_b2 trim${side}_b3 trim${side}_b4 gap x1$side.grid gap] {lappend order $net}
 }
 foreach slot $slots {
     set nets [lindex $slot 2]
-    if {[llength $nets] && [lsearch $order [lindex $nets 1]] < 0} {lappend order [lindex $nets 1]}
+    if {[llength $nets] && [lindex $nets 1] ni {x1p x1n} && [lsearch $order [lindex $nets 1]] < 0} {lappend order [lindex $nets 1]}
 }
 foreach slot $slots {
     set nets [lindex $slot 2]
     if {[llength $nets] && [lindex $nets 0] ni {vgp vgn} && [lsearch $order [lindex $nets 0]] < 0} {lappend order [lindex $nets 0]}
 }
-lappend order vgp vdd vgn
+set quiet {gap vgp vgn gap}
+set low {gap o1p o1n gap x1p x1n}
+lappend order vdd
 foreach terminal $terminals {
     set net [lindex $terminal 0]
-    if {[lsearch $order $net] < 0 && [lsearch $controls $net] < 0} {lappend order $net}
+    if {[lsearch $order $net] < 0 && [lsearch $controls $net] < 0 && $net ni $quiet && $net ni $low} {lappend order $net}
 }
-lappend order {*}$controls
+lappend order {*}$quiet
+lappend order {*}$controls {*}$low
 set bus_bottom [expr {$row_top + [nm 2.5]}]
 set bus_top [expr {$bus_bottom + ([llength $order] - 1) * [nm $track_pitch]}]
 set index 0
@@ -616,6 +630,7 @@ foreach net $order {
     set track($net) [expr {$bus_top - $index * [nm $track_pitch]}]
     incr index
 }
+set order [lsearch -all -inline -not -exact $order gap]
 
 # grid units with their lanes, each row on its own lane so that no stub crosses a lane still in use
 set grid_bottom [expr {$bus_top + [nm 3]}]
@@ -706,6 +721,9 @@ lappend reach(vss) $ring_left
 puts "layout: routing [llength $terminals] device terminals and [llength $drops] lanes"
 foreach terminal $terminals {
     lassign $terminal net x y layer
+
+    # the devices under the grid reach the summing nodes and outputs on their grid tracks
+    if {$net in {vgp vgn x1p x1n} && abs($x) < $amplifier_edge} {set net $net.grid}
     set ty $track($net)
     if {$layer eq "m2"} {
         rect metal2 [expr {$x - 26}] $y [expr {$x + 26}] $ty
@@ -718,7 +736,7 @@ foreach terminal $terminals {
 }
 foreach drop $drops {
     lassign $drop net x y layer
-    if {$net in {vgp vgn}} {set net $net.grid}
+    if {$net in {vgp vgn x1p x1n}} {set net $net.grid}
     set ty $track($net)
     if {$layer eq "m2"} {
         rect metal2 [expr {$x - 26}] $ty [expr {$x + 26}] [expr {$y + 26}]
@@ -729,9 +747,9 @@ foreach drop $drops {
     }
     lappend reach($net) $x
 }
-# join the two tracks of each summing node beside the grid, where no stub runs
-foreach {net side} {vgp -1 vgn 1} {
-    set x [expr {$side * ($edge - [nm 2])}]
+# join the two tracks of each summing node and output beside the grid, where no stub runs
+foreach {net side offset} {vgp -1 6 vgn 1 6 x1p -1 2 x1n 1 2} {
+    set x [expr {$side * ($edge - [nm $offset])}]
     rect metal2 [expr {$x - 26}] $track($net) [expr {$x + 26}] $track($net.grid)
     via2 $x $track($net)
     via2 $x $track($net.grid)
