@@ -181,18 +181,24 @@ First integrator layout
 The first integrator is drawn by layout/maytap_int1.tcl (``make layout``) from the kit's device generators.
 Every transistor sits in one row with its own guard ring, the p network on the left, the amplifier about the
 axis and the n network on the right, mirrored. The switches on the summing nodes stand next to the
-amplifier, and the trim and reset switches next to them. Above the row, a bus holds one metal-3 track for each
-net, two for each summing node, and every terminal reaches its track on a metal-2 stub. The capacitor units
-stand above the bus in one grid of 20 by 12 units inside a ring of dummies tied to vss. Each array shares the
-grid with its other half in quads about the centre, so both halves of every array have the grid centre as
-their centroid, and the trim units sit in the ring of cells around Ci1. Each net of a column has one lane
-beside it, metal 4 for top plates and metal 2 for bottom plates. A top plate reaches its lane over the others
-on metal 5 and a bottom plate, through a via inside its metal 3, under them on metal 1. The summing nodes'
-grid tracks run between the references and vcmi, and the clocks and control lines take the bottom of the bus.
+amplifier, and the trim switches next to them. The reset switches stand beside the input quad. Above the row,
+a bus holds one metal-3 track for each net, and every terminal reaches its track on a metal-2 stub. The
+capacitor units stand above the bus in one grid of 20 by 12 units inside a ring of dummies tied to vss. Each
+array shares the grid with its other half in quads about the centre, so both halves of every array have the
+grid centre as their centroid, and the trim units sit in the ring of cells around Ci1. Each net of a column
+has one lane beside it, metal 4 for top plates and metal 2 for bottom plates. A top plate reaches its lane
+over the others on metal 5 and a bottom plate, through a via inside its metal 3, under them on metal 1.
+
+The bus is ordered from the grid down. The summing nodes' grid tracks run between the references and vcmi,
+then come the network outputs' grid tracks, the other grid nets, the shared nets, the summing nodes' device
+tracks and the clocks and controls. Below the controls lie the amplifier's own nets, its outputs and the
+network outputs' device tracks. Each summing node and network output has a grid track, which the lanes and
+the devices under the grid reach, and a device track for the switches beyond the amplifier, joined beside the
+amplifier. An empty track lies on each side of these tracks.
 
 .. figure:: maytap_int1_layout.png
 
-   maytap_int1 as drawn by make picture from the layout of f27af02, 1254 by 234 um.
+   maytap_int1 as drawn by make picture from the layout of a54ef45, 1298 by 245 um.
 
 Trim units below the generator's minimum side
     The kit's MIM generator refuses a side under 2 um, and the trim units are 1.43 um (scratch trial of the
@@ -241,18 +247,44 @@ Via 4 over a MIM contact
     out.
 
 Summing nodes and outputs loaded by the wiring (open)
-    The extracted summing nodes carry 503 fF (vgp) and 575 fF (vgn) of wiring and the network outputs 583 fF
-    (x1p) and 602 fF (x1n), against the schematic's estimates of 8 fF and 25 fF (signoff run of f27af02,
-    extracted). The first cut with a lane for every unit carried 622 and 671 fF on the summing nodes and 621 and
-    651 fF on the outputs (signoff run of bf83b29). Two tracks for each summing node, the references and vcmi
-    around them, separate output tracks, the switches on those nodes next to the amplifier and one lane for each
-    net of a column took off 19% on vgp, 14% on vgn and 6 to 8% on the outputs, each step measured by signoff
-    extract of the commits between. About a
-    quarter of what is left is to vss and 74 fF is between each summing node and its own output, in parallel
-    with Ci1. The load lowers the feedback factor, which raises the margin but halves the crossover of the
-    integrating phase, from 22 MHz in the schematic bench to 11 MHz, while linear settling to 0.05% in 100 ns
-    with one pole needs about 12 MHz. The settling rows must be run on the extracted netlist before it replaces the schematic, and the
-    single device row, 1254 um long, is where the wiring can be shortened next.
+    The extracted summing nodes carried 510 fF (vgp) and 586 fF (vgn) of wiring and the network outputs 588 fF
+    (x1p) and 607 fF (x1n), against the schematic's estimates of 8 fF and 25 fF (signoff run of 102d4ae,
+    extracted). The summing-node device tracks ran across the whole left or right half of the amplifier to the
+    input quad, the reset switches pulled vgn and both outputs across the whole row, every trim switch reached
+    the outputs on a stub across the bus, and vdd ran between vgp and vgn. The reset switches now stand beside
+    the input quad, the quad and the reset switches reach the summing nodes on their grid tracks, and the
+    outputs have device tracks at the bottom of the bus (b6dcb1e and a54ef45). The table gives the extracted
+    wiring of each net (signoff runs of 102d4ae and a54ef45, extracted). Of what is left on vgp, about 200
+    fF is in the grid (a scratch extraction of b6dcb1e's layout without the vgp lanes read 225 fF), and 75 fF
+    of that is between the units' own plates, in parallel with Ci1. The lanes of the 27 Ci1 units and the 31 trim units,
+    one unit to a cell, run through about half the columns of the grid. Packing the trim units several to a
+    cell, and an amplifier no wider than the grid, are the next steps toward the 200 fF that is wanted.
+
+    ====== ============ ============
+    Net    102d4ae (fF) a54ef45 (fF)
+    ====== ============ ============
+    vgp    510          429
+    vgn    586          439
+    x1p    588          355
+    x1n    607          358
+    o1p    312          132
+    o1n    290          132
+    ====== ============ ============
+
+    The wiring is not what halves the crossover of the integrating phase. The same loop bench on the schematic
+    of the cell gives 22.2 MHz there and 206 MHz in the holding phase at tt (signoff sim of b6dcb1e's
+    int1_loop, schematic), and the cut above raised the extracted figures only from 11.0 to 11.9 MHz and from 53
+    to 71 MHz. In the integrating phase the top plates of every connected input array join the summing node
+    through their switches, and those nets carry 170 to 200 fF each (ca1p_top, cbp_top, cb1p_top, kickp_top)
+    and the enabled segments 200 to 260 fF each (signoff run of a54ef45, extracted). The settling rows must be
+    run on the extracted netlist before it replaces the schematic.
+
+Amplifier nodes loaded by their stubs
+    Every net of the amplifier had its track above the controls, so each stub crossed them and ran beside the
+    stubs of the neighbouring strips for 50 um or more. The extracted folding node foldp carried 343 fF, pairp
+    221 fF, srcp 401 fF and tail 999 fF (signoff run of b6dcb1e, extracted). The nets that only the amplifier
+    uses now have their tracks under the controls, next to the row, and read 152, 96, 185 and 486 fF (signoff
+    run of a54ef45, extracted). The margin of the holding phase rose by 4 degrees at each corner.
 
 Extracted arrays
 ~~~~~~~~~~~~~~~~
@@ -293,15 +325,16 @@ Loop of the extracted first integrator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The amplifier's loop in its extracted network keeps its least margin in the holding phase with the
-differential loop (signoff run of f27af02, extracted, with the schematic bias and second integrator as load).
+differential loop (signoff run of a54ef45, extracted, with the schematic bias and second integrator as load).
+The figures in parentheses are those of 102d4ae, the resized amplifier in the earlier layout.
 
 ========== ================ ==================== ==========================
 Corner     Margin (deg)     Crossover (MHz)      Integrating crossover (MHz)
 ========== ================ ==================== ==========================
-tt         78.36            58.0                 11.4
-ss_cold    80.33            53.4                 9.5
-ff_hot     77.91            61.8                 13.2
+tt         79.92 (78.51)    70.6 (53.1)          11.9 (11.0)
+ss_cold    81.52 (80.31)    65.2 (48.5)          9.9 (9.2)
+ff_hot     79.11 (78.20)    75.9 (57.0)          14.0 (12.8)
 ========== ================ ==================== ==========================
 
-The schematic bench gives the same amplifier 68.79 degrees at 203 MHz there, and 22.2 MHz in the integrating
-phase, at tt (signoff sim of bf83b29's ota bench, schematic).
+The same bench on the schematic of the cell gives 68.23 degrees at 206 MHz there, and 22.2 MHz in the
+integrating phase, at tt (signoff sim of b6dcb1e's int1_loop, schematic).
