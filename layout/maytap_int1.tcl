@@ -595,9 +595,10 @@ for {set j 0} {$j < $rows} {incr j} {
 
 # Bus tracks, from the grid down: the summing nodes' grid tracks between the references and vcmi, the
 # grid bottoms and tops, the shared nets, the summing nodes' device tracks, the clocks and controls, the
-# amplifier's own nets, its outputs and the network outputs' device tracks. Each summing node and network
-# output has a grid track and a device track, so that neither its lanes nor its stubs cross the bus. An
-# empty track on each side of them cuts their coupling.
+# switched top plates, the amplifier's own nets, its outputs and the network outputs' device tracks. The
+# switched top plates join the summing nodes while integrating, so their stubs are kept as short as the
+# amplifier's. Each summing node and network output has a grid track and a device track, so that neither
+# its lanes nor its stubs cross the bus. An empty track on each side of them cuts their coupling.
 set controls {}
 foreach net [lrange $ports 15 end] {lappend controls $net}
 foreach net {rst en_a1_0 en_a1_1 en_a1_2 en_a1_3 en_b1_0 en_b1_1 en_b1_2 en_b1_3 en_cb_0 en_cb_1 en_cb_2 en_cb_3 trim_0 trim_1 trim_2 trim_3 trim_4} {
@@ -619,22 +620,25 @@ set quiet {gap vgp vgn gap}
 set low {gap o1p o1n gap}
 lappend order vdd
 
-# keep the amplifier's own nets under the controls, where its stubs stay short
+# keep the switched top plates and the amplifier's own nets under the controls
 foreach terminal $terminals {
     lassign $terminal net x
     if {abs($x) > $amplifier_edge} {set outside($net) 1}
 }
 set inner {}
+set switched {}
 foreach terminal $terminals {
     set net [lindex $terminal 0]
     if {[lsearch $order $net] >= 0 || [lsearch $controls $net] >= 0 || $net in $quiet || $net in $low || $net in {x1p x1n}} continue
-    if {[info exists outside($net)]} {
+    if {[string match *_top $net]} {
+        if {$net ni $switched} {lappend switched $net}
+    } elseif {[info exists outside($net)]} {
         lappend order $net
     } elseif {$net ni $inner} {
         lappend inner $net
     }
 }
-lappend order {*}$quiet {*}$controls gap {*}$inner {*}$low x1p x1n
+lappend order {*}$quiet {*}$controls gap {*}$switched {*}$inner {*}$low x1p x1n
 set bus_bottom [expr {$row_top + [nm 2.5]}]
 set bus_top [expr {$bus_bottom + ([llength $order] - 1) * [nm $track_pitch]}]
 set index 0
