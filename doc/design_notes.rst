@@ -191,14 +191,14 @@ over the others on metal 5 and a bottom plate, through a via inside its metal 3,
 
 The bus is ordered from the grid down. The summing nodes' grid tracks run between the references and vcmi,
 then come the network outputs' grid tracks, the other grid nets, the shared nets, the summing nodes' device
-tracks and the clocks and controls. Below the controls lie the amplifier's own nets, its outputs and the
-network outputs' device tracks. Each summing node and network output has a grid track, which the lanes and
-the devices under the grid reach, and a device track for the switches beyond the amplifier, joined beside the
-amplifier. An empty track lies on each side of these tracks.
+tracks and the clocks and controls. Below the controls lie the switched top plates of the input arrays, the
+amplifier's own nets, its outputs and the network outputs' device tracks. Each summing node and network output
+has a grid track, which the lanes and the devices under the grid reach, and a device track for the switches
+beyond the amplifier, joined beside the amplifier. An empty track lies on each side of these tracks.
 
 .. figure:: maytap_int1_layout.png
 
-   maytap_int1 as drawn by make picture from the layout of a54ef45, 1298 by 245 um.
+   maytap_int1 as drawn by make picture from the layout of d7e744c, 1298 by 245 um.
 
 Trim units below the generator's minimum side
     The kit's MIM generator refuses a side under 2 um, and the trim units are 1.43 um (scratch trial of the
@@ -253,19 +253,19 @@ Summing nodes and outputs loaded by the wiring (open)
     input quad, the reset switches pulled vgn and both outputs across the whole row, every trim switch reached
     the outputs on a stub across the bus, and vdd ran between vgp and vgn. The reset switches now stand beside
     the input quad, the quad and the reset switches reach the summing nodes on their grid tracks, and the
-    outputs have device tracks at the bottom of the bus (b6dcb1e and a54ef45). The table gives the extracted
-    wiring of each net (signoff runs of 102d4ae and a54ef45, extracted). Of what is left on vgp, about 200
-    fF is in the grid (a scratch extraction of b6dcb1e's layout without the vgp lanes read 225 fF), and 75 fF
-    of that is between the units' own plates, in parallel with Ci1. The lanes of the 27 Ci1 units and the 31 trim units,
+    outputs have device tracks at the bottom of the bus (b6dcb1e). The table gives the extracted wiring of
+    each net (signoff runs of 102d4ae and d7e744c, extracted). Of what is left on vgp, about 200 fF is in the
+    grid (a scratch extraction of b6dcb1e's layout without the vgp lanes read 225 fF), and 75 fF of that is
+    between the units' own plates, in parallel with Ci1. The lanes of the 27 Ci1 units and the 31 trim units,
     one unit to a cell, run through about half the columns of the grid. Packing the trim units several to a
     cell, and an amplifier no wider than the grid, are the next steps toward the 200 fF that is wanted.
 
     ====== ============ ============
-    Net    102d4ae (fF) a54ef45 (fF)
+    Net    102d4ae (fF) d7e744c (fF)
     ====== ============ ============
-    vgp    510          429
-    vgn    586          439
-    x1p    588          355
+    vgp    510          426
+    vgn    586          436
+    x1p    588          356
     x1n    607          358
     o1p    312          132
     o1n    290          132
@@ -273,18 +273,21 @@ Summing nodes and outputs loaded by the wiring (open)
 
     The wiring is not what halves the crossover of the integrating phase. The same loop bench on the schematic
     of the cell gives 22.2 MHz there and 206 MHz in the holding phase at tt (signoff sim of b6dcb1e's
-    int1_loop, schematic), and the cut above raised the extracted figures only from 11.0 to 11.9 MHz and from 53
-    to 71 MHz. In the integrating phase the top plates of every connected input array join the summing node
-    through their switches, and those nets carry 170 to 200 fF each (ca1p_top, cbp_top, cb1p_top, kickp_top)
-    and the enabled segments 200 to 260 fF each (signoff run of a54ef45, extracted). The settling rows must be
-    run on the extracted netlist before it replaces the schematic.
+    int1_loop, schematic), and the cut above raised the extracted figures only from 11.0 to 12.3 MHz and from
+    53 to 71 MHz. In the integrating phase the switched top plates of every connected input array join the
+    summing node. With their tracks over the controls they carried 169 to 180 fF each (ca1p_top, cbp_top,
+    cb1p_top, signoff run of a54ef45), and under the controls 92 to 111 fF (d7e744c), which raised the
+    integrating crossover from 11.9 to 12.3 MHz at tt. The kick top plates (204 fF) and the segments (200 to
+    260 fF each) have lanes in the grid and are left as they are. The settling rows must be run on the
+    extracted netlist before it replaces the schematic.
 
 Amplifier nodes loaded by their stubs
     Every net of the amplifier had its track above the controls, so each stub crossed them and ran beside the
     stubs of the neighbouring strips for 50 um or more. The extracted folding node foldp carried 343 fF, pairp
     221 fF, srcp 401 fF and tail 999 fF (signoff run of b6dcb1e, extracted). The nets that only the amplifier
-    uses now have their tracks under the controls, next to the row, and read 152, 96, 185 and 486 fF (signoff
-    run of a54ef45, extracted). The margin of the holding phase rose by 4 degrees at each corner.
+    uses now have their tracks under the controls, next to the row, and read 152, 96, 185 and 478 fF (signoff
+    run of d7e744c, extracted). The margin of the holding phase rose by 3.5 to 3.8 degrees at each corner
+    (a54ef45).
 
 Extracted arrays
 ~~~~~~~~~~~~~~~~
@@ -325,15 +328,15 @@ Loop of the extracted first integrator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The amplifier's loop in its extracted network keeps its least margin in the holding phase with the
-differential loop (signoff run of a54ef45, extracted, with the schematic bias and second integrator as load).
+differential loop (signoff run of d7e744c, extracted, with the schematic bias and second integrator as load).
 The figures in parentheses are those of 102d4ae, the resized amplifier in the earlier layout.
 
 ========== ================ ==================== ==========================
 Corner     Margin (deg)     Crossover (MHz)      Integrating crossover (MHz)
 ========== ================ ==================== ==========================
-tt         79.92 (78.51)    70.6 (53.1)          11.9 (11.0)
-ss_cold    81.52 (80.31)    65.2 (48.5)          9.9 (9.2)
-ff_hot     79.11 (78.20)    75.9 (57.0)          14.0 (12.8)
+tt         79.92 (78.51)    70.6 (53.1)          12.3 (11.0)
+ss_cold    81.52 (80.31)    65.3 (48.5)          10.2 (9.2)
+ff_hot     79.11 (78.20)    75.9 (57.0)          14.4 (12.8)
 ========== ================ ==================== ==========================
 
 The same bench on the schematic of the cell gives 68.23 degrees at 206 MHz there, and 22.2 MHz in the
