@@ -649,6 +649,14 @@ foreach net $order {
 set order [lsearch -all -inline -not -exact $order gap]
 
 # grid units with their lanes, each row on its own lane so that no stub crosses a lane still in use
+
+# The devices under the grid reach the grid tracks on stubs as high as the lane drops, so no metal-2 lane
+# may drop where such a stub rises.
+set high_stubs {}
+foreach terminal $terminals {
+    lassign $terminal net x
+    if {$net in {vgp vgn x1p x1n} && abs($x) < $amplifier_edge} {lappend high_stubs $x}
+}
 set grid_bottom [expr {$bus_top + [nm 3]}]
 set drops {}
 foreach slot $slots {
@@ -678,12 +686,18 @@ foreach slot $slots {
     lassign $nets upper lower
     set side_x [expr {$x - $flip * (($px2 - $px1) / 2 + [nm 0.8])}]
 
-    # bottom plate: via 2 inside its metal 3, then under the other lanes on metal 1 to the one metal-2
-    # lane of its net in this column
+    # Bottom plate: via 2 inside its metal 3, then under the other lanes on metal 1 to the one metal-2
+    # lane of its net in this column. The lane after each network output's stays empty, so that x1p and
+    # x1n never run side by side.
     if {![info exists bottom_lane($i,$lower)]} {
-        set taken [llength [lsearch -all -glob [array names bottom_lane] $i,*]]
+        set taken [expr {[info exists bottom_count($i)] ? $bottom_count($i) : 0}]
+        while {[lsearch -exact [lmap stub $high_stubs {expr {abs($stub - ($side_x - $flip * $taken * [nm $lane_pitch])) < 120}}] 1] >= 0} {
+            incr taken
+        }
+        if {$taken * [nm $lane_pitch] > $lane_width - [nm 2.4]} {error "column $i has more bottom-plate nets than its lanes hold"}
         set bottom_lane($i,$lower) [expr {$side_x - $flip * $taken * [nm $lane_pitch]}]
         set bottom_end($i,$lower) $cy
+        set bottom_count($i) [expr {$taken + ($lower in {x1p x1n} ? 2 : 1)}]
     }
     set lane $bottom_lane($i,$lower)
     set bottom_end($i,$lower) [expr {max($bottom_end($i,$lower), $cy)}]
@@ -694,11 +708,13 @@ foreach slot $slots {
     via1 $lane $cy
 
     # Top plate: metal 4 to a via 4 beside the unit, then over the other lanes on metal 5 to the one lane
-    # of its net in this column. A via 4 over the plate would cut the MIM contact under it.
+    # of its net in this column. A via 4 over the plate would cut the MIM contact under it. The lane after
+    # each summing node's stays empty, as for the outputs.
     if {![info exists top_lane($i,$upper)]} {
-        set taken [llength [lsearch -all -glob [array names top_lane] $i,*]]
+        set taken [expr {[info exists top_count($i)] ? $top_count($i) : 0}]
         set top_lane($i,$upper) [expr {$side_x - $flip * ($taken + 2) * $top_pitch}]
         set top_end($i,$upper) $cy
+        set top_count($i) [expr {$taken + ($upper in {vgp vgn} ? 2 : 1)}]
     }
     set lx $top_lane($i,$upper)
     set top_end($i,$upper) [expr {max($top_end($i,$upper), $cy)}]
