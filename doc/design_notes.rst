@@ -289,6 +289,15 @@ Amplifier nodes loaded by their stubs
     run of d7e744c, extracted). The margin of the holding phase rose by 3.5 to 3.8 degrees at each corner
     (a54ef45).
 
+Lane drop beside a device stub
+    An empty lane after each summing node's and network output's lane in every column cut the coupling between
+    vgp and vgn from 63 to 47 fF and between x1p and x1n from 51 to 40 fF (scratch extraction of the draft after
+    d7e744c), but failed both DRC decks with 3 metal-2 spacing errors in KLayout and 18 in Magic (signoff run of
+    that draft). The input quad and the reset switches reach the grid tracks at the top of the bus, so their
+    stubs share their height with the lane drops of every grid net below those tracks, and the shifted lanes put
+    one drop 0.29 um from such a stub. The empty lanes were taken out again. They need a check that keeps every
+    lane drop clear of these stubs before they can come back.
+
 Extracted arrays
 ~~~~~~~~~~~~~~~~
 
