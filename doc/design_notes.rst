@@ -180,14 +180,15 @@ First integrator layout
 
 The first integrator is drawn by layout/maytap_int1.tcl (``make layout``) from the kit's device generators.
 Every transistor sits in one row with its own guard ring, the p network on the left, the amplifier about the
-axis and the n network on the right, mirrored. The switches on the summing nodes stand next to the
-amplifier, and the trim switches next to them. The reset switches stand beside the input quad. Above the row,
-a bus holds one metal-3 track for each net, and every terminal reaches its track on a metal-2 stub. The
-capacitor units stand above the bus in one grid of 20 by 12 units inside a ring of dummies tied to vss. Each
-array shares the grid with its other half in quads about the centre, so both halves of every array have the
-grid centre as their centroid, and the trim units sit in the ring of cells around Ci1. Each net of a column
-has one lane beside it, metal 4 for top plates and metal 2 for bottom plates. A top plate reaches its lane
-over the others on metal 5 and a bottom plate, through a via inside its metal 3, under them on metal 1.
+axis and the n network on the right, mirrored. The switches on the summing nodes stand next to the amplifier,
+and the trim switches next to them. The reset switches stand beside the input quad. Above the row, a bus holds
+one metal-3 track for each net, and every terminal reaches its track on a metal-2 stub. The capacitor units
+stand above the bus in one grid of 20 by 12 units inside a ring of dummies tied to vss. Each array shares the
+grid with its other half in quads about the centre, so both halves of every array have the grid centre as
+their centroid, and the trim units sit in the ring of cells around Ci1. Each net of a column has one lane
+beside it, metal 4 for top plates and metal 2 for bottom plates. A top plate reaches its lane over the others
+on metal 5 and a bottom plate, through a via inside its metal 3, under them on metal 1. The lane after each
+summing node's and network output's lane stays empty.
 
 The bus is ordered from the grid down. The summing nodes' grid tracks run between the references and vcmi,
 then come the network outputs' grid tracks, the other grid nets, the shared nets, the summing nodes' device
@@ -198,7 +199,7 @@ beyond the amplifier, joined beside the amplifier. An empty track lies on each s
 
 .. figure:: maytap_int1_layout.png
 
-   maytap_int1 as drawn by make picture from the layout of d7e744c, 1298 by 245 um.
+   maytap_int1 as drawn by make picture from the layout of fd3fbf2, 1298 by 245 um.
 
 Trim units below the generator's minimum side
     The kit's MIM generator refuses a side under 2 um, and the trim units are 1.43 um (scratch trial of the
@@ -254,27 +255,27 @@ Summing nodes and outputs loaded by the wiring (open)
     the outputs on a stub across the bus, and vdd ran between vgp and vgn. The reset switches now stand beside
     the input quad, the quad and the reset switches reach the summing nodes on their grid tracks, and the
     outputs have device tracks at the bottom of the bus (b6dcb1e). The table gives the extracted wiring of
-    each net (signoff runs of 102d4ae and d7e744c, extracted). Of what is left on vgp, about 200 fF is in the
+    each net (signoff runs of 102d4ae and fd3fbf2, extracted). Of what is left on vgp, about 200 fF is in the
     grid (a scratch extraction of b6dcb1e's layout without the vgp lanes read 225 fF), and 75 fF of that is
     between the units' own plates, in parallel with Ci1. The lanes of the 27 Ci1 units and the 31 trim units,
     one unit to a cell, run through about half the columns of the grid. Packing the trim units several to a
     cell, and an amplifier no wider than the grid, are the next steps toward the 200 fF that is wanted.
 
     ====== ============ ============
-    Net    102d4ae (fF) d7e744c (fF)
+    Net    102d4ae (fF) fd3fbf2 (fF)
     ====== ============ ============
-    vgp    510          426
-    vgn    586          436
-    x1p    588          356
-    x1n    607          358
+    vgp    510          412
+    vgn    586          425
+    x1p    588          347
+    x1n    607          350
     o1p    312          132
     o1n    290          132
     ====== ============ ============
 
     The wiring is not what halves the crossover of the integrating phase. The same loop bench on the schematic
     of the cell gives 22.2 MHz there and 206 MHz in the holding phase at tt (signoff sim of b6dcb1e's
-    int1_loop, schematic), and the cut above raised the extracted figures only from 11.0 to 12.3 MHz and from
-    53 to 71 MHz. In the integrating phase the switched top plates of every connected input array join the
+    int1_loop, schematic), and the cut above raised the extracted figures only from 11.0 to 12.5 MHz and from
+    53 to 74 MHz. In the integrating phase the switched top plates of every connected input array join the
     summing node. With their tracks over the controls they carried 169 to 180 fF each (ca1p_top, cbp_top,
     cb1p_top, signoff run of a54ef45), and under the controls 92 to 111 fF (d7e744c), which raised the
     integrating crossover from 11.9 to 12.3 MHz at tt. The kick top plates (204 fF) and the segments (200 to
@@ -291,12 +292,12 @@ Amplifier nodes loaded by their stubs
 
 Lane drop beside a device stub
     An empty lane after each summing node's and network output's lane in every column cut the coupling between
-    vgp and vgn from 63 to 47 fF and between x1p and x1n from 51 to 40 fF (scratch extraction of the draft after
-    d7e744c), but failed both DRC decks with 3 metal-2 spacing errors in KLayout and 18 in Magic (signoff run of
-    that draft). The input quad and the reset switches reach the grid tracks at the top of the bus, so their
-    stubs share their height with the lane drops of every grid net below those tracks, and the shifted lanes put
-    one drop 0.29 um from such a stub. The empty lanes were taken out again. They need a check that keeps every
-    lane drop clear of these stubs before they can come back.
+    vgp and vgn from 63 to 47 fF and between x1p and x1n from 51 to 40 fF, but the first draft failed both DRC
+    decks with 3 metal-2 spacing errors in KLayout and 18 in Magic (signoff run of the draft after d7e744c). The
+    input quad and the reset switches reach the grid tracks at the top of the bus, so their stubs share their
+    height with the metal-2 drops of the bottom-plate lanes, and the shifted lanes put one drop 0.29 um from
+    such a stub. A bottom-plate lane now skips every position within 0.6 um of these stubs, and the script stops
+    when a column has more lanes than its width holds. fd3fbf2 passes both decks.
 
 Extracted arrays
 ~~~~~~~~~~~~~~~~
@@ -337,15 +338,15 @@ Loop of the extracted first integrator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The amplifier's loop in its extracted network keeps its least margin in the holding phase with the
-differential loop (signoff run of d7e744c, extracted, with the schematic bias and second integrator as load).
+differential loop (signoff run of fd3fbf2, extracted, with the schematic bias and second integrator as load).
 The figures in parentheses are those of 102d4ae, the resized amplifier in the earlier layout.
 
 ========== ================ ==================== ==========================
 Corner     Margin (deg)     Crossover (MHz)      Integrating crossover (MHz)
 ========== ================ ==================== ==========================
-tt         79.92 (78.51)    70.6 (53.1)          12.3 (11.0)
-ss_cold    81.52 (80.31)    65.3 (48.5)          10.2 (9.2)
-ff_hot     79.11 (78.20)    75.9 (57.0)          14.4 (12.8)
+tt         79.47 (78.51)    73.5 (53.1)          12.5 (11.0)
+ss_cold    81.04 (80.31)    68.0 (48.5)          10.3 (9.2)
+ff_hot     78.66 (78.20)    79.1 (57.0)          14.7 (12.8)
 ========== ================ ==================== ==========================
 
 The same bench on the schematic of the cell gives 68.23 degrees at 206 MHz there, and 22.2 MHz in the
