@@ -272,6 +272,9 @@ Summing nodes and outputs loaded by the wiring (open)
     o1n    290          132
     ====== ============ ============
 
+    The cell grew from 1290 by 234 um to 1298 by 245 um, for the empty tracks and the joins beside the
+    amplifier.
+
     The wiring is not what halves the crossover of the integrating phase. The same loop bench on the schematic
     of the cell gives 22.2 MHz there and 206 MHz in the holding phase at tt (signoff sim of b6dcb1e's
     int1_loop, schematic), and the cut above raised the extracted figures only from 11.0 to 12.5 MHz and from
