@@ -648,8 +648,6 @@ foreach net $order {
 }
 set order [lsearch -all -inline -not -exact $order gap]
 
-# grid units with their lanes, each row on its own lane so that no stub crosses a lane still in use
-
 # The devices under the grid reach the grid tracks on stubs as high as the lane drops, so no metal-2 lane
 # may drop where such a stub rises.
 set high_stubs {}
@@ -657,6 +655,8 @@ foreach terminal $terminals {
     lassign $terminal net x
     if {$net in {vgp vgn x1p x1n} && abs($x) < $amplifier_edge} {lappend high_stubs $x}
 }
+
+# grid units with their lanes, each row on its own lane so that no stub crosses a lane still in use
 set grid_bottom [expr {$bus_top + [nm 3]}]
 set drops {}
 foreach slot $slots {
@@ -779,7 +779,7 @@ foreach drop $drops {
     }
     lappend reach($net) $x
 }
-# join the two tracks of each summing node and output beside the grid, where no stub runs
+# join the two tracks of each summing node and output beside the amplifier, where no stub runs
 foreach {net side offset} {vgp -1 6 vgn 1 6 x1p -1 2 x1n 1 2} {
     set x [expr {$side * ($edge - [nm $offset])}]
     rect metal2 [expr {$x - 26}] $track($net) [expr {$x + 26}] $track($net.grid)
