@@ -595,9 +595,10 @@ for {set j 0} {$j < $rows} {incr j} {
 
 # Bus tracks, from the grid down: the summing nodes' grid tracks between the references and vcmi, the
 # grid bottoms and tops, the shared nets, the summing nodes' device tracks, the clocks and controls, the
-# amplifier's own nets, its outputs and the network outputs' device tracks. Each summing node and network
-# output has a grid track and a device track, so that neither its lanes nor its stubs cross the bus. An
-# empty track on each side of them cuts their coupling.
+# switched top plates, the amplifier's own nets, its outputs and the network outputs' device tracks. The
+# switched top plates join the summing nodes while integrating, so their stubs are kept as short as the
+# amplifier's. Each summing node and network output has a grid track and a device track, so that neither
+# its lanes nor its stubs cross the bus. An empty track on each side of them cuts their coupling.
 set controls {}
 foreach net [lrange $ports 15 end] {lappend controls $net}
 foreach net {rst en_a1_0 en_a1_1 en_a1_2 en_a1_3 en_b1_0 en_b1_1 en_b1_2 en_b1_3 en_cb_0 en_cb_1 en_cb_2 en_cb_3 trim_0 trim_1 trim_2 trim_3 trim_4} {
@@ -619,22 +620,25 @@ set quiet {gap vgp vgn gap}
 set low {gap o1p o1n gap}
 lappend order vdd
 
-# keep the amplifier's own nets under the controls, where its stubs stay short
+# keep the switched top plates and the amplifier's own nets under the controls
 foreach terminal $terminals {
     lassign $terminal net x
     if {abs($x) > $amplifier_edge} {set outside($net) 1}
 }
 set inner {}
+set switched {}
 foreach terminal $terminals {
     set net [lindex $terminal 0]
     if {[lsearch $order $net] >= 0 || [lsearch $controls $net] >= 0 || $net in $quiet || $net in $low || $net in {x1p x1n}} continue
-    if {[info exists outside($net)]} {
+    if {[string match *_top $net]} {
+        if {$net ni $switched} {lappend switched $net}
+    } elseif {[info exists outside($net)]} {
         lappend order $net
     } elseif {$net ni $inner} {
         lappend inner $net
     }
 }
-lappend order {*}$quiet {*}$controls gap {*}$inner {*}$low x1p x1n
+lappend order {*}$quiet {*}$controls gap {*}$switched {*}$inner {*}$low x1p x1n
 set bus_bottom [expr {$row_top + [nm 2.5]}]
 set bus_top [expr {$bus_bottom + ([llength $order] - 1) * [nm $track_pitch]}]
 set index 0
@@ -643,6 +647,14 @@ foreach net $order {
     incr index
 }
 set order [lsearch -all -inline -not -exact $order gap]
+
+# The devices under the grid reach the grid tracks on stubs as high as the lane drops, so no metal-2 lane
+# may drop where such a stub rises.
+set high_stubs {}
+foreach terminal $terminals {
+    lassign $terminal net x
+    if {$net in {vgp vgn x1p x1n} && abs($x) < $amplifier_edge} {lappend high_stubs $x}
+}
 
 # grid units with their lanes, each row on its own lane so that no stub crosses a lane still in use
 set grid_bottom [expr {$bus_top + [nm 3]}]
@@ -674,12 +686,18 @@ foreach slot $slots {
     lassign $nets upper lower
     set side_x [expr {$x - $flip * (($px2 - $px1) / 2 + [nm 0.8])}]
 
-    # bottom plate: via 2 inside its metal 3, then under the other lanes on metal 1 to the one metal-2
-    # lane of its net in this column
+    # Bottom plate: via 2 inside its metal 3, then under the other lanes on metal 1 to the one metal-2
+    # lane of its net in this column. The lane after each network output's stays empty, so that x1p and
+    # x1n never run side by side.
     if {![info exists bottom_lane($i,$lower)]} {
-        set taken [llength [lsearch -all -glob [array names bottom_lane] $i,*]]
+        set taken [expr {[info exists bottom_count($i)] ? $bottom_count($i) : 0}]
+        while {[lsearch -exact [lmap stub $high_stubs {expr {abs($stub - ($side_x - $flip * $taken * [nm $lane_pitch])) < 120}}] 1] >= 0} {
+            incr taken
+        }
+        if {$taken * [nm $lane_pitch] > $lane_width - [nm 2.4]} {error "column $i has more bottom-plate nets than its lanes hold"}
         set bottom_lane($i,$lower) [expr {$side_x - $flip * $taken * [nm $lane_pitch]}]
         set bottom_end($i,$lower) $cy
+        set bottom_count($i) [expr {$taken + ($lower in {x1p x1n} ? 2 : 1)}]
     }
     set lane $bottom_lane($i,$lower)
     set bottom_end($i,$lower) [expr {max($bottom_end($i,$lower), $cy)}]
@@ -690,11 +708,13 @@ foreach slot $slots {
     via1 $lane $cy
 
     # Top plate: metal 4 to a via 4 beside the unit, then over the other lanes on metal 5 to the one lane
-    # of its net in this column. A via 4 over the plate would cut the MIM contact under it.
+    # of its net in this column. A via 4 over the plate would cut the MIM contact under it. The lane after
+    # each summing node's stays empty, as for the outputs.
     if {![info exists top_lane($i,$upper)]} {
-        set taken [llength [lsearch -all -glob [array names top_lane] $i,*]]
+        set taken [expr {[info exists top_count($i)] ? $top_count($i) : 0}]
         set top_lane($i,$upper) [expr {$side_x - $flip * ($taken + 2) * $top_pitch}]
         set top_end($i,$upper) $cy
+        set top_count($i) [expr {$taken + ($upper in {vgp vgn} ? 2 : 1)}]
     }
     set lx $top_lane($i,$upper)
     set top_end($i,$upper) [expr {max($top_end($i,$upper), $cy)}]
@@ -759,7 +779,7 @@ foreach drop $drops {
     }
     lappend reach($net) $x
 }
-# join the two tracks of each summing node and output beside the grid, where no stub runs
+# join the two tracks of each summing node and output beside the amplifier, where no stub runs
 foreach {net side offset} {vgp -1 6 vgn 1 6 x1p -1 2 x1n 1 2} {
     set x [expr {$side * ($edge - [nm $offset])}]
     rect metal2 [expr {$x - 26}] $track($net) [expr {$x + 26}] $track($net.grid)
