@@ -140,8 +140,11 @@ Registers in the kit cells took wrong states in the whole circuit (open)
     once the whole CI has room for the longer transients; until then the notch rows stay open and the bench
     refuses each wrong record. With the logic in Icarus (see below) its registers left the solver, and the
     four-angle ringdown at tt, xtrtol 7 and two periods an angle, rang every angle after one kick, with a notch
-    error of 0.018% at code 16 and a model error of 0.011% (signoff sim of 6b3cd20, schematic). The corners
-    are still to be run.
+    error of 0.018% at code 16 and a model error of 0.011% (signoff sim of 6b3cd20, schematic). At xtrtol 3
+    (see below) tt rang every angle after one kick with a notch error of 0.060% and a model error of 0.064%,
+    and ff_hot rang every angle after one kick in both transients, code 17, notch error 0.032%, 0.208% before
+    trim, model error 0.085% (signoff sim of b91e65d, schematic). ss_cold and the mismatch samples are still
+    to be run.
 
 Kick launched into its own capture window
     After the latch change above, a ringdown at tt (signoff sim of cfca15c in a clean clone, schematic) cleared
@@ -236,8 +239,9 @@ Comparator decisions resolved by breakpoints, options chosen against trtol 1
     deck uses xtrtol 7 with a breakpoint every 0.2 ns over that span. At xtrtol 7 the ring frequency holds 0.03
     to 0.07% of solver error, against 0.5% for the notch rows and 0.25% for model agreement, and at ff it kept
     a kick for two cycles (next entry), so the ringdown deck uses xtrtol 3. It sets no breakpoints, because no
-    decision feeds its open loop and at xtrtol 7 they moved the ring further from the trtol 1 result. Rings are
-    now two periods an angle, 116 cycles for the four angles in place of 200.
+    decision feeds its open loop and at xtrtol 7 they moved the ring further from the trtol 1 result. In the
+    four-angle run at tt and xtrtol 3, sel 0 rang at 249962.1 Hz, 91 ppm above the trtol 1 span (signoff sim of
+    b91e65d). Rings are now two periods an angle, 116 cycles for the four angles in place of 200.
 
     Both long benches now refuse a record with a decision against the sign of x2 by more than the comparator's
     resolution and offset. Its own bench decides ±1 mV right at tt, ss_cold and ff_hot, and with a slow ramp
@@ -255,7 +259,8 @@ Kick latch set back as its window closed, ff and xtrtol 7
     at 5.4 ns. The buffered kick line and p1 showed the trapezoidal rule's step-to-step ringing there (1.69 to
     1.90 V on kick). Over the first span alone (scratch runs of the same deck) xtrtol 7 kicked twice (213 s,
     250563 Hz), xtrtol 3 kicked once (289 s, 250514.2 Hz) and Gear at xtrtol 7 kicked once (309 s, 250515.0
-    Hz), so the ringdown now runs at xtrtol 3.
+    Hz), so the ringdown now runs at xtrtol 3. There the whole ff_hot bench rang every angle after one kick,
+    at the trim condition and at the corner (688 and 786 s of CPU time, signoff sim of b91e65d, schematic).
 
 Kit cells without junction areas (open)
     The kit's netlists give the standard cells no ad, as, pd or ps, so their edges are faster than silicon.
