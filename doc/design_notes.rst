@@ -191,7 +191,8 @@ Logic run as transistors in every whole-modulator iteration
     (signoff sim of 18924c4 and 852a312, tt), so this run takes its model lines from the top of the run's own
     deck. At tt it is 1.7 µW (0.93 µA) for 22 s of CPU time (the post of 36b0db5 on the record of 852a312,
     schematic). The tone run at tt and sel 0 took 1528 s of analysis time against a budget of 900 s, with a
-    tone error of 0.110 dB, a node peak of 0.432 V and 1.335 mW (signoff sim of 852a312, schematic). The
+    tone error of 0.110 dB, a node peak of 0.432 V and 1.335 mW (signoff sim of 852a312, schematic). The same
+    deck took 1725 s on a busier machine in signoff sim of 36b0db5, which passed every tone row end to end. The
     four-angle ringdown at tt took 540 s of CPU time at xtrtol 7 and 725 s at xtrtol 3 (signoff sim of 4906866
     and b91e65d) against 350 s, and the sel 0 ring with the input tone 221 s at xtrtol 7 against 200 s.
 
