@@ -143,8 +143,9 @@ Registers in the kit cells took wrong states in the whole circuit (open)
     error of 0.018% at code 16 and a model error of 0.011% (signoff sim of 6b3cd20, schematic). At xtrtol 3
     (see below) tt rang every angle after one kick with a notch error of 0.060% and a model error of 0.064%,
     and ff_hot rang every angle after one kick in both transients, code 17, notch error 0.032%, 0.208% before
-    trim, model error 0.085% (signoff sim of b91e65d, schematic). ss_cold and the mismatch samples are still
-    to be run.
+    trim, model error 0.085% (signoff sim of b91e65d, schematic). ss_cold did the same, code 14, notch error
+    0.132%, 0.345% before trim, model error 0.138% (signoff sim of 83c2056, schematic). The mismatch samples
+    are still to be run.
 
 Kick launched into its own capture window
     After the latch change above, a ringdown at tt (signoff sim of cfca15c in a clean clone, schematic) cleared
