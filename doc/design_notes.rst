@@ -144,7 +144,7 @@ Registers in the kit cells took wrong states in the whole circuit (open)
     (see below) tt rang every angle after one kick with a notch error of 0.060% and a model error of 0.064%,
     and ff_hot rang every angle after one kick in both transients, code 17, notch error 0.032%, 0.208% before
     trim, model error 0.085% (signoff sim of b91e65d, schematic). ss_cold did the same, code 14, notch error
-    0.132%, 0.345% before trim, model error 0.138% (signoff sim of 83c2056, schematic). The mismatch samples
+    0.132%, 0.345% before trim, model error 0.138% (signoff sim of 445cfcb, schematic). The mismatch samples
     are still to be run.
 
 Kick launched into its own capture window
