@@ -52,6 +52,29 @@ Hold-state phase margin under 60 degrees at ff_hot
     there. The input cascodes went to 56/0.35 and the NMOS cascodes to L 0.7, and wider PMOS cascodes won back the
     gain and swing. A 150 fF output capacitor also gave the margin but left too little settling at ss_cold.
 
+Gain of 62.8 dB at the edge of the swing at ss_cold
+    With the outputs at 1.35 and 0.45 V at ss, -20 C and 1.71 V, integrator 1's amplifier had 62.8 dB of gain
+    against the 66 dB budget (make dev of the amplifier testbench). The 150/1.5 PMOS cascode needed 0.14 V of
+    saturation voltage and had only 0.19 V at 1.35 V out, where its output conductance rose 24 times, and the NMOS
+    cascode had 0.18 V at 0.45 V out. The PMOS cascodes are now 400/1.5 (0.09 V of saturation voltage), MPC is
+    2.5/1, which raises vcp by 60 mV, and MNC is 3/1, which lowers the folding nodes from 0.27 to 0.24 V. The
+    amplifier testbench of 1a0e656 (make dev, schematic) then gives these gains for integrator 1's amplifier:
+
+    ======== ============ ================== ==================
+    Corner   At 0.9 V out At 1.35 and 0.45 V Before the change
+    ======== ============ ================== ==================
+    tt       71.3 dB      64.4 dB            62.3 dB
+    ss_cold  73.0 dB      66.4 dB            62.8 dB
+    ff_hot   68.7 dB      60.3 dB            58.0 dB
+    ======== ============ ================== ==================
+
+    The figures before the change at tt and ff_hot are from a scratch copy of the testbench's open-loop case on
+    bba5c3e. The swing case at tt and ff_hot stays under 66 dB, because the output resistance at 1.8 V and 85 C
+    is lower with the same headroom. With this amplifier and the reset of the next section, the phase margin is
+    68.0, 69.9 and 66.2 degrees at tt, ss_cold and ff_hot, and the bias starts at all three corners (signoff sim
+    of the ota and startup benches on 78236b2, schematic). Settling at ss_cold reads 0.021% for integrator 1 and
+    0.044% for integrator 2 (the same make dev run).
+
 Comparator and clock generator
 ------------------------------
 
@@ -158,19 +181,104 @@ Whole CI close to its two hours
     tone sits beside, at about half the CPU of the four-angle transient (454 s against 976 s, signoff sim of
     e3826e3 and af637eb, schematic).
 
-Supply rejection across mismatch under the limit (open)
+
+Supply rejection
+----------------
+
+Supply rejection across mismatch under the limit
     With mismatch, the first integrator's rejection of 50 mV on vdd at pi/3 spread from 48.9 to 53.9 dB over four
     samples at tt (signoff sim of 2b2efaa, schematic), against 50 dB; the nominal deck is symmetric and reads 185
     dB. In CI-4afa9c2, after the clock generator lost two devices and the mismatch draws moved with them, the
-    worst sample read 43.1 dB at pi/3 and two others ramped outside the bench's window. Splitting the supply of sample 1 into domains, each rippled alone and fitted against a run with no ripple
-    (scratch runs of the signoff deck of 804b592, schematic), showed that integrator 1 is not the main path. Integrator 2,
-    which the bench holds cleared, gave 34.9 uV of the 43.8 uV tone at x1: in reset its amplifier's offset drives
-    a current into the 1.2 kOhm reset switch, so x2 sits at about -1 mV and moves with the supply, and integrator
-    1 takes it through B, which is largest at pi/3. The bias cell gave 12.5 uV, integrator 1's amplifier 5.5 uV
-    and the clocks 1.5 uV. The same deck with no ripple at all still reads 49.1 dB, because ten clear cycles from
-    the operating point leave vcm, vcmi and the output common mode settling when the record opens, and the fit's
-    constant, ramp and square terms cannot absorb that. Attempt 1 widened integrator 2's reset switches four
-    times (270 Ohm): sample 1 rose to 60.9 dB, but sample 4, whose own 3.7 mV offset the x2 residue had partly
-    cancelled, ramped to 0.333 V, outside the bench's 0.3 V window. It is not merged. Next are a longer settling
-    before the record, a bench that fits against a run with no ripple, and a lower offset of integrator 1
-    (its current sinks run in weak inversion).
+    worst sample read 43.1 dB at pi/3 and two others ramped outside the bench's window. Splitting the supply of
+    sample 1 into domains, each rippled alone and fitted against a run with no ripple (scratch runs of the signoff
+    deck of 804b592, schematic), showed that integrator 1 is not the main path. Integrator 2, which the bench
+    holds cleared, gave 34.9 uV of the 43.8 uV tone at x1: in reset its amplifier's offset drives a current into
+    the 1.2 kOhm reset switch, so x2 sits at about -1 mV and moves with the supply, and integrator 1 takes it
+    through B, which is largest at pi/3. The bias cell gave 12.5 uV, integrator 1's amplifier 5.5 uV and the
+    clocks 1.5 uV. The same deck with no ripple at all still reads 49.1 dB, because ten clear cycles from the
+    operating point leave vcm, vcmi and the output common mode settling when the record opens, and the fit's
+    constant, ramp and square terms cannot absorb that.
+
+    The attempts so far:
+
+    ======= ============================================== ============================================ =========================
+    Attempt Change                                         Result                                       Run
+    ======= ============================================== ============================================ =========================
+    1       integrator 2's reset switches four times wider sample 1 at pi/3 60.9 dB, sample 4 ramped to  scratch, not merged
+            (270 Ohm)                                      0.333 V, outside the 0.3 V window
+    2       the bench of the next entry with 10 clear      pi/3: 61.6 and 48.4 dB (samples 1 and 2);    signoff sim of 32a22c9,
+            cycles, integrator 2's PMOS-led reset, the     pi/8: 58.9 and 57.6 dB; tt                   schematic, reltol 1e-5
+            amplifier of the gain entry above
+    3       20 clear cycles, reltol 1e-4                   24 of 24 runs, 0 under 50 dB; worst 52.9 dB  signoff sim of 64c49e2,
+                                                                                                        schematic
+    ======= ============================================== ============================================ =========================
+
+    Attempt 3 met the limit in every run (psr_db):
+
+    ======== ===== ==========================================
+    Corner   Angle Samples 1 to 8 (dB)
+    ======== ===== ==========================================
+    tt       pi/8  73.6 86.4 93.2 75.6 68.9 68.3 66.0 69.3
+    tt       pi/3  66.8 62.0 72.1 64.9 61.5 63.0 60.3 62.1
+    ss_cold  pi/8  72.8 59.6
+    ss_cold  pi/3  72.0 52.9
+    ff_hot   pi/8  62.8 66.3
+    ff_hot   pi/3  57.0 62.2
+    ======== ===== ==========================================
+
+    Sample 2 of attempt 2 was the bench's own floor, not the supply: with no ripple at all it read 44.6 uV of
+    its 46.4 uV tone (see the entry on the clear length below).
+
+Supply rejection bench without the comparator or the buffers
+    The bench ran integrator 1 with ideal sources on the decision, enable, trim, clear, open, kick and cross lines
+    at a quiet level while vdd carried the ripple. On chip those lines come from kit buffers on vdd, and each
+    enabled switch couples its gate swing into a plate. The bench now has the comparator in place on cclk, with
+    q, qb and valid driving the clock generator, and each of the 30 lines comes from its own
+    sky130_fd_sc_hd__buf_2, run as transistors from the rippled vdd. The record holds whole ripple periods, the
+    nearest number to 32 cycles at each angle (32, 36, 32 and 30 cycles), because 48 cycles, the common multiple,
+    let a 3.7 mV offset ramp past the 0.3 V window.
+
+Integrator 2's reset resistance following the supply
+    The reset of integrator 2 was a 2/0.15 NMOS and 4/0.35 PMOS transmission gate at 0.9 V. The NMOS gate drive is
+    vdd less 0.9 V, so 50 mV on vdd moved the pair's resistance between 5.0 and 2.7 kOhm at ss_cold and between
+    1.5 and 1.0 kOhm at tt (scratch operating points of the switch pair alone, drawn as one finger), and x2, held
+    at the amplifier's offset current times that resistance, moved with it. The gate is now a 1/0.15 NMOS and a
+    32/0.35 PMOS, whose gate drive does not follow vdd: 0.70 to 0.71 kOhm at ss_cold and 0.41 to 0.40 kOhm at tt.
+    With integrator 2 on a quiet supply, sample 2 at pi/3 then read 48.5 uV of tone against 46.4 uV with it on the
+    rippled supply (scratch runs of 32a22c9's deck, reltol 1e-4, schematic), so integrator 2 is no longer a path.
+
+Record opened before the common mode had settled
+    With 10 clear cycles, sample 2 at pi/3 read 44.6 uV of tone with no ripple at all, 96% of its tone with
+    ripple. The increment of x1 per cycle fell from 4.80 to 4.52 mV over the first ten cycles of the record, and
+    the constant, ramp and square terms cannot absorb such a decay. With 20 clear cycles the same deck read
+    1.3 uV with no ripple. Opening the record 6 cycles after the release instead left 5.7 uV, so the decay is
+    the settling of the whole circuit from its operating point, not of integrator 1's release (scratch runs of
+    32a22c9's deck, reltol 1e-4, schematic). The bench clears for 20 cycles.
+
+Supply rejection deck cost
+    The bench with the comparator and the buffers took about 1,000 s of CPU at reltol 1e-5 for 40 cycles, about
+    1,000 time points a cycle, most of them in the 2 ns after each clock edge and the start of each phase. At
+    reltol 1e-4 sel 3 sample 1 read 10.51 uV of output tone against 10.21 uV, under 1% of the tone at the 50 dB
+    limit, in 489 s. chgtol 1e-13 on top of that cut the time to 309 s but read 18.5 uV, so chgtol stays at its
+    default. With 20 clear cycles a run took 530 to 680 s of CPU in attempt 3, about four times the 150 s of the
+    plan, so the 24 runs of a CI cost about 14,500 s.
+
+    ==================================================== ======= =============
+    Run (scratch unless named, schematic, tt)            Cycles  CPU time
+    ==================================================== ======= =============
+    psr sel 3 sample 1, reltol 1e-5 (signoff sim)        40      about 1,000 s
+    psr sel 3 sample 1, reltol 1e-4                      40      489 s
+    psr sel 3 sample 1, reltol 1e-4, chgtol 1e-13        40      309 s
+    psr sel 3 sample 2, reltol 1e-4, no ripple           40      511 s
+    psr sel 3 sample 2, reltol 1e-4, integrator 2 quiet  40      518 s
+    psr sel 3 sample 2, reltol 1e-4, integrator 1 quiet  40      522 s
+    psr sel 3 sample 2, reltol 1e-4, 20 clear cycles     50      635 s
+    psr sel 3 sample 2, reltol 1e-4, record 6 cycles on  46      585 s
+    psr sel 3 sample 2, as above with ripple             46      590 s
+    psr, 4 cycles from 0, reltol 1e-5                    4       126 s
+    psr, 4 cycles from 0, reltol 1e-4                    4       57 s
+    psr, 4 cycles from 0, reltol 1e-4, chgtol 1e-13      4       36 s
+    amplifier testbench, ss_cold (make dev)              n/a     334 s
+    attempt 3, pi/8, tt, ss_cold and ff_hot (signoff)    52      580 to 665 s
+    attempt 3, pi/3, tt (signoff)                        50      530 to 680 s
+    ==================================================== ======= =============
