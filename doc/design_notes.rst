@@ -33,6 +33,15 @@ Beta multiplier resting at zero current
     branch pulls the core out of it, and the startup bench judges the current against an absolute window so a
     dead bias reads 0.
 
+Start-up judged on one output with a stand-in load
+    The startup bench loaded each bias output with a single-finger regular-Vt PMOS and judged ib1 alone, so a
+    bias that started with a wrong ib2, vcm or vcmi read 1. Each output now drives the amplifier's own bias
+    diode (low-Vt, W/L 20/1, four fingers, as XMPD of maytap_ota), and ib1, ib2, vcm and vcmi after both ramps
+    are judged against the windows in maytap/design.py: 15% on the currents and 10 mV on the levels. With the
+    real diode the currents read 10.28, 7.89 and 14.20 uA for ib1 at tt, ss_cold and ff_hot, against 10.09,
+    7.73 and 13.98 uA before, and ib2 is three quarters of ib1 at every corner (signoff sim of bba5c3e,
+    schematic).
+
 Amplifier
 ---------
 
@@ -123,6 +132,20 @@ Registers leaving reset inside the flip-flop's removal time
     falling-edge registers by the synchroniser, so every register leaves reset half a cycle before its own edge.
     make logic-match (the gate netlist with unit delays against the RTL in Icarus, on the ringdown stimulus
     with a sel step every 30 cycles and a trim change) agrees in all 320 half cycles.
+
+Ringdown model
+--------------
+
+Model notch from the capacitor ratios alone
+    model_agreement compared the transistors with the notch of the drawn capacitor ratios, as if both
+    amplifiers had infinite gain. The ringdown bench now breaks each amplifier's loop in its own integrator in
+    the ringdown switch state, at the corner and sample of the ring, and reads the loop gain T at 1 kHz
+    (benches/loop_gain.py, the circuit of the ota bench with a four-angle control section, 14 s of CPU). T holds
+    the amplifier's gain and every capacitor on its summing node, so the model scales gB by T/(1 + T) for each
+    integrator. At tt T reads 1169 to 1615 for integrator 1 and 1666 to 2138 for integrator 2 over the four
+    angles, which lowers the model notch by 0.04 to 0.07% (scratch run of the loop-gain deck of 6da184c,
+    schematic). The loop gain is taken with the outputs at their common mode; a ring of 0.5 V peak sees a little
+    less.
 
 Simulation time
 ---------------
