@@ -501,6 +501,34 @@ ff_hot     78.66 (78.20)    79.1 (57.0)          14.7 (12.8)
 The same bench on the schematic of the cell gives 68.23 degrees at 206 MHz there, and 22.2 MHz in the
 integrating phase, at tt (signoff sim of b6dcb1e's int1_loop, schematic).
 
+Crossings of the ranges
+-----------------------
+
+Amplifier gain at the swing limit where the corners cross (open)
+    ``make crossings`` runs every block testbench at four crossings that the three corners leave out, and judges
+    each figure against the block budgets of the plan: ss at -20 C and 1.89 V, ff at 85 C and 1.71 V, ss at
+    -20 C and 1.71 V with resistors and capacitors low, and ff at 85 C and 1.89 V with them high. Every block
+    works at every crossing. The comparator decides every step right within 1.12 ns, the clock gaps lie between
+    4.28 and 5.99 ns, the bias starts, each switch settles with a margin of 2.37 or more, and the amplifiers keep
+    71.4 degrees or more and settle to 0.044% or better. The one miss is the amplifiers' gain with the outputs at
+    1.35 and 0.45 V, against the 66 dB budget (dB, integrator 1 and 2; ``make crossings`` on the cells of
+    e0adc08, schematic, 866 to 1181 s of CPU a crossing):
+
+    ===================== ============= ===================
+    Crossing              At 0.9 V      At 1.35 and 0.45 V
+    ===================== ============= ===================
+    ss, -20 C, 1.89 V     73.3, 71.7    67.1, 67.8
+    ff, 85 C, 1.71 V      68.5, 66.6    57.2, 60.0
+    ss, passives low      70.9, 68.4    65.9, 65.0
+    ff, passives high     70.0, 69.6    55.0, 62.4
+    ===================== ============= ===================
+
+    At ff and 85 C the output cascodes' resistance falls while the headroom stays that of 1.71 V, as at the ff_hot
+    corner itself (60.3 dB for integrator 1 on the amplifier testbench). The gain at the node swings that the
+    modulator really reaches (0.5 V differential peak, 0.25 V a side) is higher, and the tone and notch rows on the
+    extracted netlist judge the effect, but the budget is not met. Lower-Vt output cascodes or a longer output
+    sink are the next steps. The case stays listed as amplifier_swing_gain.
+
 Supply rejection
 ----------------
 
