@@ -48,14 +48,21 @@ CI-4afa9c2 took 6628 s of wall time on 8 cores (45068 s of CPU). One whole-modul
 
 ## Using it
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Yosys, Magic and `signoff` on the path. These commands cover
-normal use:
+You need the SKY130 PDK under `PDK_ROOT`, ngspice with XSPICE and its Icarus co-simulation, Icarus Verilog,
+xschem, Yosys, Magic, Netgen, KLayout and `signoff` on the path. These commands cover normal use:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds everything and runs the whole modulator at the typical corner with a -6 dBFS tone at the notch of `SEL` (default 0); the bitstream spectrum is written to build/sim |
+| `make sim SEL=N` | builds everything and runs the whole modulator at the typical corner with a -6 dBFS tone at the notch of angle N; the bitstream spectrum is written to build/sim |
 | `make check` | what CI runs: builds everything from source, draws the first integrator, runs the unit tests, runs `signoff run signoff/maytap.toml` and `signoff run signoff/maytap_int1.toml` whole and prints signoff/pending |
 | `make layout` | draws the first integrator with Magic into build/layout/maytap_int1.gds; `make picture` redraws doc/maytap_int1_layout.png from it with KLayout's Python module (`PYTHON_EXE`) |
+| `make crossings` | runs every block testbench at the four crossings of the operating ranges and judges it against the block budgets (not in CI, about 70 minutes of CPU) |
+
+`SEL` picks the notch: 0, 1, 2 and 3 place it at 250.0, 333.3, 500.0 and 666.7 kHz (pi/8, pi/6, pi/4 and pi/3 at
+4 MHz), as the sel pins do. `make sim` runs one transistor transient of 288 clock cycles on one core, which takes
+about 25 to 30 minutes and 0.9 GB of memory. Its 256-cycle record resolves 15.6 kHz a bin, which is too coarse to
+show the noise notch: the transistor trace shows the tone and the shaped noise around it, and the model trace of
+16,384 cycles drawn beside it shows the notch itself.
 
 Both create the Python environment in `.venv` on first use (NumPy, pytest, Matplotlib from PyPI).
 
@@ -85,10 +92,10 @@ only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the verdi
 | maytap_clkgen | xschem/maytap_clkgen.sch | benches/dev/maytap_clkgen_tb.sp |
 | maytap_bias | xschem/maytap_bias.sch | benches/startup.sp |
 | maytap_capnet1, maytap_capnet2 | xschem/maytap_capnet1.sch, xschem/maytap_capnet2.sch | benches/dev/maytap_capnet_tb.sp |
-| maytap_int1, maytap_int2 | spice/maytap_int1.spice, spice/maytap_int2.spice | benches/psr.sp |
+| maytap_int1, maytap_int2 | spice/maytap_int1.spice, spice/maytap_int2.spice | benches/psr.sp, benches/loop_gain.py |
 | maytap_int1 layout | layout/maytap_int1.tcl, drawn by `make layout` into build/layout; signoff/maytap_int1.toml | benches/int1_loop.sp |
 | maytap | spice/maytap.spice | benches/modulator.sp, benches/ringdown.py |
-| maytap_ctrl | rtl/maytap_ctrl.sv, synthesised by syn/maytap_ctrl.tcl | in every whole-modulator bench |
+| maytap_ctrl | rtl/maytap_ctrl.sv, synthesised by syn/maytap_ctrl.tcl; its gate netlist runs in Icarus (syn/maytap_ctrl_cosim.v) | in every whole-modulator bench; `make logic-match` against the RTL |
 
 The coefficients, the unit counts of every capacitor array, the trim table and the single dBFS definition come
 from `maytap/design.py`, which writes build/design. The behavioural model is `maytap/model.py` and the trim
