@@ -1,6 +1,6 @@
 """Spectrum of the whole-modulator tone run, transistors against the model.
 
-Reads the bitstream that `signoff sim ... modulator --at sel=N` left in build/signoff and
+Reads the record that `signoff sim ... modulator --at sel=N` left in build/signoff and
 writes build/sim/spectrum_selN.{txt,png}: the transistor record (256 cycles after settling),
 the ideal model of the same realised coefficients on the same record, and the model on a
 long record (2^14 cycles, Hann window) that shows the noise notch itself.
@@ -16,6 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from maytap import design, measure, model  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import modulator_post  # noqa: E402
+
 SETTLE = 1024
 LONG_RECORD = 2 ** 14
 VDD = 1.8
@@ -25,13 +28,8 @@ def find_bitstream(sel):
     runs = sorted((ROOT / "build/signoff/maytap.sim.modulator/spec/modulator").glob(f"tt_sel_{sel}*"))
     if len(runs) != 1:
         raise SystemExit(f"spectrum: expected one tt run of sel {sel} under build/signoff, found {len(runs)}")
-    path = runs[0] / "bitstream.txt"
-    if not path.exists():
-        raise SystemExit(f"spectrum: {path} is missing")
-    table = np.loadtxt(path, ndmin=2)
-    if len(table) < design.TONE_RECORD:
-        raise SystemExit(f"spectrum: {path} holds {len(table)} samples, not {design.TONE_RECORD}")
-    return np.where(table[:design.TONE_RECORD, 1] > VDD / 2, 1.0, -1.0)
+    record = modulator_post.read_record(runs[0] / "record.txt", VDD)
+    return np.where(record["bs"] > VDD / 2, 1.0, -1.0)
 
 
 def dbfs_spectrum(bits, window):
