@@ -38,6 +38,12 @@ build/netlist/%.sub.spice: build/netlist/%.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+ /+ /' $< > $@
 	grep -q '^\.ends' $@
 
+# the first integrator's schematic with its extracted wiring loads, for the whole-modulator benches
+build/netlist/maytap_int1_wired.spice: spice/maytap_int1.spice spice/maytap_int1_loads.spice
+	mkdir -p build/netlist
+	awk 'FNR == NR { loads = loads $$0 "\n"; next } /^\.ends maytap_int1/ { printf "%s", loads } { print }' spice/maytap_int1_loads.spice spice/maytap_int1.spice > $@
+	grep -B1 '^\.ends maytap_int1' $@ | grep -q '^cwo1n'
+
 # control logic, synthesised to kit cells
 syn: build/syn/maytap_ctrl.spice
 build/syn/maytap_ctrl.spice: rtl/maytap_ctrl.sv syn/maytap_ctrl.tcl syn/netlist_spice.py build/design/maytap_enables.svh
@@ -70,7 +76,7 @@ logic-match: build/syn/maytap_ctrl.v
 	  echo "logic-match: RTL and gate netlist agree in all $$(grep -c ' high \| low ' build/syn/match_gate.txt) half cycles"; \
 	else diff build/syn/match_rtl.txt build/syn/match_gate.txt | head -20; echo "logic-match: RTL and gate netlist differ"; exit 1; fi
 
-build: design netlists syn cosim kit-cells
+build: design netlists syn cosim kit-cells build/netlist/maytap_int1_wired.spice
 
 # first integrator drawn by script; Magic writes the generated cells beside it
 layout: build/layout/maytap_int1.gds

@@ -32,6 +32,7 @@ TRACES = ["v(xdut.x1p) - v(xdut.x1n)", "v(xdut.int_reset)", "v(xdut.xclk.kick_he
           "v(xdut.x2p) - v(xdut.x2n)", "v(xdut.q)"]
 KIT_CELLS = ROOT / "build/syn/kit_cells.spice"
 LOGIC = ROOT / "build/syn/maytap_ctrl.vvp"
+WIRED_INT1 = ROOT / "build/netlist/maytap_int1_wired.spice"
 
 
 def schedule(count=len(design.ANGLES)):
@@ -64,6 +65,8 @@ def deck(code, temp=None, vdd=None, input_tone=False, count=len(design.ANGLES)):
         lines.append(f".temp {temp}")
     lines += [f".param vdd={vdd}", f".include {netlist}", f".include {KIT_CELLS}"]
     lines += [f".include {ROOT / path}" for path in ("spice/maytap.spice", "spice/maytap_int2.spice")]
+    if not extracted_first_integrator(Path(netlist).read_text()):
+        lines.append(f".include {WIRED_INT1}")
     lines.append(f'.model maytap_ctrl_cosim d_cosim simulation="ivlng" sim_args=["{LOGIC}"]')
 
     # supply, reference and input
@@ -126,19 +129,20 @@ def simulate(name, text, folder, count=len(design.ANGLES)):
     return ring
 
 
-def require_extracted(netlist):
-    """Refuse a netlist whose first integrator is not the extracted layout.
+def extracted_first_integrator(netlist):
+    """True when the netlist holds the extracted layout of maytap_int1, False when it holds none.
 
     The extracted cell is flat: it instances no amplifier or capacitor network of its own, and it holds the
-    wiring capacitance that the extraction found.
+    wiring capacitance that the extraction found. Any other maytap_int1 in the netlist is refused.
     """
     body = re.search(r"(?ims)^\.subckt\s+maytap_int1\s.*?^\.ends", netlist)
     if body is None:
-        raise SystemExit("ringdown: the netlist holds no maytap_int1")
+        return False
     if re.search(r"(?im)^x\S*\s[^\n]*\s(maytap_ota|maytap_capnet1)\s*$", body[0]):
-        raise SystemExit("ringdown: maytap_int1 is the schematic; the notch rows need its extracted layout")
+        raise SystemExit("ringdown: the netlist's maytap_int1 is a schematic, not the extracted layout")
     if not re.search(r"(?im)^c\S*\s", body[0]):
-        raise SystemExit("ringdown: maytap_int1 holds no extracted wiring capacitance")
+        raise SystemExit("ringdown: the netlist's maytap_int1 holds no extracted wiring capacitance")
+    return True
 
 
 def read_ring(path):
@@ -232,10 +236,9 @@ def main():
     drawn = design.load(ROOT / "build/design/maytap_design.json")
     cap_corner = os.environ.get("SIGNOFF_CAP", "typ")
     corner_temp, corner_vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    for path in (KIT_CELLS, LOGIC):
+    for path in (KIT_CELLS, LOGIC, WIRED_INT1):
         if not path.exists():
             raise SystemExit(f"ringdown: {path} is missing; run make build")
-    require_extracted(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
 
     # ring at the nominal code under the trim condition
     nominal = notches(simulate("trim_condition", deck(design.TRIM_NOMINAL, TRIM_TEMP, TRIM_VDD), folder))
@@ -258,6 +261,9 @@ def main():
     predicted = [model.notch_hz(drawn, sel, result.code, cap_corner, gains[sel]) for sel in range(len(design.ANGLES))]
     agreement = measure.worst([p / t - 1 for p, t in zip(predicted, trimmed)])[1]
 
+    extracted = extracted_first_integrator(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    print(f"ringdown: first integrator {'extracted' if extracted else 'schematic with its extracted wiring loads'}")
+    print(f"first_integrator_extracted = {int(extracted)}")
     print(f"trim_code = {result.code}")
     print(f"notch_error_pct = {abs(trimmed_error) * 100:.4f}")
     print(f"untrimmed_error_pct = {abs(untrimmed) * 100:.4f}")
@@ -267,10 +273,9 @@ def main():
 def input_tone():
     """Ring sel 0 at the nominal code with a -6 dBFS tone 2% above its notch on the input."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    for path in (KIT_CELLS, LOGIC):
+    for path in (KIT_CELLS, LOGIC, WIRED_INT1):
         if not path.exists():
             raise SystemExit(f"ringdown: {path} is missing; run make build")
-    require_extracted(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     found = notches(simulate("input_tone", deck(design.TRIM_NOMINAL, input_tone=True, count=1), folder, count=1), count=1)
     print(f"untrimmed_error_pct = {abs(worst_error(found)) * 100:.4f}")
 

@@ -15,6 +15,7 @@ xcap vdd vss vcm vcmi refp refn inp inn x2p x2n vgp vgn x1p x1n p1 p2 p1d p1db p
 * the amplifier outputs leave as o1p and o1n and join x1p and x1n one level up, so a bench can break the loop
 xota vdd vss ib vcm p1 p1b p2 p2b vgn vgp o1p o1n maytap_ota
 
-* The cell is drawn, so it carries no estimated wire loads; its extracted netlist holds the real ones.
+* The cell is drawn and LVS compares it with this netlist, so its wiring loads stay out of it; the benches add
+* them from spice/maytap_int1_loads.spice.
 
 .ends maytap_int1

@@ -274,15 +274,17 @@ C0 x1p vss 12.5f
 
 
 def test_extracted_first_integrator_is_taken():
-    load("ringdown").require_extracted(EXTRACTED)
+    assert load("ringdown").extracted_first_integrator(EXTRACTED)
 
 
-def test_schematic_or_missing_first_integrator_is_refused():
+def test_absent_first_integrator_reads_schematic():
+    assert not load("ringdown").extracted_first_integrator(EXTRACTED.replace("maytap_int1", "maytap_int2"))
+
+
+def test_schematic_or_bare_first_integrator_in_the_netlist_is_refused():
     ringdown = load("ringdown")
     schematic = EXTRACTED.replace("C0 x1p vss 12.5f", "xota vdd vss x1p x1n maytap_ota")
-    with pytest.raises(SystemExit, match="is the schematic"):
-        ringdown.require_extracted(schematic)
+    with pytest.raises(SystemExit, match="is a schematic"):
+        ringdown.extracted_first_integrator(schematic)
     with pytest.raises(SystemExit, match="no extracted wiring"):
-        ringdown.require_extracted(EXTRACTED.replace("C0 x1p vss 12.5f\n", ""))
-    with pytest.raises(SystemExit, match="holds no maytap_int1"):
-        ringdown.require_extracted(EXTRACTED.replace("maytap_int1", "maytap_int2"))
+        ringdown.extracted_first_integrator(EXTRACTED.replace("C0 x1p vss 12.5f\n", ""))
