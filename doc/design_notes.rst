@@ -133,21 +133,6 @@ Registers leaving reset inside the flip-flop's removal time
     make logic-match (the gate netlist with unit delays against the RTL in Icarus, on the ringdown stimulus
     with a sel step every 30 cycles and a trim change) agrees in all 320 half cycles.
 
-Extracted first integrator too costly for every whole-modulator bench (open)
-    With the extracted first integrator in every whole-modulator bench, the first ringdown transients of a CI
-    run (e0adc08, 8 cores) took 1231 and 1249 s of CPU at tt and tt sample 5, against 725 s on the schematic
-    (signoff sim of b91e65d). A 12-cycle cut of the tone deck took 124 s with the extracted cell and 100 s
-    with every coupling under 1 fF (4777 of its 5670 wiring capacitors, 0.76 pF of its 21.1 pF) lumped to
-    ground at both ends (scratch runs of 7990e96's deck on a loaded machine). Scaled to the whole run, the CI
-    would have taken over two hours on 8 cores, so the run was stopped after the first rings. Those rang all
-    four angles at tt with one kick each and every decision right: 249043.5, 332320.8, 497991.1 and 663199.7 Hz,
-    -0.38, -0.30, -0.40 and -0.52% from the notches at code 16, a common gB error of -0.770% and code 14. The
-    whole-modulator benches now run the schematic of the first integrator with its extracted wiring loads on the
-    summing nodes and outputs (spice/maytap_int1_loads.spice, added by make), and the ringdown prints whether
-    it ran the extracted cell, which the row ringdown_extracted holds at 1. A lighter clock generator, fewer
-    coupling capacitors in the extracted cell, or a looser analysis where the comparison with trtol 1 allows,
-    would bring the extracted cell back into the benches.
-
 Ringdown model
 --------------
 
@@ -335,6 +320,21 @@ Kit cells without junction areas (open)
     sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__dfxtp_1 with schematic = "build/syn/kit_cells.spice" in
     signoff/maytap.toml makes signoff take the file's cells (a scratch copy of that configuration under
     another name, tt).
+
+Extracted first integrator too costly for every whole-modulator bench (open)
+    With the extracted first integrator in every whole-modulator bench, the first ringdown transients of a CI
+    run (e0adc08, 8 cores) took 1231 and 1249 s of CPU at tt and tt sample 5, against 725 s on the schematic
+    (signoff sim of b91e65d). A 12-cycle cut of the tone deck took 124 s with the extracted cell and 100 s
+    with every coupling under 1 fF (4777 of its 5670 wiring capacitors, 0.76 pF of its 21.1 pF) lumped to
+    ground at both ends (scratch runs of 7990e96's deck on a loaded machine). Scaled to the whole run, the CI
+    would have taken over two hours on 8 cores, so the run was stopped after the first rings. Those rang all
+    four angles at tt with one kick each and every decision right: 249043.5, 332320.8, 497991.1 and 663199.7 Hz,
+    -0.38, -0.30, -0.40 and -0.52% from the notches at code 16, a common gB error of -0.770% and code 14. The
+    whole-modulator benches now run the schematic of the first integrator with its extracted wiring loads on the
+    summing nodes and outputs (spice/maytap_int1_loads.spice, added by make), and the ringdown prints whether
+    it ran the extracted cell, which the row ringdown_extracted holds at 1. A lighter clock generator, fewer
+    coupling capacitors in the extracted cell, or a looser analysis where the comparison with trtol 1 allows,
+    would bring the extracted cell back into the benches.
 
 First integrator layout
 -----------------------
