@@ -22,29 +22,23 @@ a spectrum.
 
 ## Results
 
-The figures below come from **CI-4afa9c2**, the project's CI (`.ci/run` in a clean clone with an empty HOME,
-whole `signoff run`) of commit 4afa9c2, on schematics: leaf cells from xschem with estimated wire and
-bottom-plate loads, and the logic as kit-cell transistors. Nothing has been extracted yet.
+The figures below come from **CI-7e7b6ca**, `.ci/run` of commit 7e7b6ca in a clean clone with an empty HOME
+(whole `signoff run` of both configurations). The whole-modulator rows ran on schematics: the leaf cells from
+xschem, the first integrator's schematic with the wiring loads extracted from its layout, and the logic's gate
+netlist in Icarus behind kit buffers run as transistors. The int1_phase_margin row ran on the extracted layout.
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| tone_typical | at most 1 dB, tt, four angles | 0.267, 0.516, 0.240, 0.241 dB at sel 0 to 3 | met |
-| node_swing_typical | at most 0.9 V, tt | 0.486 to 0.564 V | met |
-| tone_corners | at most 1 dB, three corners, sel 0 and 3 | worst 0.501 dB (ff_hot, sel 3) | met |
-| node_swing_corners | at most 0.9 V | worst 0.708 V (ff_hot, sel 3) | met |
-| power | at most 2.7 mW, tt | 1.34 mW (2.03 mW at ff_hot, 0.92 mW at ss_cold) | met |
-| ota_phase_margin | at least 60 degrees | least 63.52 degrees (ff_hot, integrator 2 holding, differential loop) | met |
-| bias_startup | started = 1 | 1 at every corner; the planted dead start-up reads 0 | met |
-| supply_rejection | at least 50 dB, sel 0 and 3 | 168 dB or more (the nominal deck is symmetric) | met |
-| supply_rejection_mismatch | at least 50 dB, 8 samples | 43.1 dB at sel 3 sample 7; sel 3 samples 3 and 4 ramped outside the bench's 0.3 V window; the others 54.8 to 69.9 dB | **unmet** |
-| notch_error, notch_error_mismatch, model_agreement | at most 0.5 %, 0.5 % and 0.25 % | no figure: every ringdown but the ss trim condition (code 13, common gB error -0.837 %) took wrong sequencer states at a clock edge and was refused by the bench | **unmet** |
-| ringdown_input_tone | at most 0.5 %, tt | 0.254 % over four angles at the nominal code with the tone 2% above the sel 0 notch on the input; the bench now rings sel 0 alone, which gave 0.176 % (signoff sim of e3826e3) | met |
-| sndr, logic and flow rows | | not built | pending |
+| Row | Limit | Figure | Netlist | Status |
+|---|---|---|---|---|
+| notch_error | at most 0.5 % | worst 0.114 % (ss_cold, code 14); tt 0.083 % (code 16), ff_hot 0.025 % (code 17) | schematic | met |
+| notch_error_mismatch | at most 0.5 %, 6 samples at tt | 0.073 to 0.112 %, every sample at code 16 | schematic | met |
+| notch_error_untrimmed | reported | 0.083 % (tt), 0.412 % (ss_cold), 0.196 % (ff_hot) | schematic | stretch |
+| model_agreement | at most 0.25 % | 0.012 % (tt), 0.168 % (ss_cold), 0.018 % (ff_hot) | schematic | met |
+| ringdown_extracted | 1 | 0: the notch rows ran on the schematic, because the extracted first integrator costs 1.7 times as much a cycle | | **unmet** |
+TONE_ROWS
+| sndr, logic and flow rows | | not built | | pending |
 
 The unmet rows stand in signoff/pending with their reasons, and the Design notes give the cause of each.
-CI-4afa9c2 took 6628 s of wall time on 8 cores (45068 s of CPU). One whole-modulator tone run takes about
-25 minutes of CPU (1583 s at tt sel 0, signoff sim of 804b592), and one four-angle ringdown transient about 16
-(939 s at ff_hot, signoff sim of 804b592).
+CI_TIME
 
 ## Using it
 
