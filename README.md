@@ -34,11 +34,24 @@ netlist in Icarus behind kit buffers run as transistors. The int1_phase_margin r
 | notch_error_untrimmed | reported | 0.083 % (tt), 0.412 % (ss_cold), 0.196 % (ff_hot) | schematic | stretch |
 | model_agreement | at most 0.25 % | 0.012 % (tt), 0.168 % (ss_cold), 0.018 % (ff_hot) | schematic | met |
 | ringdown_extracted | 1 | 0: the notch rows ran on the schematic, because the extracted first integrator costs 1.7 times as much a cycle | | **unmet** |
-TONE_ROWS
+| tone_typical | at most 1 dB, tt, four angles | 0.225, 0.036, 0.154, 0.052 dB at sel 0 to 3 | schematic | met |
+| node_swing_typical | at most 0.9 V, tt | 0.391 to 0.516 V | schematic | met |
+| tone_corners | at most 1 dB, three corners, sel 0 and 3 | 0.255 dB (ss_cold sel 0), 0.374 and 0.216 dB (ff_hot sel 0 and 3) | schematic | met |
+| node_swing_corners | at most 0.9 V | 0.400 and 0.477 V (ss_cold), 0.413 and 0.403 V (ff_hot) | schematic | met |
+| power | at most 2.7 mW, tt | 1.337 mW, of which the logic 0.002 mW (0.920 mW at ss_cold) | schematic | met |
+| ota_phase_margin | at least 60 degrees | least 68.02 (tt), 69.93 (ss_cold), 66.25 (ff_hot) degrees | schematic | met |
+| bias_startup | started = 1 | 1 at every corner, with ib1, ib2, vcm and vcmi in their windows | schematic | met |
+| supply_rejection | at least 50 dB, 2 samples at every corner, sel 0 and 3 | tt: 61.3 and 63.7 dB at sel 0, 51.4 and **49.9 dB** at sel 3; ss_cold sel 0 sample 1 61.5 dB | schematic with extracted loads | **unmet** |
+| supply_rejection_mismatch | at least 50 dB, 8 samples at tt | sample 2 at sel 3 reads 49.9 dB | schematic with extracted loads | **unmet** |
+| int1_phase_margin | at least 60 degrees | 79.47 (tt), 81.04 (ss_cold), 78.66 (ff_hot) degrees | extracted | met |
 | sndr, logic and flow rows | | not built | | pending |
 
 The unmet rows stand in signoff/pending with their reasons, and the Design notes give the cause of each.
-CI_TIME
+The supply rejection samples not named above were still running when this table was written, and the
+landing CI prints them. A whole-modulator tone run takes about 1,800 s of CPU and a four-angle ringdown transient
+about 700 to 800 s on the schematic, both about twice the plan's budget, so the whole CI is over its
+21,600 CPU seconds (see signoff/pending, ci_cpu_budget). The int1_phase_margin figures come from signoff runs of
+57b514c on the extracted layout, which CI-7e7b6ca repeats.
 
 ## Using it
 
