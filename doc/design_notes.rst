@@ -321,6 +321,33 @@ Kit cells without junction areas (open)
     signoff/maytap.toml makes signoff take the file's cells (a scratch copy of that configuration under
     another name, tt).
 
+CPU time of the whole CI
+    The table gives the CPU of each bench in CI-7e7b6ca (8 cores), from the runs' own logs: ngspice's analysis
+    time for the tone runs and the post's supply run, and the time each ringdown transient printed. The psr
+    runs print no CPU time, so their figure is the wall time of each run's folder, which on a loaded core is an
+    upper bound.
+
+    ================== ====== =============================== ============== ===========
+    Bench              Runs   CPU a run (s)                   Total (s)      Budget a run
+    ================== ====== =============================== ============== ===========
+    modulator          8      1,810 to 1,920 with its post    about 14,800   900
+    ringdown           9      683 to 793 a transient, 11      about 8,400    350
+                              transients, 20 for loop gains
+    psr                24     about 600 to 700                about 15,600   150
+    ringdown_tone      1      about 300                       about 300      200
+    ota, startup       6      37 and 3                        about 120      60, 10
+    int1 configuration 1      about 230                       about 230      60 (int1_loop)
+    faults             3      startup, ota and LVS reruns     about 200
+    ================== ====== =============================== ============== ===========
+
+    The whole run is about 40,000 CPU seconds, against 21,600 allowed and 14,400 aimed at, and takes about
+    100 minutes on 8 cores. The tone run costs about 6.3 s a cycle: xtrtol 7 and the breakpoints across the
+    comparator's split took back the saving of the logic in Icarus. The psr deck costs about 12 s a cycle at
+    reltol 1e-4, and its 20-cycle clear is 40% of the run. Reaching the budget needs about half the transistor
+    evaluations a cycle (the clock generator's 274 transistors are the largest share after the switches), a
+    clear at a looser tolerance than the record, and a psr record nearer 24 cycles, each checked against trtol 1
+    as the options were.
+
 Extracted first integrator too costly for every whole-modulator bench (open)
     With the extracted first integrator in every whole-modulator bench, the first ringdown transients of a CI
     run (e0adc08, 8 cores) took 1231 and 1249 s of CPU at tt and tt sample 5, against 725 s on the schematic

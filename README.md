@@ -43,15 +43,15 @@ netlist in Icarus behind kit buffers run as transistors. The int1_phase_margin r
 | bias_startup | started = 1 | 1 at every corner, with ib1, ib2, vcm and vcmi in their windows | schematic | met |
 | supply_rejection | at least 50 dB, 2 samples at every corner, sel 0 and 3 | tt: 61.3 and 63.7 dB at sel 0, 51.4 and **49.9 dB** at sel 3; ss_cold sel 0 sample 1 61.5 dB | schematic with extracted loads | **unmet** |
 | supply_rejection_mismatch | at least 50 dB, 8 samples at tt | sample 2 at sel 3 reads 49.9 dB | schematic with extracted loads | **unmet** |
-| int1_phase_margin | at least 60 degrees | 79.47 (tt), 81.04 (ss_cold), 78.66 (ff_hot) degrees | extracted | met |
+| int1_phase_margin | at least 60 degrees | 79.47 (tt), 81.04 (ss_cold), 78.66 (ff_hot) degrees (signoff run of 57b514c) | extracted | met |
 | sndr, logic and flow rows | | not built | | pending |
 
 The unmet rows stand in signoff/pending with their reasons, and the Design notes give the cause of each.
 The supply rejection samples not named above were still running when this table was written, and the
 landing CI prints them. A whole-modulator tone run takes about 1,800 s of CPU and a four-angle ringdown transient
 about 700 to 800 s on the schematic, both about twice the plan's budget, so the whole CI is over its
-21,600 CPU seconds (see signoff/pending, ci_cpu_budget). The int1_phase_margin figures come from signoff runs of
-57b514c on the extracted layout, which CI-7e7b6ca repeats.
+21,600 CPU seconds (see signoff/pending, ci_cpu_budget). The int1_phase_margin figures come from the signoff run of
+57b514c on the extracted layout, since that configuration had not yet run in CI-7e7b6ca when this was written.
 
 ## Using it
 
