@@ -618,6 +618,14 @@ Supply rejection across mismatch under the limit
     Sample 2 of attempt 2 was the bench's own floor, not the supply: with no ripple at all it read 44.6 uV of
     its 46.4 uV tone (see the entry on the clear length below).
 
+    Attempt 3 ran with the first integrator's earlier wire estimates (8 fF on each summing node, 25 fF on each
+    output). With the loads extracted from its layout (412 and 425 fF on the summing nodes, 347 to 350 fF on
+    the outputs, 132 fF on the amplifier outputs) the same bench read 61.3 and 63.7 dB at pi/8 and 51.4 and
+    49.9 dB at pi/3 for samples 1 and 2 at tt, and 61.5 dB at ss_cold pi/8 sample 1 (CI-7e7b6ca, schematic
+    with extracted loads), so the row is open again. A larger summing-node load lowers the feedback factor, and
+    the mismatch between the two sides' ripple paths no longer cancels as well. The layout's summing-node load
+    is the next thing to cut (see the layout's open entry).
+
 Supply rejection bench without the comparator or the buffers
     The bench ran integrator 1 with ideal sources on the decision, enable, trim, clear, open, kick and cross lines
     at a quiet level while vdd carried the ripple. On chip those lines come from kit buffers on vdd, and each
