@@ -622,9 +622,9 @@ Supply rejection across mismatch under the limit
     output). With the loads extracted from its layout (412 and 425 fF on the summing nodes, 347 to 350 fF on
     the outputs, 132 fF on the amplifier outputs) the same bench read 61.3 and 63.7 dB at pi/8 and 51.4 and
     49.9 dB at pi/3 for samples 1 and 2 at tt, and 61.5 dB at ss_cold pi/8 sample 1 (CI-7e7b6ca, schematic
-    with extracted loads), so the row is open again. A larger summing-node load lowers the feedback factor, and
-    the mismatch between the two sides' ripple paths no longer cancels as well. The layout's summing-node load
-    is the next thing to cut (see the layout's open entry).
+    with extracted loads), so the row is open again. Which path the larger loads open has not been separated yet;
+    splitting the supply into domains, as for attempt 1, is the next run, and the layout's summing-node load
+    the next thing to cut (see the layout's open entry).
 
 Supply rejection bench without the comparator or the buffers
     The bench ran integrator 1 with ideal sources on the decision, enable, trim, clear, open, kick and cross lines
