@@ -621,8 +621,8 @@ Supply rejection across mismatch under the limit
     Attempt 3 ran with the first integrator's earlier wire estimates (8 fF on each summing node, 25 fF on each
     output). With the loads extracted from its layout (412 and 425 fF on the summing nodes, 347 to 350 fF on
     the outputs, 132 fF on the amplifier outputs) the same bench read 61.3 and 63.7 dB at pi/8 and 51.4 and
-    49.9 dB at pi/3 for samples 1 and 2 at tt, and 61.5 dB at ss_cold pi/8 sample 1 (CI-7e7b6ca, schematic
-    with extracted loads), so the row is open again. Which path the larger loads open has not been separated yet;
+    49.9 dB at pi/3 for samples 1 and 2 at tt, 55.9 to 61.5 dB at ss_cold, and 56.5 and 70.9 dB at pi/8 and
+    46.6 and 49.5 dB at pi/3 at ff_hot (CI-7e7b6ca, schematic with extracted loads), so the row is open again. Which path the larger loads open has not been separated yet;
     splitting the supply into domains, as for attempt 1, is the next run, and the layout's summing-node load
     the next thing to cut (see the layout's open entry).
 

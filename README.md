@@ -41,7 +41,7 @@ netlist in Icarus behind kit buffers run as transistors. The int1_phase_margin r
 | power | at most 2.7 mW, tt | 1.337 mW, of which the logic 0.002 mW (0.920 mW at ss_cold) | schematic | met |
 | ota_phase_margin | at least 60 degrees | least 68.02 (tt), 69.93 (ss_cold), 66.25 (ff_hot) degrees | schematic | met |
 | bias_startup | started = 1 | 1 at every corner, with ib1, ib2, vcm and vcmi in their windows | schematic | met |
-| supply_rejection | at least 50 dB, 2 samples at every corner, sel 0 and 3 | tt: 61.3 and 63.7 dB at sel 0, 51.4 and **49.9 dB** at sel 3; ss_cold sel 0 sample 1 61.5 dB | schematic with extracted loads | **unmet** |
+| supply_rejection | at least 50 dB, 2 samples at every corner, sel 0 and 3 | worst **46.6 dB** (ff_hot sel 3 sample 1); ff_hot sel 3 sample 2 49.5 dB, tt sel 3 51.4 and 49.9 dB, ss_cold 55.9 to 61.5 dB, sel 0 56.5 to 70.9 dB | schematic with extracted loads | **unmet** |
 | supply_rejection_mismatch | at least 50 dB, 8 samples at tt | sample 2 at sel 3 reads 49.9 dB | schematic with extracted loads | **unmet** |
 | int1_phase_margin | at least 60 degrees | 79.47 (tt), 81.04 (ss_cold), 78.66 (ff_hot) degrees (signoff run of 57b514c) | extracted | met |
 | sndr, logic and flow rows | | not built | | pending |
