@@ -42,12 +42,13 @@ netlist in Icarus behind kit buffers run as transistors. The int1_phase_margin r
 | ota_phase_margin | at least 60 degrees | least 68.02 (tt), 69.93 (ss_cold), 66.25 (ff_hot) degrees | schematic | met |
 | bias_startup | started = 1 | 1 at every corner, with ib1, ib2, vcm and vcmi in their windows | schematic | met |
 | supply_rejection | at least 50 dB, 2 samples at every corner, sel 0 and 3 | worst **46.6 dB** (ff_hot sel 3 sample 1); ff_hot sel 3 sample 2 49.5 dB, tt sel 3 51.4 and 49.9 dB, ss_cold 55.9 to 61.5 dB, sel 0 56.5 to 70.9 dB | schematic with extracted loads | **unmet** |
-| supply_rejection_mismatch | at least 50 dB, 8 samples at tt | sample 2 at sel 3 reads 49.9 dB | schematic with extracted loads | **unmet** |
+| supply_rejection_mismatch | at least 50 dB, 8 samples at tt | sel 0: 59.2 to 72.5 dB; sel 3: 51.4, **49.9**, 51.8, 52.0 and 55.6 dB for samples 1 to 5 | schematic with extracted loads | **unmet** |
+| ringdown_input_tone | at most 0.5 %, tt | 0.028 % with a -6 dBFS tone 2 % above the sel 0 notch | schematic | met |
 | int1_phase_margin | at least 60 degrees | 79.47 (tt), 81.04 (ss_cold), 78.66 (ff_hot) degrees (signoff run of 57b514c) | extracted | met |
 | sndr, logic and flow rows | | not built | | pending |
 
 The unmet rows stand in signoff/pending with their reasons, and the Design notes give the cause of each.
-The supply rejection samples not named above were still running when this table was written, and the
+The supply rejection samples 6 to 8 at sel 3 were still running when this table was written, and the
 landing CI prints them. A whole-modulator tone run takes about 1,800 s of CPU and a four-angle ringdown transient
 about 700 to 800 s on the schematic, both about twice the plan's budget, so the whole CI is over its
 21,600 CPU seconds (see signoff/pending, ci_cpu_budget). The int1_phase_margin figures come from the signoff run of
