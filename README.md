@@ -23,7 +23,8 @@ a spectrum.
 ## Results
 
 The figures below come from **CI-7e7b6ca**, `.ci/run` of commit 7e7b6ca in a clean clone with an empty HOME
-(whole `signoff run` of both configurations). The whole-modulator rows ran on schematics: the leaf cells from
+(whole `signoff run` of signoff/maytap.toml, which ended SIGNOFF FAIL on the four rows that it found unmet and
+that were then added to signoff/pending; the int1 configuration did not run after it). The whole-modulator rows ran on schematics: the leaf cells from
 xschem, the first integrator's schematic with the wiring loads extracted from its layout, and the logic's gate
 netlist in Icarus behind kit buffers run as transistors. The int1_phase_margin row ran on the extracted layout.
 
@@ -36,20 +37,19 @@ netlist in Icarus behind kit buffers run as transistors. The int1_phase_margin r
 | ringdown_extracted | 1 | 0: the notch rows ran on the schematic, because the extracted first integrator costs 1.7 times as much a cycle | | **unmet** |
 | tone_typical | at most 1 dB, tt, four angles | 0.225, 0.036, 0.154, 0.052 dB at sel 0 to 3 | schematic | met |
 | node_swing_typical | at most 0.9 V, tt | 0.391 to 0.516 V | schematic | met |
-| tone_corners | at most 1 dB, three corners, sel 0 and 3 | 0.255 dB (ss_cold sel 0), 0.374 and 0.216 dB (ff_hot sel 0 and 3) | schematic | met |
-| node_swing_corners | at most 0.9 V | 0.400 and 0.477 V (ss_cold), 0.413 and 0.403 V (ff_hot) | schematic | met |
+| tone_corners | at most 1 dB, three corners, sel 0 and 3 | 0.255 dB (ss_cold sel 0), 0.374 and 0.216 dB (ff_hot sel 0 and 3); the ss_cold sel 3 record was refused for one decision against sign(x2) at +87.1 mV | schematic | **unmet** |
+| node_swing_corners | at most 0.9 V | 0.400 V (ss_cold sel 0), 0.413 and 0.403 V (ff_hot); no figure from the refused ss_cold sel 3 record | schematic | **unmet** |
 | power | at most 2.7 mW, tt | 1.337 mW, of which the logic 0.002 mW (0.920 mW at ss_cold) | schematic | met |
 | ota_phase_margin | at least 60 degrees | least 68.02 (tt), 69.93 (ss_cold), 66.25 (ff_hot) degrees | schematic | met |
 | bias_startup | started = 1 | 1 at every corner, with ib1, ib2, vcm and vcmi in their windows | schematic | met |
 | supply_rejection | at least 50 dB, 2 samples at every corner, sel 0 and 3 | worst **46.6 dB** (ff_hot sel 3 sample 1); ff_hot sel 3 sample 2 49.5 dB, tt sel 3 51.4 and 49.9 dB, ss_cold 55.9 to 61.5 dB, sel 0 56.5 to 70.9 dB | schematic with extracted loads | **unmet** |
-| supply_rejection_mismatch | at least 50 dB, 8 samples at tt | sel 0: 59.2 to 72.5 dB; sel 3: 51.4, **49.9**, 51.8, 52.0 and 55.6 dB for samples 1 to 5 | schematic with extracted loads | **unmet** |
+| supply_rejection_mismatch | at least 50 dB, 8 samples at tt | sel 0: 59.2 to 72.5 dB; sel 3: 51.4, **49.9**, 51.8, 52.0, 55.6, 50.3, **49.8** and 52.3 dB | schematic with extracted loads | **unmet** |
 | ringdown_input_tone | at most 0.5 %, tt | 0.028 % with a -6 dBFS tone 2 % above the sel 0 notch | schematic | met |
 | int1_phase_margin | at least 60 degrees | 79.47 (tt), 81.04 (ss_cold), 78.66 (ff_hot) degrees (signoff run of 57b514c) | extracted | met |
 | sndr, logic and flow rows | | not built | | pending |
 
 The unmet rows stand in signoff/pending with their reasons, and the Design notes give the cause of each.
-The supply rejection samples 6 to 8 at sel 3 were still running when this table was written, and the
-landing CI prints them. A whole-modulator tone run takes about 1,800 s of CPU and a four-angle ringdown transient
+A whole-modulator tone run takes about 1,800 s of CPU and a four-angle ringdown transient
 about 700 to 800 s on the schematic, both about twice the plan's budget, so the whole CI is over its
 21,600 CPU seconds (see signoff/pending, ci_cpu_budget). The int1_phase_margin figures come from the signoff run of
 57b514c on the extracted layout, since that configuration had not yet run in CI-7e7b6ca when this was written.
