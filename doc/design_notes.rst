@@ -321,6 +321,14 @@ Kit cells without junction areas (open)
     signoff/maytap.toml makes signoff take the file's cells (a scratch copy of that configuration under
     another name, tt).
 
+Tone record at ss_cold refused for a wrong decision (open)
+    In CI-7e7b6ca the tone bench refused its ss_cold sel 3 record: in cycle 145 the comparator decided against
+    an x2 of +87.1 mV, far beyond its 25.3 mV of resolution and offset, while the other 255 decisions and the
+    other seven tone records were right. The options of the tone deck (xtrtol 7, a breakpoint every 0.2 ns over
+    1.2 to 3.2 ns after the falling edge) were compared with trtol 1 on 24-cycle records only, and at ss_cold
+    the latch splits latest (2.40 to 2.78 ns after the edge starts). The comparison is to be repeated on this
+    record before the options change; until then tone_corners and node_swing_corners stay open.
+
 CPU time of the whole CI
     The table gives the CPU of each bench in CI-7e7b6ca (8 cores), from the runs' own logs: ngspice's analysis
     time for the tone runs and the post's supply run, and the time each ringdown transient printed. The psr
