@@ -348,8 +348,8 @@ CPU time of the whole CI
     faults             3      startup, ota and LVS reruns     about 200
     ================== ====== =============================== ============== ===========
 
-    The whole run is about 40,000 CPU seconds, against 21,600 allowed and 14,400 aimed at, and takes about
-    100 minutes on 8 cores. The tone run costs about 6.3 s a cycle: xtrtol 7 and the breakpoints across the
+    The whole run of signoff/maytap.toml took 35,976 s of user CPU and 5,220 s of wall time on 8 cores
+    (/usr/bin/time of .ci/run), against 21,600 CPU seconds allowed and 14,400 aimed at. The tone run costs about 6.3 s a cycle: xtrtol 7 and the breakpoints across the
     comparator's split took back the saving of the logic in Icarus. The psr deck costs about 12 s a cycle at
     reltol 1e-4, and its 20-cycle clear is 40% of the run. Reaching the budget needs about half the transistor
     evaluations a cycle (the clock generator's 274 transistors are the largest share after the switches), a
