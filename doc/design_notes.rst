@@ -329,6 +329,14 @@ Tone record at ss_cold refused for a wrong decision (open)
     the latch splits latest (2.40 to 2.78 ns after the edge starts). The comparison is to be repeated on this
     record before the options change; until then tone_corners and node_swing_corners stay open.
 
+Loop gain collapsed under a mismatch sample's offset (open)
+    The ringdown's loop-gain deck holds each summing node at vcmi through 1 TH and breaks the loop at the
+    amplifier outputs, so nothing holds the output at DC. With a mismatch sample's offset the output leaves its
+    linear range, the loop gain falls, and the tt samples of CI-7e7b6ca printed model errors of 0.76 to 7.25%
+    against 0.012 to 0.168% at the nominal corners (schematic). model_agreement holds the nominal corners only,
+    so no row reads the sample figures. The deck needs an offset servo at DC, as the amplifier testbench has,
+    before a mismatch row uses it.
+
 CPU time of the whole CI
     The table gives the CPU of each bench in CI-7e7b6ca (8 cores), from the runs' own logs: ngspice's analysis
     time for the tone runs and the post's supply run, and the time each ringdown transient printed. The psr
@@ -342,10 +350,10 @@ CPU time of the whole CI
     ringdown           9      683 to 793 a transient, 11      about 8,400    350
                               transients, 20 for loop gains
     psr                24     about 600 to 700                about 15,600   150
-    ringdown_tone      1      about 300                       about 300      200
+    ringdown_tone      1      288                             288            200
     ota, startup       6      37 and 3                        about 120      60, 10
-    int1 configuration 1      about 230                       about 230      60 (int1_loop)
-    faults             3      startup, ota and LVS reruns     about 200
+    int1 configuration 1      214 (signoff run of 57b514c)    214            60 (int1_loop)
+    faults             3      startup and ota reruns 47 s     about 70
     ================== ====== =============================== ============== ===========
 
     The whole run of signoff/maytap.toml took 35,976 s of user CPU and 5,220 s of wall time on 8 cores
