@@ -329,13 +329,18 @@ Tone record at ss_cold refused for a wrong decision (open)
     the latch splits latest (2.40 to 2.78 ns after the edge starts). The comparison is to be repeated on this
     record before the options change; until then tone_corners and node_swing_corners stay open.
 
-Loop gain collapsed under a mismatch sample's offset (open)
-    The ringdown's loop-gain deck holds each summing node at vcmi through 1 TH and breaks the loop at the
-    amplifier outputs, so nothing holds the output at DC. With a mismatch sample's offset the output leaves its
-    linear range, the loop gain falls, and the tt samples of CI-7e7b6ca printed model errors of 0.76 to 7.25%
-    against 0.012 to 0.168% at the nominal corners (schematic). model_agreement holds the nominal corners only,
-    so no row reads the sample figures. The deck needs an offset servo at DC, as the amplifier testbench has,
-    before a mismatch row uses it.
+Loop gain collapsed under a mismatch sample's offset
+    The ringdown's loop-gain deck held each summing node at vcmi through 1 TH and broke the loop at the
+    amplifier outputs, so nothing held the output at DC. With a mismatch sample's offset the output left its
+    linear range, the loop gain fell, and the tt samples of CI-7e7b6ca printed model errors of 0.76 to 7.25%
+    against 0.012 to 0.168% at the nominal corners (schematic). The amplifier loop bench, whose circuit the
+    loop-gain deck reuses, now holds each virtual ground at vcmi plus or minus half the output difference
+    through the same 1 TH inductors, so each amplifier stands in unity feedback at DC and is open from a few
+    hertz up. At sel 0 the loop gains at 1 kHz of integrators 1 and 2 read 1517.8 and 1861.4 at tt (1517.7 and
+    1861.4 before), and 1505.9 and 1737.5, 1296.5 and 1596.4, 1404.4 and 1730.6 for tt samples 1 to 3, where
+    they had read 49.6 and 80.3, 1256.8 and 45.6, 10.8 and 67.0 (scratch runs of 6f8000e's loop-gain deck on
+    the headers of CI-7e7b6ca, schematic). The least phase margin at tt is unchanged at 68.016 degrees
+    (signoff sim of 6f8000e).
 
 CPU time of the whole CI
     The table gives the CPU of each bench in CI-7e7b6ca (8 cores), from the runs' own logs: ngspice's analysis
