@@ -643,9 +643,14 @@ Supply rejection across mismatch under the limit
     output). With the loads extracted from its layout (412 and 425 fF on the summing nodes, 347 to 350 fF on
     the outputs, 132 fF on the amplifier outputs) the same bench read 61.3 and 63.7 dB at pi/8 and 51.4 and
     49.9 dB at pi/3 for samples 1 and 2 at tt, 55.9 to 61.5 dB at ss_cold, and 56.5 and 70.9 dB at pi/8 and
-    46.6 and 49.5 dB at pi/3 at ff_hot (CI-7e7b6ca, schematic with extracted loads), so the row is open again. Which path the larger loads open has not been separated yet;
-    splitting the supply into domains, as for attempt 1, is the next run, and the layout's summing-node load
-    the next thing to cut (see the layout's open entry).
+    46.6 and 49.5 dB at pi/3 at ff_hot (CI-7e7b6ca, schematic with extracted loads), so the row is open again. The worst run, ff_hot pi/3 sample 1, was split
+    into supply domains, each rippled alone with the rest on a quiet vdd (scratch runs of the CI-7e7b6ca deck,
+    schematic with extracted loads, reltol 1e-4, 470 to 525 s of CPU each under load). Of its 57.8 uV of tone
+    at x1, integrator 1's amplifier gave 24.0 uV (its capacitor network 2.7 uV more), the bias cell 15.2 uV,
+    integrator 2 with the comparator 9.5 uV, the 30 line buffers 5.7 uV and the clock generator 4.2 uV. These
+    add nearly in phase (61.3 uV), so the amplifier's offset, which follows its own supply and its bias current
+    under mismatch, is now the main path, and reaching 50 dB there needs the tone under 38.9 uV. The limit has
+    had its three recorded attempts, so the next one waits until the whole specification is built.
 
 Supply rejection bench without the comparator or the buffers
     The bench ran integrator 1 with ideal sources on the decision, enable, trim, clear, open, kick and cross lines
