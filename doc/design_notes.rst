@@ -164,7 +164,25 @@ Every transient ran twice
 Device bypass flipped a latch
     With ngspice's device bypass on, the latch that holds open inside the clock generator lost its state for two
     cycles in a ringdown, and both DACs and the input switch ran with the loop meant to be open. Without bypass
-    the same deck holds open in every cycle. No deck uses bypass.
+    the same deck holds open in every cycle. That was with the logic as transistors and trtol 20. With the
+    logic in Icarus, device bypass returned to the tone deck once it was compared with the same deck without it
+    (scratch runs of CI-7e7b6ca's decks, schematic with extracted loads, on a loaded machine):
+
+    ================================= ======= ========== ============ ===========================================
+    Tone deck                         Cycles  Bypass     CPU (s)      Record
+    ================================= ======= ========== ============ ===========================================
+    tt sel 0                          24      off        85.0         17,924 iterations, matrix load 65.9 s
+    tt sel 0                          24      on         62.7         17,851 iterations, matrix load 44.6 s
+    ff_hot sel 0                      48      off / on   301 / 230    the same 40 decisions, x2 within 1.9 mV
+    ss_cold sel 3                     48      off / on   292 / 238    the same 40 decisions, x2 within 0.9 mV
+    tt sel 0, whole record            288     on         1,058        256 decisions right, 0.043 dB, 0.445 V
+    ================================= ======= ========== ============ ===========================================
+
+    The whole tt sel 0 record without bypass took 1,791 s in CI-7e7b6ca and read 0.225 dB and 0.423 V. The two
+    records part at the first decision after the reset, which is taken on an x2 under 0.1 mV, so their tone
+    errors and peaks differ as two records of the loop do. The supply rejection deck does not use bypass: on
+    ff_hot pi/3 sample 1 it moved the output tone from 57.76 to 67.05 uV (518 and 419 s of CPU), far more than
+    that bench can afford at its limit of about 39 uV.
 
 Registers in the kit cells took wrong states in the whole circuit (open)
     With chgtol at 1e-13, the ringdown missed its kick after a change of sel, and the trim condition's record of
