@@ -17,8 +17,10 @@ from maytap import design, measure, model, trim  # noqa: E402
 import loop_gain  # noqa: E402
 
 PERIOD = 1 / design.SAMPLE_RATE
-RELEASE_CYCLES = 6
-LEAD_CYCLES = 6  # pin change to the first ringing sample: register, clear two cycles, kick, one spare
+RELEASE_CYCLES = 1
+FIRST_LEAD = 3  # synchroniser and pin registers between the release and the first angle's span
+LEAD_CYCLES = 4  # span start to the first ringing sample: register edge, clear two cycles, kick
+PIN_SETUP = 60e-9  # each pin change lands this long before the edge that starts its span
 RING_PERIODS = 2
 KICK_FLOOR = 0.5  # a kicked ring peaks near the design's kick swing; the residue of a clear is millivolts
 SAMPLE_OFFSET = 60e-9  # mid phase 1, while integrator 1 holds
@@ -37,7 +39,7 @@ WIRED_INT1 = ROOT / "build/netlist/maytap_int1_wired.spice"
 
 def schedule(count=len(design.ANGLES)):
     """Start cycle and length of each angle's ring, in clock cycles, for the first count angles."""
-    spans, start = [], RELEASE_CYCLES + 2
+    spans, start = [], RELEASE_CYCLES + FIRST_LEAD
     for angle in design.ANGLES[:count]:
         length = LEAD_CYCLES + math.ceil(RING_PERIODS * 2 * math.pi / angle)
         spans.append((start, length))
@@ -46,11 +48,11 @@ def schedule(count=len(design.ANGLES)):
 
 
 def pin_source(name, levels, spans):
-    """PWL source that steps a logic pin at each angle's start, 1 ns edges."""
+    """PWL source that steps a logic pin just before each angle's start, 1 ns edges."""
     level = ["0", "{vdd}"]
     points = [f"0 {level[levels[0]]}"]
     for (start, _), before, after in zip(spans[1:], levels, levels[1:]):
-        time = start * PERIOD + 30e-9
+        time = start * PERIOD - PIN_SETUP
         points.append(f"{time:.12g} {level[before]} {time + 1e-9:.12g} {level[after]}")
     return f"v{name} {name}_source 0 pwl({' '.join(points)})\nr{name} {name}_source {name} 100"
 

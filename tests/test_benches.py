@@ -20,7 +20,8 @@ def load(name):
 def test_ringdown_pin_steps_at_each_angle():
     ringdown = load("ringdown")
     spans, stop = ringdown.schedule()
-    assert [length for _, length in spans] == [6 + 32, 6 + 24, 6 + 16, 6 + 12]
+    assert [length for _, length in spans] == [4 + 32, 4 + 24, 4 + 16, 4 + 12]
+    assert spans[0][0] == 4 and stop == 104
     assert stop == spans[-1][0] + spans[-1][1]
     text = ringdown.pin_source("sel_0", [0, 1, 0, 1], spans).split("\n")[0]
     words = re.search(r"pwl\((.*)\)", text)[1].split()
@@ -28,7 +29,8 @@ def test_ringdown_pin_steps_at_each_angle():
     times, levels = [float(word) for word in words[0::2]], words[1::2]
     assert times == sorted(times)
     assert levels == ["0", "0", "{vdd}", "{vdd}", "0", "0", "{vdd}"]
-    assert times[1] == pytest.approx(spans[1][0] * ringdown.PERIOD + 30e-9)
+    assert times[1] == pytest.approx(spans[1][0] * ringdown.PERIOD - 60e-9)
+    assert times[1] > (spans[1][0] - 1) * ringdown.PERIOD + 0.5 * ringdown.PERIOD
 
 
 def test_ringdown_high_pin_stays_high():
@@ -167,7 +169,7 @@ def sequence_record(ringdown, kick_cycles=None):
     clear, kick, held_open = np.zeros(stop), np.zeros(stop), np.full(stop, 1.8)
     for sel, (start, _) in enumerate(spans):
         clear[start + 1: start + 3] = 1.8
-        kick[start + 4 if kick_cycles is None else kick_cycles[sel]] = 1.8
+        kick[start + 3 if kick_cycles is None else kick_cycles[sel]] = 1.8
     return clear, kick, held_open
 
 
@@ -180,9 +182,17 @@ def test_ringdown_lost_kick_is_refused():
     ringdown = load("ringdown")
     spans, _ = ringdown.schedule()
     clear, kick, held_open = sequence_record(ringdown)
-    kick[spans[1][0] + 4] = 0.0
+    kick[spans[1][0] + 3] = 0.0
     with pytest.raises(SystemExit, match="sel 1: 0 kicks"):
         ringdown.check_sequence(clear, kick, held_open, 0.9)
+
+
+def test_ringdown_late_kick_is_refused():
+    ringdown = load("ringdown")
+    spans, _ = ringdown.schedule()
+    late = [start + ringdown.LEAD_CYCLES for start, _ in spans]
+    with pytest.raises(SystemExit, match="sel 0: 0 kicks"):
+        ringdown.check_sequence(*sequence_record(ringdown, late), 0.9)
 
 
 def test_ringdown_clear_while_ringing_is_refused():
@@ -190,7 +200,7 @@ def test_ringdown_clear_while_ringing_is_refused():
     spans, _ = ringdown.schedule()
     clear, kick, held_open = sequence_record(ringdown)
     clear[spans[0][0] + ringdown.LEAD_CYCLES + 10] = 1.8
-    with pytest.raises(SystemExit, match="sel 0: clear set in ring cycle 16"):
+    with pytest.raises(SystemExit, match="sel 0: clear set in ring cycle 14"):
         ringdown.check_sequence(clear, kick, held_open, 0.9)
 
 
