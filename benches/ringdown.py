@@ -17,9 +17,9 @@ from maytap import design, measure, model, trim  # noqa: E402
 import loop_gain  # noqa: E402
 
 PERIOD = 1 / design.SAMPLE_RATE
-RELEASE_CYCLES = 1
+RELEASE_CYCLES = 6
 FIRST_LEAD = 3  # synchroniser and pin registers between the release and the first angle's span
-LEAD_CYCLES = 4  # span start to the first ringing sample: register edge, clear two cycles, kick
+LEAD_CYCLES = 5  # span start to the first ringing sample: register edge, clear two cycles, kick, one spare
 PIN_SETUP = 60e-9  # each pin change lands this long before the edge that starts its span
 RING_PERIODS = 2
 KICK_FLOOR = 0.5  # a kicked ring peaks near the design's kick swing; the residue of a clear is millivolts
@@ -97,6 +97,13 @@ def deck(code, temp=None, vdd=None, input_tone=False, count=len(design.ANGLES)):
 
     lines += ["xdut vdd 0 inp inn refp refn clk sel_0 sel_1 trim_0 trim_1 trim_2 trim_3 trim_4 ringdown rst_n bs maytap",
               "xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1"]
+
+    # breakpoints across the comparator's split in the one closed-loop cycle after the release
+    # The sequencer lets the integrators go for one cycle before its first clear, with the loop still closed, and
+    # without a short step there the comparator decided a 131 mV input wrong at xtrtol 7.
+    split = (RELEASE_CYCLES + 3 + 0.5) * PERIOD
+    points = " ".join(f"{split + step * 0.2e-9:.12g} 0" for step in range(6, 17))
+    lines += [f"vbreak break 0 pwl(0 0 {points})", "rbreak break 0 1meg"]
 
     # save the ring, the clear, the held kick and open, and each decision with its input
     # The deck sets no breakpoints across the comparator's split: the loop is open, so no decision feeds the ring,

@@ -20,8 +20,8 @@ def load(name):
 def test_ringdown_pin_steps_at_each_angle():
     ringdown = load("ringdown")
     spans, stop = ringdown.schedule()
-    assert [length for _, length in spans] == [4 + 32, 4 + 24, 4 + 16, 4 + 12]
-    assert spans[0][0] == 4 and stop == 104
+    assert [length for _, length in spans] == [5 + 32, 5 + 24, 5 + 16, 5 + 12]
+    assert spans[0][0] == 9 and stop == 113
     assert stop == spans[-1][0] + spans[-1][1]
     text = ringdown.pin_source("sel_0", [0, 1, 0, 1], spans).split("\n")[0]
     words = re.search(r"pwl\((.*)\)", text)[1].split()
@@ -200,7 +200,7 @@ def test_ringdown_clear_while_ringing_is_refused():
     spans, _ = ringdown.schedule()
     clear, kick, held_open = sequence_record(ringdown)
     clear[spans[0][0] + ringdown.LEAD_CYCLES + 10] = 1.8
-    with pytest.raises(SystemExit, match="sel 0: clear set in ring cycle 14"):
+    with pytest.raises(SystemExit, match="sel 0: clear set in ring cycle 15"):
         ringdown.check_sequence(clear, kick, held_open, 0.9)
 
 

@@ -78,7 +78,7 @@ xcclkp vdd cclk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 
 xdut vdd 0 clk open kick cross q qb valid p1 p1b p2 p2b p1d p1db p2d p2db cclk a1s a1sb a1z a1zb d1h
 + d1hb d1l d1lb d1z d1zb d2h d2hb d2l d2lb d2z d2zb dk dkb dkz dkzb maytap_clkgen
 
-.save v(clk) v(open) v(kick) v(cross) v(q) v(qb) v(valid) v(cclk) v(p1) v(p1b) v(p2) v(p2b) v(p1d)
+.save v(xdut.window) v(xdut.kick_in) v(xdut.open_in) v(clk) v(open) v(kick) v(cross) v(q) v(qb) v(valid) v(cclk) v(p1) v(p1b) v(p2) v(p2b) v(p1d)
 + v(p1db) v(p2d) v(p2db) v(a1s) v(a1sb) v(a1z) v(a1zb) v(d1h) v(d1hb) v(d1l) v(d1lb) v(d1z) v(d1zb)
 + v(d2h) v(d2hb) v(d2l) v(d2lb) v(d2z) v(d2zb) v(dk) v(dkb) v(dkz) v(dkzb) i(vdd)
 .tran 50p 2310n
@@ -239,6 +239,18 @@ xdut vdd 0 clk open kick cross q qb valid p1 p1b p2 p2b p1d p1db p2d p2db cclk a
 .meas tran c8_d1l find v(d1l) at=2290n
 .meas tran c8_dk find v(dk) at=2290n
 .meas tran c8_a1s find v(a1s) at=2165n
+
+* measure the window before phase 1 and how soon the kick and open latches take a new level in it
+.meas tran window_width trig v(xdut.window) val=vh td=1540n rise=1 targ v(xdut.window) val=vh td=1540n fall=1
+.meas tran kick_write_rise trig v(xdut.window) val=vh td=1540n rise=1 targ v(xdut.kick_in) val='0.9*vsup' td=1540n rise=1
+.meas tran kick_write_fall trig v(xdut.window) val=vh td=1790n rise=1 targ v(xdut.kick_in) val='0.1*vsup' td=1790n fall=1
+.meas tran open_write_fall trig v(xdut.window) val=vh td=290n rise=1 targ v(xdut.open_in) val='0.1*vsup' td=290n fall=1
+.meas tran open_write_rise trig v(xdut.window) val=vh td=2040n rise=1 targ v(xdut.open_in) val='0.9*vsup' td=2040n rise=1
+
+* measure how far each held node moves toward the other level once its window has closed
+.meas tran kick_low_after_close min v(xdut.kick_in) from=1565n to=1790n
+.meas tran kick_high_after_close max v(xdut.kick_in) from=1815n to=2040n
+.meas tran open_high_after_close max v(xdut.open_in) from=315n to=2040n
 
 * average the supply current over eight cycles
 .meas tran ivdd avg i(vdd) from=300n to=2300n
