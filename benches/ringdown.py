@@ -25,7 +25,7 @@ RING_PERIODS = 2
 KICK_FLOOR = 0.5  # a kicked ring peaks near the design's kick swing; the residue of a clear is millivolts
 SAMPLE_OFFSET = 60e-9  # mid phase 1, while integrator 1 holds
 PHASES = 4  # samples a cycle: mid phase 1, x2 just before the comparator fires, its decision, and a spare
-XTRTOL = 3  # at 7 the ff kick latch kept a kick for two cycles and the ring moved by 0.03 to 0.07%
+XTRTOL = 3  # at 7 the sel 0 ring lay 0.034% from trtol 1 and a decision at a zero crossing hung
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 SAVED = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.int_reset)", "v(xdut.xclk.kick_held)", "v(xdut.xclk.open_held)",
@@ -106,7 +106,7 @@ def deck(code, temp=None, vdd=None, input_tone=False, count=len(design.ANGLES)):
     lines += [f"vbreak break 0 pwl(0 0 {points})", "rbreak break 0 1meg"]
 
     # save the ring, the clear, the held kick and open, and each decision with its input
-    # The deck sets no breakpoints across the comparator's split: the loop is open, so no decision feeds the ring,
+    # The rings get no breakpoints across the comparator's split: the loop is open, so no decision feeds the ring,
     # and at xtrtol 7 such breakpoints moved the ring further from the trtol 1 result than none did.
     lines += [".options klu chgtol=1e-13", f".save {' '.join(SAVED)}",
               f".tran {PERIOD / PHASES:.6g} {stop * PERIOD:.6g} {SAMPLE_OFFSET:.6g} 10n",

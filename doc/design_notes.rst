@@ -310,6 +310,96 @@ Kick latch set back as its window closed, ff and xtrtol 7
     Hz), so the ringdown now runs at xtrtol 3. There the whole ff_hot bench rang every angle after one kick,
     at the trim condition and at the corner (688 and 786 s of CPU time, signoff sim of b91e65d, schematic).
 
+    With the extracted wiring loads in the benches the first span kicked once at xtrtol 7, but the whole
+    four-angle deck did not (scratch run of 6574e40's trim-condition deck at ff_hot, 453 s): sel 3 held the kick
+    in two cycles, and open_held fell for one ring cycle of sel 1. In the failing cycle ngspice stepped 0.94 ns
+    across the window's closing edge, where p1 also rises, and in that one step kick_in went from 0 to 2.1 V
+    and the latch settled in its other state. At chgtol 1e-13 the truncation-error control does not see nodes
+    of a few femtofarads, so the step is taken whole, and on a node of about 3 fF the capacitor's companion
+    conductance in such a step (2C/h, about 6 µS) is weaker than the keeper, so the flipped latch is a solution
+    of the step as well. A keeper four times stronger (0.42/0.5) does not help: a held kick flipped to 0 in
+    the same kind of step and sel 1 lost its kick (scratch run, 413 s).
+
+    Each window latch (open, kick and cross) now holds its input node on a 7 by 7 µm MIM capacitor, about
+    100 fF. In a 1 ns step its companion conductance is about 200 µS, so a flip would need close to 200 µA
+    into the node, six times the 30 µA that the keeper's NMOS drives at ff under the trim condition (scratch
+    operating point), and the closing edge's coupling moves the node by millivolts. The same deck with the
+    capacitors kicked once at every angle and held open in every ring cycle at xtrtol 7 (scratch run, 413 s),
+    and so did the deck of the shortened schedule (scratch run of 4e16fcd's deck at xtrtol 7, 384 s), although
+    its comparator decided an x2 of -181 mV wrong in the third ring cycle of sel 1. The whole ff_hot bench does
+    the same at xtrtol 3, with every decision right (see the next entry). The clock generator testbench keeps
+    its gaps, and the input gate still writes the node within the first half of the window:
+
+    ======== =========== ========== ============== ============== ============
+    Corner   Least gap   Window     Kick written   Kick cleared   Open cleared
+    ======== =========== ========== ============== ============== ============
+    tt       4.18 ns     4.33 ns    1.59 ns        0.77 ns        0.76 ns
+    ss_cold  5.17 ns     5.33 ns    2.45 ns        0.98 ns        0.98 ns
+    ff_hot   3.59 ns     3.75 ns    1.15 ns        0.61 ns        0.61 ns
+    ======== =========== ========== ============== ============== ============
+
+    The write times run from the window opening to 90% (written) or 10% (cleared) of the supply on the input
+    node (make dev of the clock generator testbench on 4e16fcd, schematic, 140 to 164 s of CPU a corner). The
+    gaps and the window are those of the cell without the capacitors to 0.01 ns, and there the kick was
+    written in 0.22 ns and cleared in 0.08 ns at ff_hot. The held node moves by under 12 mV once its window
+    has closed, and dk closes in the kick cycle of the testbench only, as before.
+
+Ringdown transient over its CPU budget
+    A four-angle ringdown transient cost 683 to 793 s of CPU in CI-7e7b6ca against 350 s. It ran 116 cycles:
+    6 before the release of rst_n, 2 more before the first angle, then for each angle 6 lead cycles and two
+    periods of ring. Each pin change now lands 60 ns before the clock edge that registers it, in the last cycle
+    of the previous ring, which saves the register cycle of every angle after the first, so a transient holds
+    113 cycles. The lead keeps one spare cycle after the kick, and the release keeps its 6 cycles, because the
+    first samples after the kick still carry the settling of the whole circuit from its operating point. With
+    the release one cycle in and no spare (scratch run of the trtol 1 deck below cut that way, 296 s), the
+    sel 0 ring fitted 0.47% high from the first sample after the kick and 0.13% high from the second. With 6
+    release cycles a fit from the first sample after the kick reads 47 ppm above the bench's, and fits started
+    one or two samples later read 28 and 40 ppm below it.
+
+    The sequencer releases the clear for one cycle with the loop still closed before its first clear, and at
+    xtrtol 7 the comparator decided that cycle's 131 mV input wrong at ff_hot, so the bench refused the record.
+    The deck now places a breakpoint every 0.2 ns from 1.2 to 3.2 ns after the falling edge of that one cycle,
+    as the tone deck does in every cycle, and the decision came out right (scratch run at ff_hot, 16 cycles,
+    63 s). The ring itself gets no breakpoints.
+
+    The table compares the options at tt with the trtol 1 ring of sel 0 (scratch run of the first span of
+    4e16fcd's trim-condition deck, 46 cycles, without its breakpoint source, schematic with the extracted
+    wiring loads). The xtrtol 3 and 7 rows are whole trim-condition transients of 113 cycles (signoff sim of
+    4e16fcd at tt, with XTRTOL set to each value, schematic), and the bypass row is a scratch run of the first
+    span. The errors are the bench's, at code 16.
+
+    ======================== ======== =============== ========= ========== ========= =====================
+    Option                   CPU (s)  sel 0 (Hz)      Against   Untrimmed  Model     Sequence and decisions
+                                                      trtol 1   error      error
+    ======================== ======== =============== ========= ========== ========= =====================
+    xtrtol 1, first span     344      249921.2        0         n/a        n/a       right
+    xtrtol 3                 605      249929.8        +34 ppm   0.084%     0.011%    right
+    xtrtol 7                 431      250006.8        +343 ppm  0.051%     0.046%    one undecided
+    xtrtol 7, bypass=1,      127      249660.9        -1042 ppm n/a        n/a       right
+    first span
+    ======================== ======== =============== ========= ========== ========= =====================
+
+    At xtrtol 7 the ring of sel 0 lies just outside 0.03% of trtol 1, and the comparator left one decision
+    between the logic levels 58 ns after it fired, on an x2 of -0.25 mV at a zero crossing of the ring. That
+    is the large step through the comparator's regeneration that the tone deck's breakpoints avoid, and at
+    ff_hot the same step decided a -181 mV input wrong inside a ring (previous entry).
+    Device bypass costs a third less but moves the ring by 0.1%. The ringdown therefore stays at xtrtol 3 with
+    every ring kicked once. The whole bench at xtrtol 3 then cleared, kicked once and held the loop open at
+    every angle of every transient, with every decision right (signoff sim of 4e16fcd, schematic with the
+    extracted wiring loads):
+
+    ======== ===== =========== ========== =========== =====================================
+    Corner   Code  Notch error Untrimmed  Model error CPU, trim condition and corner (s)
+    ======== ===== =========== ========== =========== =====================================
+    tt       16    0.084%      0.084%     0.011%      605 (one transient)
+    ss_cold  14    0.115%      0.411%     0.167%      606 and 540
+    ff_hot   17    0.025%      0.197%     0.018%      631 and 587
+    ======== ===== =========== ========== =========== =====================================
+
+    A transient still costs 1.5 to 1.8 times the plan's 350 s on an unloaded core. The three cycles saved
+    are 2.6% of it, and the rest needs a cheaper cycle (a lighter clock generator, or breakpoints that let
+    xtrtol 7 decide every zero crossing and keep the ring within 0.03% of trtol 1).
+
 Kit cells without junction areas (open)
     The kit's netlists give the standard cells no ad, as, pd or ps, so their edges are faster than silicon.
     syn/kit_cells.py writes build/syn/kit_cells.spice with the kit cells the benches use, each transistor with
