@@ -362,31 +362,33 @@ Ringdown transient over its CPU budget
     as the tone deck does in every cycle, and the decision came out right (scratch run at ff_hot, 16 cycles,
     63 s). The ring itself gets no breakpoints.
 
-    The table compares the options at tt with the trtol 1 ring of sel 0 (scratch run of the first span of
-    4e16fcd's trim-condition deck, 46 cycles, without its breakpoint source, schematic with the extracted
-    wiring loads). The xtrtol 3 and 7 rows are whole trim-condition transients of 113 cycles (signoff sim of
-    4e16fcd at tt, with XTRTOL set to each value, schematic), and the bypass row is a scratch run of the first
-    span. The errors are the bench's, at code 16.
+    The table compares the options at tt with the trtol 1 ring of sel 0. Every option ran the first span of
+    4e16fcd's trim-condition deck (46 cycles, scratch runs, schematic with the extracted wiring loads), the
+    trtol 1 run without the deck's breakpoint source. The xtrtol 3 and 7 options also ran the whole
+    trim-condition transient of 113 cycles (signoff sim of 4e16fcd at tt with XTRTOL set to each value), which
+    rang sel 0 at the span's frequency and gives the errors, at code 16.
 
-    ======================== ======== =============== ========= ========== ========= =====================
-    Option                   CPU (s)  sel 0 (Hz)      Against   Untrimmed  Model     Sequence and decisions
-                                                      trtol 1   error      error
-    ======================== ======== =============== ========= ========== ========= =====================
-    xtrtol 1, first span     344      249921.2        0         n/a        n/a       right
-    xtrtol 3                 605      249929.8        +34 ppm   0.084%     0.011%    right
-    xtrtol 7                 431      250006.8        +343 ppm  0.051%     0.046%    one undecided
-    xtrtol 7, bypass=1,      127      249660.9        -1042 ppm n/a        n/a       right
-    first span
-    ======================== ======== =============== ========= ========== ========= =====================
+    ================ ============ =========== =========== ========= ========== ======== ================
+    Option           First span   Transient   sel 0 (Hz)  Against   Untrimmed  Model    Decisions
+                     CPU (s)      CPU (s)                 trtol 1   error      error
+    ================ ============ =========== =========== ========= ========== ======== ================
+    xtrtol 1         344                      249921.2                                      right
+    xtrtol 3         233          605         249929.8    +34 ppm   0.084%     0.011%   right
+    xtrtol 5         189                      250021.1    +400 ppm                      right
+    xtrtol 7         157          431         250006.8    +343 ppm  0.051%     0.046%   one undecided
+    xtrtol 7, bypass 127                      249660.9    -1042 ppm                     right
+    ================ ============ =========== =========== ========= ========== ======== ================
+
+    Every option cleared, kicked once and held the loop open. The decisions are those of the longest run.
 
     At xtrtol 7 the ring of sel 0 lies just outside 0.03% of trtol 1, and the comparator left one decision
     between the logic levels 58 ns after it fired, on an x2 of -0.25 mV at a zero crossing of the ring. That
     is the large step through the comparator's regeneration that the tone deck's breakpoints avoid, and at
-    ff_hot the same step decided a -181 mV input wrong inside a ring (previous entry).
-    Device bypass costs a third less but moves the ring by 0.1%. The ringdown therefore stays at xtrtol 3 with
-    every ring kicked once. The whole bench at xtrtol 3 then cleared, kicked once and held the loop open at
-    every angle of every transient, with every decision right (signoff sim of 4e16fcd, schematic with the
-    extracted wiring loads):
+    ff_hot the same step decided a -181 mV input wrong inside a ring (previous entry). Device bypass cut the
+    span's CPU by a fifth and moved the ring by 0.1%, and xtrtol 5 lay further from trtol 1 than 7 did. The
+    ringdown therefore stays at xtrtol 3. The whole bench at xtrtol 3 then cleared, kicked once and held the
+    loop open at every angle of every transient, with every decision right (signoff sim of 4e16fcd, schematic
+    with the extracted wiring loads):
 
     ======== ===== =========== ========== =========== =====================================
     Corner   Code  Notch error Untrimmed  Model error CPU, trim condition and corner (s)
