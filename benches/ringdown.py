@@ -18,12 +18,14 @@ import loop_gain  # noqa: E402
 
 PERIOD = 1 / design.SAMPLE_RATE
 RELEASE_CYCLES = 6
-LEAD_CYCLES = 6  # pin change to the first ringing sample: register, clear two cycles, kick, one spare
+FIRST_LEAD = 3  # synchroniser and pin registers between the release and the first angle's span
+LEAD_CYCLES = 5  # span start to the first ringing sample: register edge, clear two cycles, kick, one spare
+PIN_SETUP = 60e-9  # each pin change lands this long before the edge that starts its span
 RING_PERIODS = 2
 KICK_FLOOR = 0.5  # a kicked ring peaks near the design's kick swing; the residue of a clear is millivolts
 SAMPLE_OFFSET = 60e-9  # mid phase 1, while integrator 1 holds
 PHASES = 4  # samples a cycle: mid phase 1, x2 just before the comparator fires, its decision, and a spare
-XTRTOL = 3  # at 7 the ff kick latch kept a kick for two cycles and the ring moved by 0.03 to 0.07%
+XTRTOL = 3  # at 7 the sel 0 ring lay 0.034% from trtol 1 and a decision at a zero crossing hung
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 SAVED = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.int_reset)", "v(xdut.xclk.kick_held)", "v(xdut.xclk.open_held)",
@@ -37,7 +39,7 @@ WIRED_INT1 = ROOT / "build/netlist/maytap_int1_wired.spice"
 
 def schedule(count=len(design.ANGLES)):
     """Start cycle and length of each angle's ring, in clock cycles, for the first count angles."""
-    spans, start = [], RELEASE_CYCLES + 2
+    spans, start = [], RELEASE_CYCLES + FIRST_LEAD
     for angle in design.ANGLES[:count]:
         length = LEAD_CYCLES + math.ceil(RING_PERIODS * 2 * math.pi / angle)
         spans.append((start, length))
@@ -46,11 +48,11 @@ def schedule(count=len(design.ANGLES)):
 
 
 def pin_source(name, levels, spans):
-    """PWL source that steps a logic pin at each angle's start, 1 ns edges."""
+    """PWL source that steps a logic pin just before each angle's start, 1 ns edges."""
     level = ["0", "{vdd}"]
     points = [f"0 {level[levels[0]]}"]
     for (start, _), before, after in zip(spans[1:], levels, levels[1:]):
-        time = start * PERIOD + 30e-9
+        time = start * PERIOD - PIN_SETUP
         points.append(f"{time:.12g} {level[before]} {time + 1e-9:.12g} {level[after]}")
     return f"v{name} {name}_source 0 pwl({' '.join(points)})\nr{name} {name}_source {name} 100"
 
@@ -96,8 +98,15 @@ def deck(code, temp=None, vdd=None, input_tone=False, count=len(design.ANGLES)):
     lines += ["xdut vdd 0 inp inn refp refn clk sel_0 sel_1 trim_0 trim_1 trim_2 trim_3 trim_4 ringdown rst_n bs maytap",
               "xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1"]
 
+    # breakpoints across the comparator's split in the one closed-loop cycle after the release
+    # The sequencer lets the integrators go for one cycle before its first clear, with the loop still closed, and
+    # without a short step there the comparator decided a 131 mV input wrong at xtrtol 7.
+    split = (RELEASE_CYCLES + 3 + 0.5) * PERIOD
+    points = " ".join(f"{split + step * 0.2e-9:.12g} 0" for step in range(6, 17))
+    lines += [f"vbreak break 0 pwl(0 0 {points})", "rbreak break 0 1meg"]
+
     # save the ring, the clear, the held kick and open, and each decision with its input
-    # The deck sets no breakpoints across the comparator's split: the loop is open, so no decision feeds the ring,
+    # The rings get no breakpoints across the comparator's split: the loop is open, so no decision feeds the ring,
     # and at xtrtol 7 such breakpoints moved the ring further from the trtol 1 result than none did.
     lines += [".options klu chgtol=1e-13", f".save {' '.join(SAVED)}",
               f".tran {PERIOD / PHASES:.6g} {stop * PERIOD:.6g} {SAMPLE_OFFSET:.6g} 10n",

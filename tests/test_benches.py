@@ -20,7 +20,8 @@ def load(name):
 def test_ringdown_pin_steps_at_each_angle():
     ringdown = load("ringdown")
     spans, stop = ringdown.schedule()
-    assert [length for _, length in spans] == [6 + 32, 6 + 24, 6 + 16, 6 + 12]
+    assert [length for _, length in spans] == [5 + 32, 5 + 24, 5 + 16, 5 + 12]
+    assert spans[0][0] == 9 and stop == 113
     assert stop == spans[-1][0] + spans[-1][1]
     text = ringdown.pin_source("sel_0", [0, 1, 0, 1], spans).split("\n")[0]
     words = re.search(r"pwl\((.*)\)", text)[1].split()
@@ -28,7 +29,8 @@ def test_ringdown_pin_steps_at_each_angle():
     times, levels = [float(word) for word in words[0::2]], words[1::2]
     assert times == sorted(times)
     assert levels == ["0", "0", "{vdd}", "{vdd}", "0", "0", "{vdd}"]
-    assert times[1] == pytest.approx(spans[1][0] * ringdown.PERIOD + 30e-9)
+    assert times[1] == pytest.approx(spans[1][0] * ringdown.PERIOD - 60e-9)
+    assert times[1] > (spans[1][0] - 1) * ringdown.PERIOD + 0.5 * ringdown.PERIOD
 
 
 def test_ringdown_high_pin_stays_high():
@@ -138,6 +140,21 @@ def test_logic_deck_drives_every_pin():
     assert "v(" not in instance and "sel_1_source 0 {vdd * 1}" in text and "trim_4_source 0 {vdd * 1}" in text
 
 
+def test_ringdown_breakpoints_cover_the_first_closed_loop_decision(tmp_path, monkeypatch):
+    ringdown = load("ringdown")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no maytap_int1 here\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    text = ringdown.deck(16, 27.0, 1.8)
+    words = re.search(r"(?m)^vbreak break 0 pwl\((.*)\)$", text)[1].split()
+    times = [float(word) for word in words[2::2]]
+    falling = (ringdown.RELEASE_CYCLES + 3.5) * ringdown.PERIOD
+    assert times[0] == pytest.approx(falling + 1.2e-9) and times[-1] == pytest.approx(falling + 3.2e-9)
+    assert len(times) == 11 and times[-1] < (ringdown.schedule()[0][0][0] + ringdown.LEAD_CYCLES) * ringdown.PERIOD
+
+
 def ring_record(ringdown, peak):
     """Four clean rings at the drawn angles, each kicked to this peak, laid out as the bench's schedule."""
     spans, stop = ringdown.schedule()
@@ -167,7 +184,7 @@ def sequence_record(ringdown, kick_cycles=None):
     clear, kick, held_open = np.zeros(stop), np.zeros(stop), np.full(stop, 1.8)
     for sel, (start, _) in enumerate(spans):
         clear[start + 1: start + 3] = 1.8
-        kick[start + 4 if kick_cycles is None else kick_cycles[sel]] = 1.8
+        kick[start + 3 if kick_cycles is None else kick_cycles[sel]] = 1.8
     return clear, kick, held_open
 
 
@@ -180,9 +197,17 @@ def test_ringdown_lost_kick_is_refused():
     ringdown = load("ringdown")
     spans, _ = ringdown.schedule()
     clear, kick, held_open = sequence_record(ringdown)
-    kick[spans[1][0] + 4] = 0.0
+    kick[spans[1][0] + 3] = 0.0
     with pytest.raises(SystemExit, match="sel 1: 0 kicks"):
         ringdown.check_sequence(clear, kick, held_open, 0.9)
+
+
+def test_ringdown_late_kick_is_refused():
+    ringdown = load("ringdown")
+    spans, _ = ringdown.schedule()
+    late = [start + ringdown.LEAD_CYCLES for start, _ in spans]
+    with pytest.raises(SystemExit, match="sel 0: 0 kicks"):
+        ringdown.check_sequence(*sequence_record(ringdown, late), 0.9)
 
 
 def test_ringdown_clear_while_ringing_is_refused():
@@ -190,7 +215,7 @@ def test_ringdown_clear_while_ringing_is_refused():
     spans, _ = ringdown.schedule()
     clear, kick, held_open = sequence_record(ringdown)
     clear[spans[0][0] + ringdown.LEAD_CYCLES + 10] = 1.8
-    with pytest.raises(SystemExit, match="sel 0: clear set in ring cycle 16"):
+    with pytest.raises(SystemExit, match="sel 0: clear set in ring cycle 15"):
         ringdown.check_sequence(clear, kick, held_open, 0.9)
 
 
