@@ -13,11 +13,15 @@ MAYTAP integrator 1 supply rejection at the notch frequency
 .param record_cycles={notch_cycles * floor(32 / notch_cycles + 0.5)}
 * Integrator 1 is released on the clock edge that opens the record, so its offset ramps over the record only.
 * The common-mode levels need 20 cycles from the operating point. After 10, sel 3 sample 2 read 44.6 uV of tone
-* with no ripple at all, and after 20 it read 1.3 uV.
-.param lead_cycles=20
+* with no ripple at all, and after 20 it read 1.3 uV. The tone also depends on the ripple phase at the release,
+* so the lead adds one whole ripple period to those 20 cycles and keeps their phase. A 24-cycle lead moved sel 3
+* sample 2's tone from 39.3 to 44.2 uV.
+.param lead_cycles={20 + notch_cycles}
+.param tight_cycles=4
 .param clear={lead_cycles * period + 0.5n}
 .param record_start={lead_cycles * period + 60n}
 .param record_stop={record_start + (record_cycles - 1) * period}
+.csparam loose_stop={(lead_cycles - tight_cycles) * period - 20n}
 
 * supply with 50 mV at the notch frequency, reference and quiet input
 vsupply vdd 0 sin({vdd} 0.05 {ripple_freq} 0 0 0)
@@ -111,9 +115,19 @@ cwvcmi vcmi 0 40f
 .tran {period} {record_stop} {record_start} 10n
 
 .control
+* Settle the common-mode levels at reltol 1e-3 for a quarter of the CPU time a cycle, then run the last
+* tight_cycles of the lead, the release and the record at the deck's reltol. The error the looser tolerance leaves
+* in the levels decays over those cycles. The pause prints the message of the operating point's first Newton
+* attempt ("Too many iterations without convergence"), and the run goes on.
+option reltol=1e-3
+stop when time > $&loose_stop
 run
+rusage time
+delete all
+option reltol=1e-4
+resume
 linearize v(x1p) v(x1n)
 wrdata integrator.txt v(x1p) - v(x1n)
-rusage totaltime traniter tranpoints
+rusage time traniter tranpoints
 quit
 .endc
