@@ -13,9 +13,9 @@ MAYTAP integrator 1 supply rejection at the notch frequency
 .param record_cycles={notch_cycles * floor(32 / notch_cycles + 0.5)}
 * Integrator 1 is released on the clock edge that opens the record, so its offset ramps over the record only.
 * The common-mode levels need 20 cycles from the operating point. After 10, sel 3 sample 2 read 44.6 uV of tone
-* with no ripple at all, and after 20 it read 1.3 uV. The tone also depends on the ripple phase at the release,
-* so the lead adds one whole ripple period to those 20 cycles and keeps their phase. A 24-cycle lead moved sel 3
-* sample 2's tone from 39.3 to 44.2 uV.
+* with no ripple at all, and after 20 it read 1.3 uV. With the ripple on, the tone still rose after 20 cycles
+* (sel 3 sample 2 read 39.3 uV after 20 and 44.1 uV after 26), so the lead adds one ripple period, which also
+* keeps the release at the ripple phase of a 20-cycle lead.
 .param lead_cycles={20 + notch_cycles}
 .param tight_cycles=4
 .param clear={lead_cycles * period + 0.5n}
