@@ -697,33 +697,34 @@ Supply rejection deck cost
     ==================================================== ======= =============
 
 Supply rejection lead at the record's tolerance, and a tone read low after 20 cycles
-    The psr deck ran its whole lead at reltol 1e-4, 40% of a run, and a run took 600 to 700 s of CPU in
-    CI-7e7b6ca against 150 s in the plan. A scratch run of the sel 3 deck with the lead's nodes saved (tt sample
-    2 and ff_hot sample 1) showed what settles. The operating point leaves the common-mode feedback node of both
-    amplifiers at 0.04 V (0.15 V at ff_hot) against 0.66 V (0.65 V) in the periodic state, so both amplifiers
-    start with their outputs at the rail, and vcm starts at 1.13 V at ff_hot. They recover within about 8 cycles,
-    and then the error of the feedback nodes shrinks by about a third each cycle, with vcm, vcmi and the output
-    common modes following them. Holding both feedback nodes (.ic) at their settled values from that run at the
-    same clock and ripple phase, with a 2-cycle lead, did not give the periodic state: integrator 1 stepped by
-    17.8 mV at the release and the record read 655 uV of tone. The other charges of the circuit were not at
-    their periodic values.
+    The psr deck ran its whole lead at reltol 1e-4, 40% of a run, and a run took 600 to 700 s of CPU in CI-7e7b6ca
+    against 150 s in the plan. A scratch run of the sel 3 deck with the lead's nodes saved (tt sample 2 and ff_hot
+    sample 1) showed what settles. The operating point leaves the common-mode feedback node of both amplifiers at
+    0.04 V (0.15 V at ff_hot) against 0.66 V (0.65 V) in the periodic state, so both amplifiers start with their
+    outputs at the rail, and vcm starts at 1.13 V at ff_hot. They recover within about 8 cycles, and then the
+    error of the feedback nodes shrinks by about a third each cycle, with vcm, vcmi and the output common modes
+    following them. Holding both feedback nodes (.ic) at their settled values from that run at the same clock and
+    ripple phase, with a 2-cycle lead, did not give the periodic state: integrator 1 stepped by 17.8 mV at the
+    release and the record read 655 uV of tone. The other charges of the circuit were not at their periodic
+    values.
 
     The lead now runs at reltol 1e-3 up to its last 4 cycles, where a stop condition pauses it, and those 4
-    cycles, the release and the record run at reltol 1e-4. A lead at 1e-3 without them read 5.36 uV with no
-    ripple at sel 3 sample 2, so they stay. ngspice prints the message of the operating point's first Newton
-    attempt ("Too many iterations without convergence") when the lead pauses, and the run goes on. The deck
-    prints ngspice's analysis time after the lead and at the end.
+    cycles, the release and the record run at reltol 1e-4. A lead at 1e-3 without them read 5.36 uV with no ripple
+    at sel 3 sample 2, so they stay. ngspice prints the message of the operating point's first Newton attempt
+    ("Too many iterations without convergence") when the lead pauses, and the run goes on. The deck prints
+    ngspice's analysis time after the lead and at the end.
 
-    These runs also showed that the tone read with ripple had not settled after 20 cycles, while with no ripple
-    it had. From 20 to 26 cycles of lead the tone at sel 3 rose from 39.27 to 44.09 uV for tt sample 2 and from
-    57.76 to 62.50 uV for ff_hot sample 1, both at reltol 1e-4 all through, so the figures of CI-7e7b6ca show
-    about 1 dB more rejection than a settled record reads at these samples. A 32-cycle lead read within 0.6 uV of the
+    These runs also showed that the tone read with ripple had not settled after 20 cycles, while with no ripple it
+    had. From 20 to 26 cycles of lead the tone at sel 3 rose from 39.27 to 44.09 uV for tt sample 2 and from 57.76
+    to 62.50 uV for ff_hot sample 1, both at reltol 1e-4 all through, so the figures of CI-7e7b6ca show about 1 dB
+    more rejection than a settled record reads at these samples. A 32-cycle lead read within 0.6 uV of the
     26-cycle one. The lead is now 20 cycles and one ripple period (36, 32, 28 and 26 cycles), so integrator 1 is
     released at the same ripple phase as before. With it, signoff sim of 8a19d90 at tt and sel 3 read 50.28 and
-    48.95 dB for samples 1 and 2, against 51.4 and 49.9 dB in CI-7e7b6ca.
+    48.95 dB for samples 1 and 2, against 51.4 and 49.9 dB in CI-7e7b6ca, and at sel 0 (a 36-cycle lead) 60.96 and
+    63.58 dB against 61.3 and 63.7 dB in 441 and 430 s (signoff sim of 21944a2).
 
-    Device bypass (.options bypass=1) cut a run from 383 to 294 s but moved the tone of tt sample 2 by 5.9 uV,
-    so the deck does not use it. The table gives the output tone at x1 and the user CPU time of ngspice
+    Device bypass (.options bypass=1) cut a run from 383 to 294 s but moved the tone of tt sample 2 by 5.9 uV, so
+    the deck does not use it. The table gives the output tone at x1 and the user CPU time of ngspice
     (/usr/bin/time) for each variant at sel 3, on the schematic with the extracted wiring loads (scratch runs of
     the decks of 6574e40 and 8a19d90, on a machine shared with other runs).
 
@@ -741,8 +742,8 @@ Supply rejection lead at the record's tolerance, and a tone read low after 20 cy
     both feedback nodes held, 0 + 2                  654.96, 325
     =============================== ================ ============== ============
 
-    (1) With 19 nodes saved from time 0. (2) signoff sim of 8a19d90, ngspice's analysis time. Sample 1 read
-    37.46 uV in 385 s.
+    (1) With 19 nodes saved from time 0. (2) signoff sim of 8a19d90, ngspice's analysis time. Sample 1 of the
+    same run read 37.46 uV in 385 s.
 
     With no ripple (vdd constant) the tone read:
 
@@ -756,6 +757,6 @@ Supply rejection lead at the record's tolerance, and a tone read low after 20 cy
     22 + 4 (8a19d90)                0.98, 416        0.51, 407
     =============================== ================ ============
 
-    A run of the new deck at sel 3 takes 350 to 420 s of CPU, so the 24 psr runs of a CI cost about 9,000 s
-    against about 15,600 s in CI-7e7b6ca. The record at reltol 1e-4, 9 to 10 s a cycle, is now most of a run,
-    and reaching 150 s needs a lighter circuit or a record at a looser tolerance, checked as above.
+    A run of the new deck takes 350 to 420 s of CPU at sel 3 and about 440 s at sel 0, so the 24 psr runs of a CI
+    cost about 9,500 s against about 15,600 s in CI-7e7b6ca. The record at reltol 1e-4, 9 to 10 s a cycle, is now
+    most of a run, and reaching 150 s needs a lighter circuit or a record at a looser tolerance, checked as above.
