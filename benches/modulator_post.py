@@ -24,8 +24,8 @@ def read_record(path, vdd, cycles=design.TONE_RECORD):
     """Each trace once a cycle at the phase where the bench reads it.
 
     The deck samples four times a cycle from the falling clock edge: x2 and bs at the edge, just before the
-    comparator fires, q a quarter cycle later, and the clear and the held kick and open mid phase 1 of the next
-    cycle, as the ringdown bench reads them.
+    comparator fires, q a quarter cycle later, and the clear, the held kick and open and q once more mid phase 1
+    of the next cycle, as the ringdown bench reads them.
     """
     if not path.exists():
         raise SystemExit(f"modulator_post: {path} is missing, so the transient wrote no record")
@@ -40,12 +40,13 @@ def read_record(path, vdd, cycles=design.TONE_RECORD):
     if not np.all(np.isfinite(table)):
         raise SystemExit(f"modulator_post: {path} holds values that are not finite")
     traces = dict(zip(TRACES, table[:, 1::2].T))
-    record = {"bs": traces["bs"][0::PHASES], "x2": traces["x2"][0::PHASES], "q": traces["q"][1::PHASES]}
+    record = {"bs": traces["bs"][0::PHASES], "x2": traces["x2"][0::PHASES], "q": traces["q"][1::PHASES],
+              "held": traces["q"][3::PHASES]}
     for name in ("clear", "kick", "open"):
         record[name] = traces[name][3::PHASES]
     for name, trace in record.items():
         record[name] = trace[:cycles]
-    for name in ("bs", "q"):
+    for name in ("bs", "q", "held"):
         undecided = np.abs(record[name] - vdd / 2) < 0.3 * vdd
         if undecided.any():
             raise SystemExit(f"modulator_post: {undecided.sum()} samples of {name} lie between the logic levels")
@@ -60,6 +61,14 @@ def check_decisions(x2, q, vdd, bound=design.COMPARATOR_RESOLUTION_V + design.CO
         shown = ", ".join(f"cycle {int(cycle)} at {x2[cycle] * 1e3:+.1f} mV" for cycle in wrong[:4])
         raise SystemExit(f"modulator_post: {wrong.size} decisions against sign(x2) beyond {bound * 1e3:.1f} mV: {shown}")
     return len(x2)
+
+
+def check_held(q, held, vdd):
+    """Refuse a record in which a decision changed before the DAC of the next phase 1 had used it."""
+    changed = np.flatnonzero((q > vdd / 2) != (held > vdd / 2))
+    if changed.size:
+        shown = ", ".join(f"cycle {int(cycle)}" for cycle in changed[:4])
+        raise SystemExit(f"modulator_post: {changed.size} decisions changed between the quarter and three quarter cycle: {shown}")
 
 
 def check_closed_loop(record, vdd):
@@ -170,7 +179,9 @@ def main():
     record = read_record(folder / "record.txt", vdd)
     check_closed_loop(record, vdd)
     checked = check_decisions(record["x2"], record["q"], vdd)
-    print(f"modulator_post: {checked} decisions agree with sign(x2) within the comparator's resolution and offset")
+    check_held(record["q"], record["held"], vdd)
+    print(f"modulator_post: {checked} decisions agree with sign(x2) within the comparator's resolution and offset,"
+          " and each held until the next phase 1")
 
     bits = np.where(record["bs"] > vdd / 2, 1.0, -1.0)
     k = measure.coherent_bin(drawn["angles"][sel]["notch_hz"], design.TONE_RECORD, design.SAMPLE_RATE)
