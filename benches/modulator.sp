@@ -58,15 +58,15 @@ xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1
 
 * breakpoints across the comparator's decision and the start of phase 2
 * The StrongARM regenerates in 35 to 50 ps, and a step across the split of its latch can flip the decision.
-* A breakpoint every 0.2 ns from 1.4 to 3.2 ns after the clock's falling edge starts holds the step short there
+* A breakpoint every 0.2 ns from 1.6 to 3.2 ns after the clock's falling edge starts holds the step short there
 * at every corner, for far less than a tight truncation-error limit over the whole cycle.
 * Phase 2 and the DAC switches start 5 to 8 ns after that edge. A single 1.2 ns step over that start once set
-* the latched comparator and its SR latch to the other state, so a breakpoint every 1 ns up to 9.2 ns keeps the
+* the latched comparator and its SR latch to the other state, so a breakpoint every 1 ns up to 8.2 ns keeps the
 * steps there under 0.4 ns.
 .param split={period / 2}
-vbreak break 0 pwl(0 0 {split + 1.4n} 0 {split + 1.6n} 0 {split + 1.8n} 0 {split + 2.0n} 0
-+ {split + 2.2n} 0 {split + 2.4n} 0 {split + 2.6n} 0 {split + 2.8n} 0 {split + 3.0n} 0 {split + 3.2n} 0
-+ {split + 4.2n} 0 {split + 5.2n} 0 {split + 6.2n} 0 {split + 7.2n} 0 {split + 8.2n} 0 {split + 9.2n} 0 {period} 0) r=0
+vbreak break 0 pwl(0 0 {split + 1.6n} 0 {split + 1.8n} 0 {split + 2.0n} 0 {split + 2.2n} 0
++ {split + 2.4n} 0 {split + 2.6n} 0 {split + 2.8n} 0 {split + 3.0n} 0 {split + 3.2n} 0
++ {split + 4.2n} 0 {split + 5.2n} 0 {split + 6.2n} 0 {split + 7.2n} 0 {split + 8.2n} 0 {period} 0) r=0
 rbreak break 0 1meg
 
 * chgtol 1e-13: the only registers that switch here are bs and its load, whose input settles half a cycle
