@@ -56,16 +56,19 @@ xdut vdd 0 inp inn refp refn clk sel_0 sel_1 trim_0 trim_1 trim_2 trim_3 trim_4 
 * bitstream load: one kit flip-flop
 xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1
 
-* breakpoints across the comparator's decision and the start of phase 2
+* breakpoints across the comparator's decision and the switching after each clock edge
 * The StrongARM regenerates in 35 to 50 ps, and a step across the split of its latch can flip the decision.
 * A breakpoint every 0.2 ns from 1.6 to 3.2 ns after the clock's falling edge starts holds the step short there
 * at every corner, for far less than a tight truncation-error limit over the whole cycle.
-* Phase 2 and the DAC switches start 5 to 8 ns after that edge. A single 1.2 ns step over that start once set
-* the latched comparator and its SR latch to the other state, so a breakpoint every 1 ns up to 8.2 ns keeps the
-* steps there under 0.4 ns.
+* Each clock edge is followed by switching that the truncation-error check lets the solver cross in one step
+* of over 1 ns: the start of phase 2 and the DAC switches 5 to 8 ns after the falling edge, and the comparator's
+* reset and the start of phase 1 3.5 to 8 ns after the rising edge. Such a step once set the latched comparator
+* and its SR latch to their other states. A breakpoint every 1 ns from 3.2 to 8.2 ns after each edge keeps the
+* steps there under 0.4 ns and makes the first of them a damped backward-Euler step.
 .param split={period / 2}
-vbreak break 0 pwl(0 0 {split + 1.6n} 0 {split + 1.8n} 0 {split + 2.0n} 0 {split + 2.2n} 0
-+ {split + 2.4n} 0 {split + 2.6n} 0 {split + 2.8n} 0 {split + 3.0n} 0 {split + 3.2n} 0
+vbreak break 0 pwl(0 0 3.2n 0 4.2n 0 5.2n 0 6.2n 0 7.2n 0 8.2n 0
++ {split + 1.6n} 0 {split + 1.8n} 0 {split + 2.0n} 0 {split + 2.2n} 0 {split + 2.4n} 0 {split + 2.6n} 0
++ {split + 2.8n} 0 {split + 3.0n} 0 {split + 3.2n} 0
 + {split + 4.2n} 0 {split + 5.2n} 0 {split + 6.2n} 0 {split + 7.2n} 0 {split + 8.2n} 0 {period} 0) r=0
 rbreak break 0 1meg
 
