@@ -62,7 +62,7 @@ xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1
 * at every corner, for far less than a tight truncation-error limit over the whole cycle.
 * Each clock edge is followed by switching that the truncation-error check lets the solver cross in one step
 * of over 1 ns: the start of phase 2 and the DAC switches 5 to 8 ns after the falling edge, and the comparator's
-* reset and the start of phase 1 3.5 to 8 ns after the rising edge. Such a step once set the latched comparator
+* reset and the start of phase 1 3 to 8 ns after the rising edge. Such a step once set the latched comparator
 * and its SR latch to their other states. A breakpoint every 1 ns from 3.2 to 8.2 ns after each edge keeps the
 * steps there under 0.4 ns and makes the first of them a damped backward-Euler step.
 .param split={period / 2}

@@ -321,13 +321,88 @@ Kit cells without junction areas (open)
     signoff/maytap.toml makes signoff take the file's cells (a scratch copy of that configuration under
     another name, tt).
 
-Tone record at ss_cold refused for a wrong decision (open)
-    In CI-7e7b6ca the tone bench refused its ss_cold sel 3 record: in cycle 145 the comparator decided against
-    an x2 of +87.1 mV, far beyond its 25.3 mV of resolution and offset, while the other 255 decisions and the
-    other seven tone records were right. The options of the tone deck (xtrtol 7, a breakpoint every 0.2 ns over
-    1.2 to 3.2 ns after the falling edge) were compared with trtol 1 on 24-cycle records only, and at ss_cold
-    the latch splits latest (2.40 to 2.78 ns after the edge starts). The comparison is to be repeated on this
-    record before the options change; until then tone_corners and node_swing_corners stay open.
+Tone record at ss_cold refused for a wrong decision
+    In CI-7e7b6ca the tone bench refused its ss_cold sel 3 record: q read 0 a quarter cycle after the falling
+    edge of cycle 145, against an x2 of +87.1 mV. That run's deck, cut after cycle 146 with the comparator's
+    nodes saved, gave the same record to within 23 pV of x2 (scratch run of 7e7b6ca's deck, schematic). The
+    comparator decided right. Its outputs split by 1.4 V 2.65 ns after the clock's falling edge started, q rose
+    and valid followed by 3.5 ns, and the decision of cycle 144 on -5.2 mV had resolved just as fully 0.15 ns
+    later, so neither a slow latch after a small decision nor an incomplete reset was at fault. The fault came
+    in one step of 1.19 ns, from 6.2 to 7.4 ns after the edge, across the start of phase 2 and of the DAC
+    switches. In that step the latched StrongARM and its SR latch both took their other states (out_p from 0
+    to 1.61 V, q from 1.71 to 0.18 V), and the later steps alternated about the new state with the trapezoidal
+    rule's ringing. The breakpoints ended at 3.2 ns, and the comparator's nodes hold a few fC, far below chgtol,
+    so nothing held the step short there.
+
+    The comparison with trtol 1 is one to one: the same deck was stopped 172.75 cycles in, mid phase 2 before
+    record cycle 141, and resumed to the same end after option trtol and an alter of the breakpoint source in
+    its control section (scratch runs of 7e7b6ca's deck, schematic). The table covers record cycles 141 to 146.
+
+    +-------------------------------------------+------------+---------+----------+--------------+-----------+
+    | ss_cold sel 3, record cycles 141 to 146   | Iterations | Points  | x2 of    | x2 of 145,   | x2 of 146 |
+    |                                           | a cycle    | a cycle | 144      | decision     |           |
+    +===========================================+============+=========+==========+==============+===========+
+    | xtrtol 7, every 0.2 ns over 1.2 to 3.2 ns | 745        | 126     | -5.2 mV  | +87.1 mV, 0  | -48.8 mV  |
+    | after the falling edge (CI)               |            |         |          |              |           |
+    +-------------------------------------------+------------+---------+----------+--------------+-----------+
+    | xtrtol 1, no breakpoints                  | 1349       | 186     | -3.2 mV  | +89.9 mV, 1  | -270.7 mV |
+    +-------------------------------------------+------------+---------+----------+--------------+-----------+
+    | xtrtol 7, every 0.2 ns over 1.4 to 3.2 ns | 795        | 142     | -4.7 mV  | +88.7 mV, 1  | -270.9 mV |
+    | and every 1 ns from 4.2 to 9.2 ns         |            |         |          |              |           |
+    +-------------------------------------------+------------+---------+----------+--------------+-----------+
+
+    At trtol 1 the steps over the start of phase 2 were 0.03 to 0.1 ns and the latch moved by 3 mV. With a
+    breakpoint every 1 ns they stay under 0.5 ns, ngspice restarts after each breakpoint with a first-order
+    step, which damps the ringing, and out_p stayed within 1 mV of 0 V.
+
+    The post now also reads q mid phase 1 of the next cycle and refuses a record in which a decision changed
+    before the DAC of integrator 2 used it, because such a change passes the check against sign(x2). None of the
+    eight records of CI-7e7b6ca holds one. With breakpoints after the falling edge alone (e966435), the ff_hot
+    sel 3 record did: in cycle 3 the SR latch took q from 0 to 1.38 V in one step of 0.94 ns across the
+    comparator's reset and the start of phase 1, 4 to 5 ns after the rising edge, with the same ringing, and
+    integrator 2 then integrated the wrong feedback, so x2 of cycle 4 read -307 mV where trtol 1 gives +52.5 mV.
+    bs had already taken the right value on the rising edge. The same comparison over record cycles 2 and 3
+    (stopped 34.75 cycles in, scratch runs of e966435's deck, schematic):
+
+    +-------------------------------------------+------------+-----------------------------------------------+
+    | ff_hot sel 3, record cycles 2 and 3       | Iterations | q of cycle 3 (x2 -37.0 mV), a quarter and     |
+    |                                           | a cycle    | three quarters of a cycle after the edge      |
+    +===========================================+============+===============================================+
+    | xtrtol 7, breakpoints after the falling   | 747        | 0, then 1.89 V                                |
+    | edge only (e966435)                       |            |                                               |
+    +-------------------------------------------+------------+-----------------------------------------------+
+    | xtrtol 1, no breakpoints                  | 1191       | 0, then 0                                     |
+    +-------------------------------------------+------------+-----------------------------------------------+
+    | xtrtol 7, every 1 ns from 3.2 to 8.2 ns   | 819        | 0, then 0                                     |
+    | after each edge as well                   |            |                                               |
+    +-------------------------------------------+------------+-----------------------------------------------+
+
+    The tone deck now sets a breakpoint every 1 ns from 3.2 to 8.2 ns after each clock edge, besides those
+    every 0.2 ns across the decision. The switching lies within these spans at every corner: p2 crosses half
+    the supply 5.3 ns after the falling edge starts at ff_hot and 6.1 ns at tt (scratch runs of the clock
+    generator bench of 6574e40, schematic), the DAC switches draw their current 6.5 to 7.8 ns after it at
+    ss_cold, and cclk falls and p1 rises 3 to 5 ns after the rising edge at ff_hot and 4.7 to 7.3 ns after it
+    at ss_cold. To pay for part of the cost the finer breakpoints now start at 1.6 ns, still ahead of cclk at
+    ff_hot, which crosses 0.9 V at 1.74 ns.
+
+    ==================================== ======== ========= ============= =========== ==========================
+    Whole tone run, schematic            CPU (s)  Points    tone_error_db node_peak_v Decisions
+                                                  a cycle
+    ==================================== ======== ========= ============= =========== ==========================
+    CI-7e7b6ca, ss_cold sel 3            1818     129       refused       refused     one wrong at +87.1 mV
+    7e49404, ss_cold sel 3               1390     147       0.114         0.432       all 256 right and held
+    e966435, ss_cold sel 3               1425     140       0.116         0.434       all 256 right and held
+    e966435, tt sel 0                    1291     142       0.136         0.399       all 256 right and held
+    e966435, ff_hot sel 3                1429     142       refused       refused     one changed in cycle 3
+    9cd8dcf, ff_hot sel 3                1750     168       0.046         0.433       all 256 right and held
+    9cd8dcf, ss_cold sel 3               1750     165       0.109         0.410       all 256 right and held
+    ==================================== ======== ========= ============= =========== ==========================
+
+    Each run after CI-7e7b6ca is signoff sim of the commit named, on a machine shared with other runs. On the
+    same machine the old deck took 800 s for the first 179 cycles of the ss_cold record, about 1,290 s for a
+    whole run. The breakpoints after both edges thus cost about 30% more points a cycle and 35% more CPU time,
+    and a tone run now takes about 1,750 s against its budget of 900 s. A sparser grid after each edge is the
+    next step, checked one to one on both spans above before it replaces this one.
 
 Loop gain collapsed under a mismatch sample's offset (open)
     The ringdown's loop-gain deck holds each summing node at vcmi through 1 TH and breaks the loop at the
