@@ -64,7 +64,7 @@ xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1
 * of over 1 ns: the start of phase 2 and the DAC switches 5 to 8 ns after the falling edge, and the comparator's
 * reset and the start of phase 1 3 to 8 ns after the rising edge. Such a step once set the latched comparator
 * and its SR latch to their other states. A breakpoint every 1 ns from 3.2 to 8.2 ns after each edge keeps the
-* steps there under 0.4 ns and makes the first of them a damped backward-Euler step.
+* steps there to about 0.5 ns and makes the first of them a damped backward-Euler step.
 .param split={period / 2}
 vbreak break 0 pwl(0 0 3.2n 0 4.2n 0 5.2n 0 6.2n 0 7.2n 0 8.2n 0
 + {split + 1.6n} 0 {split + 1.8n} 0 {split + 2.0n} 0 {split + 2.2n} 0 {split + 2.4n} 0 {split + 2.6n} 0

@@ -352,8 +352,8 @@ Tone record at ss_cold refused for a wrong decision
     +-------------------------------------------+------------+---------+----------+--------------+-----------+
 
     At trtol 1 the steps over the start of phase 2 were 0.03 to 0.1 ns and the latch moved by 3 mV. With a
-    breakpoint every 1 ns they stay under 0.5 ns, ngspice restarts after each breakpoint with a first-order
-    step, which damps the ringing, and out_p stayed within 1 mV of 0 V.
+    breakpoint every 1 ns they stay at about 0.5 ns or less, ngspice restarts after each breakpoint with a
+    first-order step, which damps the ringing, and out_p stayed within 1 mV of 0 V.
 
     The post now also reads q mid phase 1 of the next cycle and refuses a record in which a decision changed
     before the DAC of integrator 2 used it, because such a change passes the check against sign(x2). None of the
