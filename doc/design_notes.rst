@@ -402,7 +402,10 @@ Tone record at ss_cold refused for a wrong decision
     same machine the old deck took 800 s for the first 179 cycles of the ss_cold record, about 1,290 s for a
     whole run. The breakpoints after both edges thus cost about 30% more points a cycle and 35% more CPU time,
     and a tone run now takes about 1,750 s against its budget of 900 s. A sparser grid after each edge is the
-    next step, checked one to one on both spans above before it replaces this one.
+    next step, checked one to one on both spans above before it replaces this one. A breakpoint every 2 ns
+    (3.2 to 7.2 ns after the rising edge, 4.2 to 8.2 ns after the falling one) already held q in the ff_hot span
+    at 743 iterations a cycle and decided cycle 145 of the ss_cold span at +90.3 mV, with x2 of cycle 146 at
+    -270.9 mV, at 851 iterations a cycle (scratch runs as above), but no whole record has run with it yet.
 
 Loop gain collapsed under a mismatch sample's offset (open)
     The ringdown's loop-gain deck holds each summing node at vcmi through 1 TH and breaks the loop at the
