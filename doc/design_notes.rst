@@ -302,7 +302,8 @@ Comparator decisions resolved by breakpoints, options chosen against trtol 1
     crosses 0.9 V, the latch outputs split by 0.2 V and then by 1.4 V at 1.95, 2.03 to 2.20 and 2.12 to 2.29 ns
     after the clock's falling edge starts at tt, 2.28 to 2.35, 2.40 to 2.60 and 2.56 to 2.78 ns at ss_cold, and
     1.74 to 1.75, 1.80 to 1.91 and 1.85 to 2.00 ns at ff_hot, so 1.2 to 3.2 ns covers every corner. The tone
-    deck uses xtrtol 7 with a breakpoint every 0.2 ns over that span. At xtrtol 7 the ring frequency holds 0.03
+    deck took xtrtol 7 with a breakpoint every 0.2 ns over that span, and has since added a grid after each
+    clock edge (see the entry on the refused ss_cold tone record). At xtrtol 7 the ring frequency holds 0.03
     to 0.07% of solver error, against 0.5% for the notch rows and 0.25% for model agreement, and at ff it kept
     a kick for two cycles (next entry), so the ringdown deck uses xtrtol 3. It sets no breakpoints, because no
     decision feeds its open loop and at xtrtol 7 they moved the ring further from the trtol 1 result. In the
