@@ -180,7 +180,11 @@ Device bypass flipped a latch
 
     The whole tt sel 0 record without bypass took 1,791 s in CI-7e7b6ca and read 0.225 dB and 0.423 V. The two
     records part at the first decision after the reset, which is taken on an x2 under 0.1 mV, so their tone
-    errors and peaks differ as two records of the loop do. The supply rejection deck does not use bypass: on
+    errors and peaks differ as two records of the loop do. With the later breakpoint grid after each clock edge
+    (see the entry on the refused ss_cold tone record), whole records with bypass at ff_hot and ss_cold sel 3
+    decided all 256 inputs right and held each decision, and read 0.239 dB and 0.432 V, and 0.137 dB and 0.391 V,
+    in 1,613 and 1,571 s of CPU, against 1,750 s each without bypass (signoff sim of e96fae3's tone deck with
+    bypass, and of 9cd8dcf, schematic, on a shared machine). The supply rejection deck does not use bypass: on
     ff_hot pi/3 sample 1 it moved the output tone from 57.76 to 67.05 uV (518 and 419 s of CPU), far more than
     that bench can afford at its limit of about 39 uV.
 
