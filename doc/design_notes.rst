@@ -739,6 +739,7 @@ Supply rejection lead at the record's tolerance, and a tone read low after 20 cy
     0 + 26                          62.50, 498       44.09, 551
     22 + 4 (8a19d90)                62.99, 349       43.68, 375 (2) 44.55, 367
     28 + 4                          62.57, 397       44.23, 382
+    22 + 4, record at reltol 2e-4   76.06, 324       47.00, 358
     both feedback nodes held, 0 + 2                  654.96, 325
     =============================== ================ ============== ============
 
@@ -759,4 +760,5 @@ Supply rejection lead at the record's tolerance, and a tone read low after 20 cy
 
     A run of the new deck takes 350 to 420 s of CPU at sel 3 and about 440 s at sel 0, so the 24 psr runs of a CI
     cost about 9,500 s against about 15,600 s in CI-7e7b6ca. The record at reltol 1e-4, 9 to 10 s a cycle, is now
-    most of a run, and reaching 150 s needs a lighter circuit or a record at a looser tolerance, checked as above.
+    most of a run. A record at reltol 2e-4 saved only 4 to 7% and moved the tone at ff_hot by 13.1 uV, so the
+    record stays at 1e-4, and reaching 150 s needs fewer transistor evaluations a cycle.
