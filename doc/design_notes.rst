@@ -533,7 +533,8 @@ Loop gain collapsed under a mismatch sample's offset
     1861.4 before), and 1505.9 and 1737.5, 1296.5 and 1596.4, 1404.4 and 1730.6 for tt samples 1 to 3, where
     they had read 49.6 and 80.3, 1256.8 and 45.6, 10.8 and 67.0 (scratch runs of 6f8000e's loop-gain deck on
     the headers of CI-7e7b6ca, schematic). The least phase margin at tt is unchanged at 68.016 degrees
-    (signoff sim of 6f8000e).
+    (signoff sim of 6f8000e). In CI of 72a9fd5 the six tt samples then read model errors of
+    0.011 to 0.033% (schematic with extracted loads).
 
 CPU time of the whole CI
     The table gives the CPU of each bench in CI-7e7b6ca (8 cores), from the runs' own logs: ngspice's analysis
