@@ -120,15 +120,17 @@ itie_copy 0 tie_copy dc 0 ac 1
 * grounds about vcmi, and cmfb where the sense capacitors of the switched CMFB settle (outputs minus cmfb
 * equal to vcm minus vcmb). The 1 TH inductors are open from a few hertz up, so the loops see none of it.
 * The virtual grounds follow half the output difference, so at DC each amplifier stands in unity feedback
-* and a mismatch offset leaves its outputs in the linear range.
-bsv1p sv1p 0 v = v(vcmi) + (v(o1p) - v(o1n)) / 2
-bsv1n sv1n 0 v = v(vcmi) - (v(o1p) - v(o1n)) / 2
+* and a mismatch offset leaves its outputs in the linear range. In reset the switches already close that
+* loop, and at ff_hot the operating point of integrator 2 found no solution with both, so the servo is off.
+.param servo={state == 3 ? 0 : 1}
+bsv1p sv1p 0 v = v(vcmi) + servo * (v(o1p) - v(o1n)) / 2
+bsv1n sv1n 0 v = v(vcmi) - servo * (v(o1p) - v(o1n)) / 2
 lvg1p vg1p sv1p 1e12
 lvg1n vg1n sv1n 1e12
 bcm1 cm1 0 v = (v(o1p) + v(o1n)) / 2 - v(vcm) + v(xota1.vcmb)
 lcm1 cm1 xota1.cmfb 1e12
-bsv2p sv2p 0 v = v(vcmi) + (v(o2p) - v(o2n)) / 2
-bsv2n sv2n 0 v = v(vcmi) - (v(o2p) - v(o2n)) / 2
+bsv2p sv2p 0 v = v(vcmi) + servo * (v(o2p) - v(o2n)) / 2
+bsv2n sv2n 0 v = v(vcmi) - servo * (v(o2p) - v(o2n)) / 2
 lvg2p vg2p sv2p 1e12
 lvg2n vg2n sv2n 1e12
 bcm2 cm2 0 v = (v(o2p) + v(o2n)) / 2 - v(vcm) + v(xota2.vcmb)
