@@ -22,37 +22,39 @@ a spectrum.
 
 ## Results
 
-The figures below come from **CI-7e7b6ca**, `.ci/run` of commit 7e7b6ca in a clean clone with an empty HOME
-(whole `signoff run` of signoff/maytap.toml, which ended SIGNOFF FAIL on the four rows that it found unmet and
-that were then added to signoff/pending; the int1 configuration did not run after it). The whole-modulator rows ran on schematics: the leaf cells from
-xschem, the first integrator's schematic with the wiring loads extracted from its layout, and the logic's gate
-netlist in Icarus behind kit buffers run as transistors. The int1_phase_margin row ran on the extracted layout.
+The figures below come from **CI-72a9fd5**, `.ci/run` of commit 72a9fd5 in a clean clone with an empty HOME
+(whole `signoff run` of signoff/maytap.toml, 4,282 s of wall time and 28,772 s of CPU on 8 cores). That run
+ended SIGNOFF FAIL: the amplifier loop bench found no operating point at ff_hot in integrator 2's reset state,
+and supply_rejection_mismatch still missed; the int1 configuration did not run after it. The amplifier rows
+come from signoff sim of defb10b, which mends that bench, and int1_phase_margin from the signoff run of
+signoff/maytap_int1.toml on defb10b. The whole-modulator rows ran on schematics: the leaf cells from xschem,
+the first integrator's schematic with the wiring loads extracted from its layout, and the logic's gate netlist
+in Icarus behind kit buffers run as transistors. The int1_phase_margin row ran on the extracted layout.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
-| notch_error | at most 0.5 % | worst 0.114 % (ss_cold, code 14); tt 0.083 % (code 16), ff_hot 0.025 % (code 17) | schematic | met |
-| notch_error_mismatch | at most 0.5 %, 6 samples at tt | 0.073 to 0.112 %, every sample at code 16 | schematic | met |
-| notch_error_untrimmed | reported | 0.083 % (tt), 0.412 % (ss_cold), 0.196 % (ff_hot) | schematic | stretch |
-| model_agreement | at most 0.25 % | 0.012 % (tt), 0.168 % (ss_cold), 0.018 % (ff_hot) | schematic | met |
+| notch_error | at most 0.5 % | worst 0.115 % (ss_cold, code 14); tt 0.084 % (code 16), ff_hot 0.025 % (code 17) | schematic | met |
+| notch_error_mismatch | at most 0.5 %, 6 samples at tt | 0.074 to 0.112 %, every sample at code 16 | schematic | met |
+| notch_error_untrimmed | reported | 0.084 % (tt), 0.411 % (ss_cold), 0.197 % (ff_hot) | schematic | stretch |
+| model_agreement | at most 0.25 % | 0.011 % (tt), 0.167 % (ss_cold), 0.018 % (ff_hot); the tt samples 0.011 to 0.033 % | schematic | met |
 | ringdown_extracted | 1 | 0: the notch rows ran on the schematic, because the extracted first integrator costs 1.7 times as much a cycle | | **unmet** |
-| tone_typical | at most 1 dB, tt, four angles | 0.225, 0.036, 0.154, 0.052 dB at sel 0 to 3 | schematic | met |
-| node_swing_typical | at most 0.9 V, tt | 0.391 to 0.516 V | schematic | met |
-| tone_corners | at most 1 dB, three corners, sel 0 and 3 | 0.255 dB (ss_cold sel 0), 0.374 and 0.216 dB (ff_hot sel 0 and 3); the ss_cold sel 3 record was refused for one decision against sign(x2) at +87.1 mV | schematic | **unmet** |
-| node_swing_corners | at most 0.9 V | 0.400 V (ss_cold sel 0), 0.413 and 0.403 V (ff_hot); no figure from the refused ss_cold sel 3 record | schematic | **unmet** |
-| power | at most 2.7 mW, tt | 1.337 mW, of which the logic 0.002 mW (0.920 mW at ss_cold) | schematic | met |
+| tone_typical | at most 1 dB, tt, four angles | 0.078, 0.015, 0.190, 0.180 dB at sel 0 to 3 | schematic | met |
+| node_swing_typical | at most 0.9 V, tt | 0.400 to 0.509 V | schematic | met |
+| tone_corners | at most 1 dB, three corners, sel 0 and 3 | 0.301 and 0.137 dB (ss_cold sel 0 and 3), 0.222 and 0.239 dB (ff_hot) | schematic | met |
+| node_swing_corners | at most 0.9 V | 0.398 and 0.392 V (ss_cold), 0.426 and 0.432 V (ff_hot) | schematic | met |
+| power | at most 2.7 mW, tt | 1.337 mW, of which the logic 0.002 mW (0.919 mW at ss_cold, 2.028 mW at ff_hot) | schematic | met |
 | ota_phase_margin | at least 60 degrees | least 68.02 (tt), 69.93 (ss_cold), 66.25 (ff_hot) degrees | schematic | met |
 | bias_startup | started = 1 | 1 at every corner, with ib1, ib2, vcm and vcmi in their windows | schematic | met |
-| supply_rejection | at least 50 dB, 2 samples at every corner, sel 0 and 3 | worst **46.6 dB** (ff_hot sel 3 sample 1); ff_hot sel 3 sample 2 49.5 dB, tt sel 3 51.4 and 49.9 dB, ss_cold 55.9 to 61.5 dB, sel 0 56.5 to 70.9 dB | schematic with extracted loads | **unmet** |
-| supply_rejection_mismatch | at least 50 dB, 8 samples at tt | sel 0: 59.2 to 72.5 dB; sel 3: 51.4, **49.9**, 51.8, 52.0, 55.6, 50.3, **49.8** and 52.3 dB | schematic with extracted loads | **unmet** |
-| ringdown_input_tone | at most 0.5 %, tt | 0.028 % with a -6 dBFS tone 2 % above the sel 0 notch | schematic | met |
-| int1_phase_margin | at least 60 degrees | 79.47 (tt), 81.04 (ss_cold), 78.66 (ff_hot) degrees (signoff run of 57b514c) | extracted | met |
+| supply_rejection | at least 50 dB, 2 samples at every corner, sel 0 and 3 | worst **48.0 dB** (ff_hot sel 3 sample 1); ff_hot sel 3 sample 2 49.2 dB, tt sel 3 52.8 and 52.7 dB, ss_cold sel 3 56.6 and 51.9 dB, sel 0 61.3 to 70.2 dB | schematic with extracted loads | **unmet** |
+| supply_rejection_mismatch | at least 50 dB, 8 samples at tt | sel 0: 59.9 to 70.2 dB; sel 3: 52.8, 52.7, 52.6, 51.1, **49.7**, **49.0**, 52.2 and 50.6 dB | schematic with extracted loads | **unmet** |
+| ringdown_input_tone | at most 0.5 %, tt | 0.030 % with a -6 dBFS tone 2 % above the sel 0 notch | schematic | met |
+| int1_phase_margin | at least 60 degrees | 79.47 (tt), 81.04 (ss_cold), 78.66 (ff_hot) degrees (signoff run of defb10b, SIGNOFF PASS) | extracted | met |
 | sndr, logic and flow rows | | not built | | pending |
 
 The unmet rows stand in signoff/pending with their reasons, and the Design notes give the cause of each.
-A whole-modulator tone run takes about 1,800 s of CPU and a four-angle ringdown transient
-about 700 to 800 s on the schematic, both about twice the plan's budget, so the whole CI is over its
-21,600 CPU seconds (see signoff/pending, ci_cpu_budget). The int1_phase_margin figures come from the signoff run of
-57b514c on the extracted layout, since that configuration had not yet run in CI-7e7b6ca when this was written.
+A whole-modulator tone run takes about 1,200 to 1,350 s of CPU and a four-angle ringdown transient about
+610 to 680 s, and a supply rejection run 300 to 470 s, all over the plan's budgets, so the whole CI is over its
+21,600 CPU seconds (see signoff/pending, ci_cpu_budget).
 
 ## Using it
 
