@@ -533,8 +533,15 @@ Loop gain collapsed under a mismatch sample's offset
     1861.4 before), and 1505.9 and 1737.5, 1296.5 and 1596.4, 1404.4 and 1730.6 for tt samples 1 to 3, where
     they had read 49.6 and 80.3, 1256.8 and 45.6, 10.8 and 67.0 (scratch runs of 6f8000e's loop-gain deck on
     the headers of CI-7e7b6ca, schematic). The least phase margin at tt is unchanged at 68.016 degrees
-    (signoff sim of 6f8000e). In CI of 72a9fd5 the six tt samples then read model errors of
-    0.011 to 0.033% (schematic with extracted loads).
+    (signoff sim of 6f8000e). In CI-72a9fd5 the six tt samples then read model errors of 0.011
+    to 0.033% (schematic with extracted loads). In that run the amplifier loop bench found no operating point
+    at ff_hot in integrator 2's reset state, where the reset switches already close the DC loop, and the row
+    ota_phase_margin had no figure there. The servo is now off in the reset state only. The bench then reads
+    68.02, 69.93 and 66.25 degrees at tt, ss_cold and ff_hot, as before the servo, and the planted
+    wide_pair_cascode fault still fails the row at every corner with 56.33, 58.52 and 52.79 degrees (signoff
+    sim of defb10b and of a patched copy of it, schematic). The ringdown state keeps the servo, and the
+    loop-gain deck of ff_hot gives the same gains as in CI-72a9fd5 (scratch run of defb10b's deck on that
+    run's header).
 
 CPU time of the whole CI
     The table gives the CPU of each bench in CI-7e7b6ca (8 cores), from the runs' own logs: ngspice's analysis
@@ -562,6 +569,32 @@ CPU time of the whole CI
     evaluations a cycle (the clock generator's 274 transistors are the largest share after the switches), a
     clear at a looser tolerance than the record, and a psr record nearer 24 cycles, each checked against trtol 1
     as the options were.
+
+CPU time of the whole CI, second attempt
+    CI-72a9fd5 (8 cores) ran the tone deck with device bypass and the breakpoint grid after each clock edge,
+    the ringdown with a kick latch that holds at xtrtol 7 and a 113-cycle schedule (still at xtrtol 3), and
+    the supply rejection lead at reltol 1e-3 up to its last four cycles. The table gives each bench's CPU
+    from the runs' own logs: ngspice's analysis time with the post's supply run for the tone runs, the time
+    each ringdown transient printed, and the analysis time each psr run now prints.
+
+    ================== ====== =============================== ============== ===========
+    Bench              Runs   CPU a run (s)                   Total (s)      Budget a run
+    ================== ====== =============================== ============== ===========
+    modulator          8      1,168 to 1,344 with its post    10,193         900
+    ringdown           9      611 to 680 a transient, 11      7,185          350
+                              transients
+    psr                24     304 to 470                      9,578          150
+    ringdown_tone      1      211                             211            200
+    startup            3      1 to 2                          4              10
+    faults             2      the reruns, 490 s               490
+    ================== ====== =============================== ============== ===========
+
+    The whole run took 28,772 s of user CPU and 4,282 s of wall time (/usr/bin/time of .ci/run), against
+    35,976 s in CI-7e7b6ca, and the int1 configuration (about 120 s, signoff run of defb10b) did not run
+    after its failure. The tone runs gained from bypass and lost about a third a cycle to the breakpoints
+    that keep their decisions right, so the three long benches are each still two to three times their
+    budgets. Most time points lie within 10 ns of a clock edge, where every transistor of the clock
+    generator switches, so its 274 transistors are the next cut.
 
 Extracted first integrator too costly for every whole-modulator bench (open)
     With the extracted first integrator in every whole-modulator bench, the first ringdown transients of a CI
