@@ -142,7 +142,7 @@ the revised plan added R16 to R25.
      - serious
      - The logic runs in Icarus behind its kit buffers, the rings are shorter, the psr record is shorter, and
        every bench has a CPU budget (21,600 s in all, aiming at 14,400).
-     - the CPU table of the design notes; ci_cpu_budget in signoff/pending while the whole run is over 21,600 s
+     - the CPU tables of the design notes (35,976 s in CI-7e7b6ca, 28,772 s in CI-72a9fd5); ci_cpu_budget in signoff/pending while the whole run is over 21,600 s
    * - R20
      - A flat extracted first integrator joined the amplifier outputs and the network outputs in one net, so no
        bench could break the amplifier's loop in it. Read alone, without the second integrator's sampling

@@ -70,7 +70,7 @@ xschem, Yosys, Magic, Netgen, KLayout and `signoff` on the path. These commands 
 
 `SEL` picks the notch: 0, 1, 2 and 3 place it at 250.0, 333.3, 500.0 and 666.7 kHz (pi/8, pi/6, pi/4 and pi/3 at
 4 MHz), as the sel pins do. `make sim` runs one transistor transient of 288 clock cycles on one core, which takes
-about 25 to 30 minutes and 0.9 GB of memory. Its 256-cycle record resolves 15.6 kHz a bin, which is too coarse to
+about 20 to 25 minutes and 0.9 GB of memory. Its 256-cycle record resolves 15.6 kHz a bin, which is too coarse to
 show the noise notch: the transistor trace shows the tone and the shaped noise around it, and the model trace of
 16,384 cycles drawn beside it shows the notch itself.
 
