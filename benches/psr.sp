@@ -14,7 +14,7 @@ MAYTAP integrator 1 supply rejection at the notch frequency
 * Integrator 1 is released on the clock edge that opens the record, so its offset ramps over the record only.
 * The common-mode levels need 20 cycles from the operating point. After 10, sel 3 sample 2 read 44.6 uV of tone
 * with no ripple at all, and after 20 it read 1.3 uV. With the ripple on, the tone still rose after 20 cycles
-* (sel 3 sample 2 read 39.3 uV after 20 and 44.1 uV after 26), so the lead adds one ripple period, which also
+* (sel 3 sample 2 read 39.3 uV after 20 and 44.1 uV after 26), so the run-in adds one ripple period, which also
 * keeps the release at the ripple phase of a 20-cycle lead.
 .param lead_cycles={20 + notch_cycles}
 .param tight_cycles=4
@@ -116,7 +116,7 @@ cwvcmi vcmi 0 40f
 
 .control
 * Settle the common-mode levels at reltol 1e-3 for a quarter of the CPU time a cycle, then run the last
-* tight_cycles of the lead, the release and the record at the deck's reltol. The error the looser tolerance leaves
+* tight_cycles of the run-in, the release and the record at the deck's reltol. The error the looser tolerance leaves
 * in the levels decays over those cycles. The pause prints the message of the operating point's first Newton
 * attempt ("Too many iterations without convergence"), and the run goes on.
 option reltol=1e-3

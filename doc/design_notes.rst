@@ -372,7 +372,7 @@ Ringdown transient over its CPU budget
     6 before the release of rst_n, 2 more before the first angle, then for each angle 6 lead cycles and two
     periods of ring. Each pin change now lands 60 ns before the clock edge that registers it, in the last cycle
     of the previous ring, which saves the register cycle of every angle after the first, so a transient holds
-    113 cycles. The lead keeps one spare cycle after the kick, and the release keeps its 6 cycles, because the
+    113 cycles. The run-in keeps one spare cycle after the kick, and the release keeps its 6 cycles, because the
     first samples after the kick still carry the settling of the whole circuit from its operating point. With
     the release one cycle in and no spare (scratch run of the trtol 1 deck below cut that way, 296 s), the
     sel 0 ring fitted 0.47% high from the first sample after the kick and 0.13% high from the second. With 6
@@ -935,7 +935,7 @@ Supply rejection deck cost
 
 Supply rejection lead at the record's tolerance, and a tone read low after 20 cycles
     The psr deck ran its whole lead at reltol 1e-4, 40% of a run, and a run took 600 to 700 s of CPU in CI-7e7b6ca
-    against 150 s in the plan. A scratch run of the sel 3 deck with the lead's nodes saved (tt sample 2 and ff_hot
+    against 150 s in the plan. A scratch run of the sel 3 deck with the run-in's nodes saved (tt sample 2 and ff_hot
     sample 1) showed what settles. The operating point leaves the common-mode feedback node of both amplifiers at
     0.04 V (0.15 V at ff_hot) against 0.66 V (0.65 V) in the periodic state, so both amplifiers start with their
     outputs at the rail, and vcm starts at 1.13 V at ff_hot. They recover within about 8 cycles, and then the
@@ -945,17 +945,17 @@ Supply rejection lead at the record's tolerance, and a tone read low after 20 cy
     release and the record read 655 uV of tone. The other charges of the circuit were not at their periodic
     values.
 
-    The lead now runs at reltol 1e-3 up to its last 4 cycles, where a stop condition pauses it, and those 4
+    The run-in now runs at reltol 1e-3 up to its last 4 cycles, where a stop condition pauses it, and those 4
     cycles, the release and the record run at reltol 1e-4. A lead at 1e-3 without them read 5.36 uV with no ripple
     at sel 3 sample 2, so they stay. ngspice prints the message of the operating point's first Newton attempt
-    ("Too many iterations without convergence") when the lead pauses, and the run goes on. The deck prints
-    ngspice's analysis time after the lead and at the end.
+    ("Too many iterations without convergence") when the run-in pauses, and the run goes on. The deck prints
+    ngspice's analysis time after the run-in and at the end.
 
     These runs also showed that the tone read with ripple had not settled after 20 cycles, while with no ripple it
     had. From 20 to 26 cycles of lead the tone at sel 3 rose from 39.27 to 44.09 uV for tt sample 2 and from 57.76
     to 62.50 uV for ff_hot sample 1, both at reltol 1e-4 all through, so the figures of CI-7e7b6ca show about 1 dB
     more rejection than a settled record reads at these samples. A 32-cycle lead read within 0.6 uV of the
-    26-cycle one. The lead is now 20 cycles and one ripple period (36, 32, 28 and 26 cycles), so integrator 1 is
+    26-cycle one. The run-in is now 20 cycles and one ripple period (36, 32, 28 and 26 cycles), so integrator 1 is
     released at the same ripple phase as before. With it, signoff sim of 8a19d90 at tt and sel 3 read 50.28 and
     48.95 dB for samples 1 and 2, against 51.4 and 49.9 dB in CI-7e7b6ca, and at sel 0 (a 36-cycle lead) 60.96 and
     63.58 dB against 61.3 and 63.7 dB in 441 and 430 s (signoff sim of 21944a2).
