@@ -24,8 +24,8 @@ a spectrum.
 
 The figures below come from **CI-72a9fd5**, `.ci/run` of commit 72a9fd5 in a clean clone with an empty HOME
 (whole `signoff run` of signoff/maytap.toml, 4,282 s of wall time and 28,772 s of CPU on 8 cores). That run
-ended SIGNOFF FAIL: the amplifier loop bench found no operating point at ff_hot in integrator 2's reset state,
-and supply_rejection_mismatch still missed; the int1 configuration did not run after it. The amplifier rows
+ended SIGNOFF FAIL, because the amplifier loop bench found no operating point at ff_hot in integrator 2's
+reset state, so that row and its planted fault could not be judged; the int1 configuration did not run after it. The amplifier rows
 come from signoff sim of defb10b, which mends that bench, and int1_phase_margin from the signoff run of
 signoff/maytap_int1.toml on defb10b. The whole-modulator rows ran on schematics: the leaf cells from xschem,
 the first integrator's schematic with the wiring loads extracted from its layout, and the logic's gate netlist
