@@ -75,7 +75,7 @@ rbreak break 0 1meg
 * chgtol 1e-13: the only registers that switch here are bs and its load, whose input settles half a cycle
 * before the edge, and 1e-16 cost three times the CPU time
 * Device bypass took the same 40 decisions at ff_hot and ss_cold as the deck without it, with x2 within 2 mV,
-* for about a fifth less CPU time.
+* for a tenth to a fifth less CPU time.
 .options klu chgtol=1e-13 bypass=1
 .save v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.q) v(xdut.int_reset) v(xdut.xclk.kick_held)
 + v(xdut.xclk.open_held) v(vdd) v(refp_source) v(refn_source) i(vsupply) i(vrefp) i(vrefn)
