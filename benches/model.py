@@ -181,6 +181,8 @@ def simulate(folder, name, text, output=None):
 
 def read_table(path, columns):
     """Value columns of a wrdata file with this many traces."""
+    if not Path(path).exists():
+        raise SystemExit(f"model: {path} is missing, so its deck wrote no table")
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:

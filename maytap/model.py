@@ -152,7 +152,7 @@ class Blocks:
 
     amplifiers: tuple = dataclasses.field(default_factory=lambda: (ideal_amplifier(), ideal_amplifier()))
     temp_c: float = 27.0
-    supply_coupling: float = 0.0  # differential volts at x1 per volt on vdd, input referred, each cycle
+    supply_coupling: float = 0.0  # differential volts at x1 per volt on vdd, at low frequency
     thermal: bool = True  # kT/C of the sampling capacitors
 
 
@@ -287,8 +287,12 @@ def simulate(design, sel, code, u, blocks=None, cap_corner="typ", seed=1, ripple
     noise1 = first.noise_sigma * generator.standard_normal(length)
     noise2 = second.noise_sigma * generator.standard_normal(length)
     drive = loop.a1 * np.asarray(u, dtype=float) + noise1
+    # Add each cycle's change of the ripple's term, so that x1 carries the term itself rather than its sum.
     if ripple_v is not None:
-        drive = drive + blocks.supply_coupling * np.asarray(ripple_v, dtype=float) / FULL_SCALE_V
+        ripple = np.asarray(ripple_v, dtype=float)
+        if ripple.shape != (length,):
+            raise ValueError(f"{ripple.size} ripple samples for {length} input samples")
+        drive = drive + blocks.supply_coupling * np.diff(ripple, prepend=0.0) / FULL_SCALE_V
     g, big_b = loop.g, loop.B
     b1, b2 = (0.0, 0.0) if open_loop else (loop.b1, loop.b2)
     drive, noise2 = drive.tolist(), noise2.tolist()
