@@ -201,13 +201,13 @@ def gain_curves(path):
     for amplifier, (out, error) in enumerate(((out1, error1), (out2, error2)), start=1):
         levels = (out[1:] + out[:-1]) / 2
         steps = np.diff(error)
-        with np.errstate(divide="ignore"):
-            gains = np.where(steps > 0, np.diff(out) / np.where(steps > 0, steps, 1), np.inf)
-        # a step in which the input did not move at all is a gain beyond the solver's resolution
+        if not np.all(steps > 0):
+            raise SystemExit(f"model: amplifier {amplifier}'s input did not rise with its output at every step of the sweep")
+        gains = np.diff(out) / steps
         order = np.argsort(levels)
         levels, gains = levels[order], gains[order]
-        keep = np.concatenate([[True], np.diff(levels) > 1e-6])
-        levels, gains = levels[keep], np.clip(gains[keep], 1e-3, 1e9)
+        if not np.all(np.diff(levels) > 0):
+            raise SystemExit(f"model: amplifier {amplifier}'s output did not rise with the target at every step")
         if np.ptp(levels) < 0.5:
             raise SystemExit(f"model: amplifier {amplifier}'s output spans only {np.ptp(levels):.3f} V in the sweep")
         curves.append((levels, gains))

@@ -183,6 +183,10 @@ def test_missing_or_garbled_block_results_fail(tmp_path):
     (tmp_path / "garbled.txt").write_text("0 0.1 0 0.2 0 0.3 0 x\n")
     with pytest.raises(SystemExit):
         bench.gain_curves(tmp_path / "garbled.txt")
+    out = np.linspace(-1.0, 1.0, 21)
+    write_gain(tmp_path / "falling.txt", out, np.where(np.abs(out - 0.3) < 0.01, 0.0, out / 1000.0))
+    with pytest.raises(SystemExit, match="did not rise"):
+        bench.gain_curves(tmp_path / "falling.txt")
     (tmp_path / "short.txt").write_text("0 0.1 0 0.2\n1 0.1 1 0.2\n2 0.1 2 0.2\n")
     with pytest.raises(SystemExit, match="traces"):
         bench.gain_curves(tmp_path / "short.txt")
