@@ -328,7 +328,7 @@ def records(drawn, sel, code, blocks, cap_corner):
     _, noisy = model.in_band(drawn, sel, loud[LEAD:], [k])
     rise = 10 * math.log10(noisy / quiet)
     peaks = [np.abs(trace[LEAD:]).max() * design.FULL_SCALE_V for trace in (first, second, first_loud, second_loud)]
-    print(f"model: sel {sel}: tone bin {k}, SNDR {sndr:.2f} dB, interferer bin {interferer}, noise rise {rise:+.2f} dB, "
+    print(f"model: sel {sel}: tone bin {k}, SNDR {sndr:.2f} dB with the noise estimate, interferer bin {interferer}, noise rise {rise:+.2f} dB, "
           f"peaks {peaks[0]:.3f} and {peaks[1]:.3f} V, with the interferer {peaks[2]:.3f} and {peaks[3]:.3f} V")
     return sndr, rise
 

@@ -186,13 +186,28 @@ def sampled_noise_v2(temp_c, sampled_f, feedback_f):
     return 2 * BOLTZMANN * (temp_c + 273.15) * sampled_f / feedback_f ** 2
 
 
-def thermal_noise_v2(design, sel, code, integrator, cap_corner="typ", temp_c=27.0):
-    entry, unit = design["angles"][sel], unit_f(design, cap_corner)
+def sampled_units(design, sel, code, integrator, cap_corner="typ"):
+    """Capacitance that samples onto an integrator each cycle, and its feedback capacitance, in units."""
+    entry = design["angles"][sel]
     if integrator == 1:
-        sampled, feedback = entry["ca1"] + entry["cb1"] + entry["cb"], feedback_units(design, code, cap_corner)
-    else:
-        sampled, feedback = entry["cg"] + entry["cb2"], design["ci2"]
+        return entry["ca1"] + entry["cb1"] + entry["cb"], feedback_units(design, code, cap_corner)
+    return entry["cg"] + entry["cb2"], design["ci2"]
+
+
+def thermal_noise_v2(design, sel, code, integrator, cap_corner="typ", temp_c=27.0):
+    unit = unit_f(design, cap_corner)
+    sampled, feedback = sampled_units(design, sel, code, integrator, cap_corner)
     return sampled_noise_v2(temp_c, sampled * unit, feedback * unit)
+
+
+def held_fraction(design, sel, code, integrator, cap_corner="typ"):
+    """Part of the integrating phase's output noise power that stays in the integrator's state.
+
+    The output carries the amplifier's noise times Cs/Cf, but the charge left on Cf is what the input
+    capacitors take away at the end of the phase, Cin/Cf times the summing node's noise.
+    """
+    sampled, feedback = sampled_units(design, sel, code, integrator, cap_corner)
+    return (sampled / feedback / summing_ratio(design, sel, code, integrator, cap_corner)) ** 2
 
 
 def settle(start, target, tau, slew, time=TRANSFER_S):
@@ -263,7 +278,7 @@ def stages(design, sel, code, blocks, cap_corner="typ"):
     """Both integrators' stages with their noise in full-scale units (estimate)."""
     built = []
     for integrator, amplifier in zip((1, 2), blocks.amplifiers):
-        variance = amplifier.noise_v2[sel]
+        variance = amplifier.noise_v2[sel] * held_fraction(design, sel, code, integrator, cap_corner)
         if blocks.thermal:
             variance += thermal_noise_v2(design, sel, code, integrator, cap_corner, blocks.temp_c)
         ratio = summing_ratio(design, sel, code, integrator, cap_corner)

@@ -109,11 +109,22 @@ def test_sampled_noise_scales_as_kt_over_c():
         model.sampled_noise_v2(26.85, 0.0, 1e-12)
 
 
-def test_noise_estimate_lowers_the_sndr_by_its_power(built):
+def test_noise_estimate_adds_the_held_part_of_the_amplifier_noise_to_kt_over_c(built):
+    sel, code, amplifier_v2 = 2, design.TRIM_NOMINAL, 9e-8
+    blocks = model.Blocks((flat_amplifier(1e6, noise_v2=amplifier_v2),) * 2, temp_c=85.0)
+    first, second = model.stages(built, sel, code, blocks)
+    for integrator, stage in ((1, first), (2, second)):
+        sampled, feedback = model.sampled_units(built, sel, code, integrator)
+        kept = (sampled / (model.summing_ratio(built, sel, code, integrator) * feedback)) ** 2
+        assert 0 < kept < 1
+        variance = amplifier_v2 * kept + model.thermal_noise_v2(built, sel, code, integrator, temp_c=85.0)
+        assert stage.noise_sigma == pytest.approx(math.sqrt(variance) / design.FULL_SCALE_V, rel=1e-12)
+
+
+def test_loud_noise_lowers_the_sndr(built):
     sel = 1
-    loud = 1e-6  # V^2 a cycle on each integrator
     clean, _ = tone_sndr(built, sel, quiet(flat_amplifier(1e6)))
-    noisy, _ = tone_sndr(built, sel, quiet(flat_amplifier(1e6, noise_v2=loud)))
+    noisy, _ = tone_sndr(built, sel, quiet(flat_amplifier(1e6, noise_v2=1e-5)))
     assert noisy < clean - 3
 
 
