@@ -172,8 +172,9 @@ def simulate(folder, name, text, output=None):
     print(f"model: {name} took {seconds:.1f} s of CPU time")
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line or "Timestep too small" in line]
+    failed = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or any(
+              sign in line for sign in ("simulation(s) aborted", "Timestep too small", "no such command", "Undefined parameter",
+                                        "Unable to open", "parameters for subcircuit", "line, ignored"))]
     if done.returncode != 0 or failed or (output and not (folder / output).exists()):
         raise SystemExit(f"model: {name} failed ({failed[:2] or done.returncode}); see {folder / (name + '.log')}")
     return log

@@ -999,3 +999,101 @@ Supply rejection lead at the record's tolerance, and a tone read low after 20 cy
     cost about 9,500 s against about 15,600 s in CI-7e7b6ca. The record at reltol 1e-4, 9 to 10 s a cycle, is now
     most of a run. A record at reltol 2e-4 saved only 4 to 7% and moved the tone at ff_hot by 13.1 uV, so the
     record stays at 1e-4, and reaching 150 s needs fewer transistor evaluations a cycle.
+
+Behavioural model
+-----------------
+
+The model (maytap/model.py) runs the loop of the plan one cycle at a time. Each transfer takes the realised
+capacitor ratios at the corner's capacitor corner and trim code, loses charge to its amplifier's incremental
+gain at the output level it is heading for, settles linearly in 115 ns or slews, and clips where the gain falls
+below 10. Each cycle adds the sampled kT/C of the input capacitors and the part of the amplifier's output noise
+that the input capacitors carry into the state, both as seeded white noise. A supply ripple, when you give one,
+adds the first integrator's supply term. The model bench (benches/model.py) takes these parameters from three
+small decks at its corner: a DC sweep of both amplifiers in a servo that sets their output level, with the real
+bias cell, a step of each integrator through its B or Cg array at sel 3 with its real capacitor arrays and
+loads, and .noise and a supply AC run of the ota bench's circuit in the integrating state. It repeats the first
+two decks at 27 C and 1.8 V, rings the model's open loop at the four angles with those parameters, and lets the
+trim procedure choose the code. It then runs a 2^16-sample record with a -6 dBFS tone in the prime bin nearest
+the notch at each angle, and one with a -6 dBFS interferer 100 kHz above the notch added. The noise in every
+record is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The block parameters and figures below come from signoff sim of 77fb2dc (schematic, amplifier 1 first). The
+output noise is the integrating phase's at sel 3, integrated from 1 kHz to 10 GHz. The supply coupling of the
+first integrator reads about 1e-8 V/V at every corner, because the deck without mismatch is symmetric.
+
+========================== ============= ============= =============
+Figure                     tt            ss_cold       ff_hot
+========================== ============= ============= =============
+Gain at 0 V (dB)           71.4, 69.6    71.5, 69.1    69.0, 68.9
+Gain at 0.9 V diff (dB)    64.2, 65.3    67.0, 65.9    49.9, 59.8
+Swing (V diff)             1.46, 1.47    1.37, 1.42    1.41, 1.42
+Time constant (ns)         12.7, 8.9     16.2, 12.1    10.3, 6.7
+Slew (V/us)                81, 248       90, 260       71, 233
+Output noise (uV rms)      327, 252      292, 232      394, 297
+Ring at trim, sel 0 to 3   -0.03..-0.06% -0.29..-0.34% +0.19..+0.21%
+Trim code                  16            14            17
+SNDR by sel (dB)           61.5, 63.4,   62.0, 63.3,   62.7, 63.1,
+                           55.7, 62.3    54.5, 61.2    55.1, 60.7
+sndr_db (dB)               55.72         54.54         55.10
+interferer_rise_db (dB)    3.41          3.27          1.91
+CPU time (s)               36.5          82.9          55.4
+========================== ============= ============= =============
+
+The CPU time is the user time of signoff sim, bench and tool together. The slew figures are the steepest slope of a 0.9 V step, which mostly settles linearly, so the true slew rate
+is at least that. The swing is where the incremental gain falls to 10. The noise rise swings between -6.4 and
++3.4 dB over the angles, because the in-band noise of the one-bit loop is mostly its own tones, which a second
+tone moves. The stretch row reads it as printed.
+
+Noise deck without the quantizer
+    The first model run stopped in its noise deck with "unknown subckt" for maytap_comp (signoff sim of
+    the bench's first draft, tt). The ota bench's circuit loads integrator 2 with the comparator, so the model
+    bench lists maytap_comp among its cells.
+
+Noise analysis without an AC input
+    .noise then aborted with "Noise input source vinput has no AC value". The bench gives the input of the ota
+    circuit an AC value for .noise and sets it to zero for the supply run.
+
+Amplifier noise taken whole into the state
+    The first records added the whole integrated output noise of the integrating phase to the state each cycle.
+    The output carries the summing node's noise times Cs/Cf, but what stays on Cf when the phase ends is the
+    charge that the input capacitors take away, Cin/Cf times that noise. The model now keeps (Cin/Cs)^2 of the
+    output noise power, 0.10 to 0.25 over the angles, and sndr_db at tt moved from 56.07 to 55.72 dB, with
+    sel 3 from 61.02 to 62.34 dB (signoff sim of 2e98bac and 77fb2dc, tt).
+
+Model fault that moved the figure too little
+    The first candidate faults for the model row left sndr_db above 48 dB at tt. The loop loses its 48 dB only
+    when both gains fall near 45 dB: scaling the ss_cold gain curves of 2e98bac down by 20 dB gave 49.7 dB at sel 2,
+    and by 30 dB gave 38.9 dB (scratch runs of the model). The fault short_cascode_resistor draws RCK 1.7 um long instead of 17 um,
+    which takes both gains to 47.0 and 45.2 dB and sndr_db to 45.72 dB at tt (signoff sim of 77fb2dc in a
+    patched copy) and 44.59 dB at ff_hot (the same on 78665f1). The ota and startup benches run cleanly with it
+    (73.8 degrees, started).
+
+    =========================== ======================= ================
+    Patch (scratch copy, tt)    Gains at 0 V (dB)       sndr_db (dB)
+    =========================== ======================= ================
+    MNC 30 um wide              58.5, 49.3              52.44
+    MNC low-Vt                  63.4, 54.8              53.79
+    MPC 25 um wide              62.9, 62.6              54.05
+    MPC low-Vt                  75.2, 76.3              56.70
+    RCK 1.7 um long             47.0, 45.2              45.72
+    =========================== ======================= ================
+
+    MPC low-Vt keeps its gain at 0 V but loses it at 0.9 V (46.7 dB), where the records do not go. Every
+    candidate but the last ran on 2e98bac's noise model.
+
+=================================================== ============
+Run (model bench unless named)                      CPU time
+=================================================== ============
+tt, final (signoff sim of 77fb2dc)                  36.5 s
+ss_cold, final                                      82.9 s
+ff_hot, final                                       55.4 s
+tt, short_cascode_resistor (77fb2dc)                30.9 s
+ff_hot, short_cascode_resistor (78665f1)            53.2 s
+tt, each other fault candidate                      34 to 77 s
+ota bench, short_cascode_resistor, tt               31.7 s
+startup bench, short_cascode_resistor, tt           3.1 s
+gain deck alone, tt / ss_cold / ff_hot              12.5 / 35.6 / 12.8 s
+settle deck alone                                   6.7 to 8.0 s
+noise deck alone                                    8.1 to 10.7 s
+2^16-sample record in Python, one angle             0.4 to 0.6 s
+=================================================== ============
