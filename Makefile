@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.sub.spice
 DESIGN := build/design/maytap_design.json build/design/maytap_units.spice build/design/maytap_units_drawn.spice build/design/maytap_enables.svh build/design/maytap_params.spice
 SEL ?= 0
 
-.PHONY: all venv design netlists syn cosim kit-cells logic-match build layout picture test sim check dev crossings lock clean
+.PHONY: all venv design netlists syn cosim kit-cells logic-match build layout picture test sim model check dev crossings lock clean
 
 all: build
 
@@ -98,6 +98,10 @@ test: $(VENV)/.done design
 sim: build
 	signoff sim signoff/maytap.toml modulator --corner tt --at sel=$(SEL)
 	$(PY) benches/spectrum.py --sel $(SEL) --out build/sim
+
+# behavioural model from the block benches at one corner, e.g. make model CORNER=ss_cold
+model: build
+	signoff sim signoff/maytap.toml model --corner $(CORNER)
 
 # what CI runs
 check: build layout test

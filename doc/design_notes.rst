@@ -1016,6 +1016,7 @@ two decks at 27 C and 1.8 V, rings the model's open loop at the four angles with
 trim procedure choose the code. It then runs a 2^16-sample record with a -6 dBFS tone in the prime bin nearest
 the notch at each angle, and one with a -6 dBFS interferer 100 kHz above the notch added. The noise in every
 record is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+You can run the bench at one corner with ``make model CORNER=ss_cold``.
 
 The block parameters and figures below come from signoff sim of 77fb2dc (schematic, amplifier 1 first). The
 output noise is the integrating phase's at sel 3, integrated from 1 kHz to 10 GHz. The supply coupling of the
@@ -1065,8 +1066,8 @@ Model fault that moved the figure too little
     when both gains fall near 45 dB: scaling the ss_cold gain curves of 2e98bac down by 20 dB gave 49.7 dB at sel 2,
     and by 30 dB gave 38.9 dB (scratch runs of the model). The fault short_cascode_resistor draws RCK 1.7 um long instead of 17 um,
     which takes both gains to 47.0 and 45.2 dB and sndr_db to 45.72 dB at tt (signoff sim of 77fb2dc in a
-    patched copy) and 44.59 dB at ff_hot (the same on 78665f1). The ota and startup benches run cleanly with it
-    (73.8 degrees, started).
+    patched copy) and 44.59 dB at ff_hot (the same on 78665f1). The ota, int1_loop and startup benches run cleanly
+    with it at tt (73.8 and 72.0 degrees, started).
 
     =========================== ======================= ================
     Patch (scratch copy, tt)    Gains at 0 V (dB)       sndr_db (dB)
@@ -1092,6 +1093,7 @@ ff_hot, short_cascode_resistor (78665f1)            53.2 s
 tt, each other fault candidate                      34 to 77 s
 ota bench, short_cascode_resistor, tt               31.7 s
 startup bench, short_cascode_resistor, tt           3.1 s
+int1_loop bench, short_cascode_resistor, tt         14.9 s
 gain deck alone, tt / ss_cold / ff_hot              12.5 / 35.6 / 12.8 s
 settle deck alone                                   6.7 to 8.0 s
 noise deck alone                                    8.1 to 10.7 s
