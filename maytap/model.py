@@ -5,6 +5,8 @@ import math
 
 import numpy as np
 
+from maytap import measure
+
 # cap_mim_m3_1 edge growth at each capacitor corner of the kit, in um
 MIM_GROWTH_UM = {"typ": 0.15, "low": 0.055, "high": 0.245}
 MIM_DENSITY = 2e-15  # F/um^2
@@ -17,8 +19,7 @@ TRANSFER_S = 115e-9
 # A node clips where its amplifier's incremental gain falls below this.
 CLIP_GAIN = 10.0
 
-# Summing-node and output wiring of each integrator: the extracted loads of the first (int1 wiring loads file)
-# and the schematic estimates of the second.
+# Summing-node wiring of each integrator: the extracted load of the first and the schematic estimate of the second
 SUMMING_WIRE_F = (418e-15, 8e-15)
 
 
@@ -217,8 +218,10 @@ def settle(start, target, tau, slew, time=TRANSFER_S):
     """
     step = (target - start) * FULL_SCALE_V
     size = abs(step)
-    if tau == 0 and math.isinf(slew):
+    if math.isinf(slew) and tau == 0:
         return target
+    if tau == 0:
+        return target if size <= slew * time else start + math.copysign(slew * time, step) / FULL_SCALE_V
     knee = slew * tau
     if size <= knee:
         return target - (target - start) * math.exp(-time / tau)
@@ -325,8 +328,6 @@ def simulate(design, sel, code, u, blocks=None, cap_corner="typ", seed=1, ripple
 
 def ring_frequency(design, sel, code, blocks=None, cap_corner="typ", cycles=None):
     """Ringing frequency of the open resonator after the design's kick, fitted as the ringdown bench fits it."""
-    from maytap import measure
-
     blocks = Blocks() if blocks is None else blocks
     angle = design["angles"][sel]["angle"]
     cycles = cycles or 3 * math.ceil(2 * math.pi / angle)

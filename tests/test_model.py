@@ -137,6 +137,9 @@ def test_settling_follows_time_constant_and_slew():
     # a 9 V step slews for the whole 50 ns: 5 V, or 5.56 full-scale units
     assert model.settle(0.0, 10.0, tau, slew, 50e-9) == pytest.approx(5.0 / 0.9, rel=1e-12)
     assert model.settle(0.0, -10.0, tau, slew, 50e-9) == pytest.approx(-5.0 / 0.9, rel=1e-12)
+    # with no time constant only the slew rate limits
+    assert model.settle(0.0, 1.0, 0.0, slew, 50e-9) == 1.0
+    assert model.settle(0.0, -10.0, 0.0, slew, 50e-9) == pytest.approx(-5.0 / 0.9, rel=1e-12)
 
 
 def test_supply_term_follows_the_ripple_and_needs_one_sample_each(built):
