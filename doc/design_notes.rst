@@ -1043,7 +1043,9 @@ CPU time (s)               36.5          82.9          55.4
 The CPU time is the user time of signoff sim, bench and tool together. The slew figures are the steepest slope of a 0.9 V step, which mostly settles linearly, so the true slew rate
 is at least that. The swing is where the incremental gain falls to 10. The noise rise swings between -6.4 and
 +3.4 dB over the angles, because the in-band noise of the one-bit loop is mostly its own tones, which a second
-tone moves. The stretch row reads it as printed.
+tone moves. The stretch row reads it as printed. The records use seed 1. Over seeds 1 to 6 with the tt block
+parameters, the noise rise at sel 1 spreads from 2.1 to 3.4 dB and the SNDR at sel 2 from 54.2 to 56.5 dB
+(scratch run of the model on the block decks of 77fb2dc), so both stretch rows sit near their limits.
 
 Noise deck without the quantizer
     The first model run stopped in its noise deck with "unknown subckt" for maytap_comp (signoff sim of
