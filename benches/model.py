@@ -28,7 +28,7 @@ STEP_SEL = 3  # largest B and Cg arrays, so the slowest transfer
 # gain sweep of the differential output target, V
 SWEEP = (-1.6, 1.6, 0.05)
 
-# settling steps: a small one for the time constant and a large one that slews, V at the output
+# settling steps at the output (V): a small one for the time constant, a large one for the slew rate
 SMALL_STEP_V = 0.02
 LARGE_STEP_V = -0.9
 SMALL_AT = 20e-9
