@@ -98,13 +98,6 @@ def deck(code, temp=None, vdd=None, input_tone=False, count=len(design.ANGLES)):
     lines += ["xdut vdd 0 inp inn refp refn clk sel_0 sel_1 trim_0 trim_1 trim_2 trim_3 trim_4 ringdown rst_n bs maytap",
               "xload clk bs 0 0 vdd vdd bs_next sky130_fd_sc_hd__dfxtp_1"]
 
-    # breakpoints across the comparator's split in the one closed-loop cycle after the release
-    # The sequencer lets the integrators go for one cycle before its first clear, with the loop still closed, and
-    # without a short step there the comparator decided a 131 mV input wrong at xtrtol 7.
-    split = (RELEASE_CYCLES + 3 + 0.5) * PERIOD
-    points = " ".join(f"{split + step * 0.2e-9:.12g} 0" for step in range(6, 17))
-    lines += [f"vbreak break 0 pwl(0 0 {points})", "rbreak break 0 1meg"]
-
     # save the ring, the clear, the held kick and open, and each decision with its input
     # The rings get no breakpoints across the comparator's split: the loop is open, so no decision feeds the ring,
     # and at xtrtol 7 such breakpoints moved the ring further from the trtol 1 result than none did.

@@ -33,7 +33,7 @@ module maytap_ctrl (
   logic       resume_n, resume_rise_n;
   logic [1:0] sel_q;
   logic       ringdown_q;
-  logic       settings_changed;
+  logic       pins_valid, settings_changed;
   logic       clear_count;
   state_t     state;
   logic [3:0] a1_segments, b1_segments, b_segments, g_segments, b2_segments;
@@ -60,11 +60,13 @@ module maytap_ctrl (
   // register the pins; only flip-flops see them
   always_ff @(posedge clk or negedge resume_rise_n) begin
     if (!resume_rise_n) begin
+      pins_valid       <= 1'b0;
       sel_q            <= 2'd0;
       trim_reg         <= 5'd16;
       ringdown_q       <= 1'b0;
       settings_changed <= 1'b0;
     end else begin
+      pins_valid       <= 1'b1;
       sel_q            <= sel;
       trim_reg         <= trim;
       ringdown_q       <= ringdown;
@@ -99,6 +101,8 @@ module maytap_ctrl (
   // decode: their inputs have settled, and kick, loop_open and dac_cross stay steady across the rising
   // edge, where the clock generator's window latches take them (a kick launched on the rising edge raced
   // the window that opens on that same edge)
+  // The clear holds until the pin registers have taken their first values, because these registers leave reset
+  // half a cycle earlier and would otherwise decode the ringdown pin's reset value for one cycle.
   always_ff @(negedge clk or negedge resume_n) begin
     if (!resume_n) begin
       reset_reg <= 1'b1;
@@ -106,7 +110,8 @@ module maytap_ctrl (
       open_reg <= 1'b0;
       cross_reg <= CROSS_BY_SEL[0];
     end else begin
-      reset_reg <= ringdown_q && (state == CLOSED || settings_changed || (state == CLEAR && !clear_count));
+      reset_reg <= !pins_valid
+                   || (ringdown_q && (state == CLOSED || settings_changed || (state == CLEAR && !clear_count)));
       kick_reg  <= ringdown_q && !settings_changed && state == CLEAR && clear_count;
       open_reg <= ringdown_q;
       cross_reg <= CROSS_BY_SEL[sel_q];

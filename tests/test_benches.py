@@ -140,21 +140,6 @@ def test_logic_deck_drives_every_pin():
     assert "v(" not in instance and "sel_1_source 0 {vdd * 1}" in text and "trim_4_source 0 {vdd * 1}" in text
 
 
-def test_ringdown_breakpoints_cover_the_first_closed_loop_decision(tmp_path, monkeypatch):
-    ringdown = load("ringdown")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no maytap_int1 here\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    text = ringdown.deck(16, 27.0, 1.8)
-    words = re.search(r"(?m)^vbreak break 0 pwl\((.*)\)$", text)[1].split()
-    times = [float(word) for word in words[2::2]]
-    falling = (ringdown.RELEASE_CYCLES + 3.5) * ringdown.PERIOD
-    assert times[0] == pytest.approx(falling + 1.2e-9) and times[-1] == pytest.approx(falling + 3.2e-9)
-    assert len(times) == 11 and times[-1] < (ringdown.schedule()[0][0][0] + ringdown.LEAD_CYCLES) * ringdown.PERIOD
-
-
 def ring_record(ringdown, peak):
     """Four clean rings at the drawn angles, each kicked to this peak, laid out as the bench's schedule."""
     spans, stop = ringdown.schedule()
