@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.sub.spice
 DESIGN := build/design/maytap_design.json build/design/maytap_units.spice build/design/maytap_units_drawn.spice build/design/maytap_enables.svh build/design/maytap_params.spice
 SEL ?= 0
 
-.PHONY: all venv design netlists syn cosim kit-cells logic-match build layout picture test sim check dev crossings lock clean
+.PHONY: all venv design netlists syn cosim kit-cells logic-match logic flow build layout picture test sim check dev crossings lock clean
 
 all: build
 
@@ -75,6 +75,14 @@ logic-match: build/syn/maytap_ctrl.v
 	@if cmp -s build/syn/match_rtl.txt build/syn/match_gate.txt; then \
 	  echo "logic-match: RTL and gate netlist agree in all $$(grep -c ' high \| low ' build/syn/match_gate.txt) half cycles"; \
 	else diff build/syn/match_rtl.txt build/syn/match_gate.txt | head -20; echo "logic-match: RTL and gate netlist differ"; exit 1; fi
+
+# logic testbench and reset test, on the RTL and the gate netlist
+logic: design build/syn/maytap_ctrl.v
+	$(PY) tests/logic/bench.py
+
+# logic through the stock OpenROAD flow, in build/flow
+flow: build/syn/maytap_ctrl.v
+	$(PY) flow/flow.py
 
 build: design netlists syn cosim kit-cells build/netlist/maytap_int1_wired.spice
 
