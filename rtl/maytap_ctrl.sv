@@ -124,14 +124,21 @@ module maytap_ctrl (
     else decision_reg <= v;
   end
 
-  // decode the angle into segment enables
-  always_comb begin
-    case (sel_q)
-      2'd0: {a1_segments, b1_segments, b_segments, g_segments, b2_segments} = {EN_CA1_SEL0, EN_CB1_SEL0, EN_CB_SEL0, EN_CG_SEL0, EN_CB2_SEL0};
-      2'd1: {a1_segments, b1_segments, b_segments, g_segments, b2_segments} = {EN_CA1_SEL1, EN_CB1_SEL1, EN_CB_SEL1, EN_CG_SEL1, EN_CB2_SEL1};
-      2'd2: {a1_segments, b1_segments, b_segments, g_segments, b2_segments} = {EN_CA1_SEL2, EN_CB1_SEL2, EN_CB_SEL2, EN_CG_SEL2, EN_CB2_SEL2};
-      default: {a1_segments, b1_segments, b_segments, g_segments, b2_segments} = {EN_CA1_SEL3, EN_CB1_SEL3, EN_CB_SEL3, EN_CG_SEL3, EN_CB2_SEL3};
+  // decode the angle into segment enables, straight from flip-flops
+  // The enables must settle within the 3 ns gap before phase 1 switches turn on; decoded after the angle's
+  // register they took up to 3.1 ns at the slow library corner.
+  function automatic logic [19:0] segments(input logic [1:0] angle);
+    case (angle)
+      2'd0: segments = {EN_CA1_SEL0, EN_CB1_SEL0, EN_CB_SEL0, EN_CG_SEL0, EN_CB2_SEL0};
+      2'd1: segments = {EN_CA1_SEL1, EN_CB1_SEL1, EN_CB_SEL1, EN_CG_SEL1, EN_CB2_SEL1};
+      2'd2: segments = {EN_CA1_SEL2, EN_CB1_SEL2, EN_CB_SEL2, EN_CG_SEL2, EN_CB2_SEL2};
+      default: segments = {EN_CA1_SEL3, EN_CB1_SEL3, EN_CB_SEL3, EN_CG_SEL3, EN_CB2_SEL3};
     endcase
+  endfunction
+
+  always_ff @(posedge clk or negedge resume_rise_n) begin
+    if (!resume_rise_n) {a1_segments, b1_segments, b_segments, g_segments, b2_segments} <= segments(2'd0);
+    else {a1_segments, b1_segments, b_segments, g_segments, b2_segments} <= segments(sel);
   end
 
   assign {en_a1, en_b1, en_cb, en_cg, en_b2} = {a1_segments, b1_segments, b_segments, g_segments, b2_segments};
