@@ -999,3 +999,46 @@ Supply rejection lead at the record's tolerance, and a tone read low after 20 cy
     cost about 9,500 s against about 15,600 s in CI-7e7b6ca. The record at reltol 1e-4, 9 to 10 s a cycle, is now
     most of a run. A record at reltol 2e-4 saved only 4 to 7% and moved the tone at ff_hot by 13.1 uV, so the
     record stays at 1e-4, and reaching 150 s needs fewer transistor evaluations a cycle.
+
+Control logic
+-------------
+
+Clear released for one cycle after the reset
+    After a reset with the ringdown pin high, int_reset fell for one cycle before the first clear, so both
+    integrators ran one cycle with the loop closed, and at ff_hot and xtrtol 7 the comparator decided that
+    cycle's 131 mV input wrong (see the entry on the ringdown transient's CPU). The falling-edge output registers
+    leave reset half a cycle before the pin registers take their first values, and in that half cycle the clear
+    decoded the ringdown pin's register at its reset value. A flag register beside the pin registers now holds
+    the clear until the pins have been registered, so the clear holds from the reset on, whatever the ringdown
+    pin. In closed-loop operation the integrators leave reset one cycle later than before. The logic testbench
+    (``make logic``) reported 194 failures on the RTL of 385c051, each int_reset low in the cycle after a
+    release, and none on b3d4812. The ringdown deck's breakpoints across that cycle's decision are gone. The
+    four-angle ringdown at tt then cleared, kicked once and held the loop open at every angle, with all 113
+    decisions right, code 16, a notch error of 0.082% and a model error of 0.011%, in 583 s of CPU for the
+    transient (signoff sim of a0c2495, schematic with the extracted wiring loads), against 0.084%, 0.011% and
+    605 s on 4e16fcd.
+
+Segment enables decoded after their register
+    The enables and the trim word must settle before phase 1 switches turn on, so the flow's constraints
+    (flow/maytap_ctrl.sdc) bound them at 3 ns from the rising edge, inside the least non-overlap gap of 3.59 ns
+    at ff_hot. The enables were decoded from the registered angle and passed the decoder and a port buffer after
+    the flip-flop. At the slow library corner (ss, 100 C, 1.60 V, 5% derate, 0.5 ns of clock uncertainty) they
+    missed by 0.145 ns before the flow's repair and by 0.128 ns after it (``make flow`` on the netlist of
+    b3d4812). The enables are now decoded from the sel pins into flip-flops of their own, four more after Yosys
+    merges the equal ones, and ``make logic-match`` gives the same 320 half cycles as before. The constraints
+    now take 0.25 ns of clock uncertainty. With it, the routed block of a0c2495 (OpenSTA on the flow's RCX
+    parasitics) reads:
+
+    ======== ============ =========== ==========================================
+    Corner   Setup slack  Hold slack  Worst endpoints
+    ======== ============ =========== ==========================================
+    slow     0.243 ns     0.878 ns    trim_q[4] and the enables, 2.51 ns of 2.75
+    fast     2.001 ns     0.104 ns    hold of the flow's repaired paths
+    ======== ============ =========== ==========================================
+
+    The slow library corner lies beyond the specification's range (1.71 V, 85 C), and there the clock
+    generator's gap is 5.17 ns at ss_cold, so the 3 ns bound is tighter than the circuit needs. Detailed
+    routing, check_antennas and the kit's KLayout deck found no violation. The flow took 170 s of user and 14 s
+    of system CPU on one thread. A first version of the script ran ``make finish`` and ``make drc`` apart, and
+    the second make ran every step again, because the flow copies the netlist with its old date, so the
+    script now runs both targets in one make.
