@@ -1033,12 +1033,13 @@ Segment enables decoded after their register
     Corner   Setup slack  Hold slack  Worst endpoints
     ======== ============ =========== ==========================================
     slow     0.243 ns     0.878 ns    trim_q[4] and the enables, 2.51 ns of 2.75
-    fast     2.001 ns     0.104 ns    hold of the flow's repaired paths
+    fast     2.001 ns     0.104 ns    hold of a sequencer state register
     ======== ============ =========== ==========================================
 
-    The slow library corner lies beyond the specification's range (1.71 V, 85 C), and there the clock
-    generator's gap is 5.17 ns at ss_cold, so the 3 ns bound is tighter than the circuit needs. Detailed
-    routing, check_antennas and the kit's KLayout deck found no violation. The flow took 170 s of user and 14 s
-    of system CPU on one thread. A first version of the script ran ``make finish`` and ``make drc`` apart, and
-    the second make ran every step again, because the flow copies the netlist with its old date, so the
-    script now runs both targets in one make.
+    The slow library corner lies beyond the specification's range (1.60 V against 1.71 V, 100 C against 85 C),
+    and at the slow process corner the clock generator's least gap is 5.17 ns (ss_cold), so the 3 ns bound is
+    stricter than the circuit needs there. Detailed routing, check_antennas and the kit's KLayout deck found no
+    violation. The flow took 170 s of user and 14 s of system CPU on one thread, and 151 s and 13 s in signoff
+    sim of 94f0b5d, which met all three flow rows. A first version of the script ran ``make finish`` and
+    ``make drc`` apart, and the second make ran every step again, because the flow copies the netlist with its
+    old date, so the script now runs both targets in one make.
