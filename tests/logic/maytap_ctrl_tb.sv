@@ -197,7 +197,7 @@ module maytap_ctrl_tb;
 
     // reset with the ringdown pin high: the clear holds from the reset on
     ringdown = 1'b1;
-    #(6.3 * PERIOD) rst_n = 1'b1;
+    #(5.9 * PERIOD) rst_n = 1'b1;
     reset_entries = 1;
     wait_cycles(12);
     $display("maytap_ctrl_tb: ringdown from reset done at cycle %0d", cycle);
