@@ -33,7 +33,7 @@ module maytap_ctrl (
   logic       resume_n, resume_rise_n;
   logic [1:0] sel_q;
   logic       ringdown_q;
-  logic       settings_changed;
+  logic       pins_valid, settings_changed;
   logic       clear_count;
   state_t     state;
   logic [3:0] a1_segments, b1_segments, b_segments, g_segments, b2_segments;
@@ -60,11 +60,13 @@ module maytap_ctrl (
   // register the pins; only flip-flops see them
   always_ff @(posedge clk or negedge resume_rise_n) begin
     if (!resume_rise_n) begin
+      pins_valid       <= 1'b0;
       sel_q            <= 2'd0;
       trim_reg         <= 5'd16;
       ringdown_q       <= 1'b0;
       settings_changed <= 1'b0;
     end else begin
+      pins_valid       <= 1'b1;
       sel_q            <= sel;
       trim_reg         <= trim;
       ringdown_q       <= ringdown;
@@ -99,6 +101,8 @@ module maytap_ctrl (
   // decode: their inputs have settled, and kick, loop_open and dac_cross stay steady across the rising
   // edge, where the clock generator's window latches take them (a kick launched on the rising edge raced
   // the window that opens on that same edge)
+  // The clear holds until the pin registers have taken their first values, because these registers leave reset
+  // half a cycle earlier and would otherwise decode the ringdown pin's reset value for one cycle.
   always_ff @(negedge clk or negedge resume_n) begin
     if (!resume_n) begin
       reset_reg <= 1'b1;
@@ -106,7 +110,8 @@ module maytap_ctrl (
       open_reg <= 1'b0;
       cross_reg <= CROSS_BY_SEL[0];
     end else begin
-      reset_reg <= ringdown_q && (state == CLOSED || settings_changed || (state == CLEAR && !clear_count));
+      reset_reg <= !pins_valid
+                   || (ringdown_q && (state == CLOSED || settings_changed || (state == CLEAR && !clear_count)));
       kick_reg  <= ringdown_q && !settings_changed && state == CLEAR && clear_count;
       open_reg <= ringdown_q;
       cross_reg <= CROSS_BY_SEL[sel_q];
@@ -119,14 +124,21 @@ module maytap_ctrl (
     else decision_reg <= v;
   end
 
-  // decode the angle into segment enables
-  always_comb begin
-    case (sel_q)
-      2'd0: {a1_segments, b1_segments, b_segments, g_segments, b2_segments} = {EN_CA1_SEL0, EN_CB1_SEL0, EN_CB_SEL0, EN_CG_SEL0, EN_CB2_SEL0};
-      2'd1: {a1_segments, b1_segments, b_segments, g_segments, b2_segments} = {EN_CA1_SEL1, EN_CB1_SEL1, EN_CB_SEL1, EN_CG_SEL1, EN_CB2_SEL1};
-      2'd2: {a1_segments, b1_segments, b_segments, g_segments, b2_segments} = {EN_CA1_SEL2, EN_CB1_SEL2, EN_CB_SEL2, EN_CG_SEL2, EN_CB2_SEL2};
-      default: {a1_segments, b1_segments, b_segments, g_segments, b2_segments} = {EN_CA1_SEL3, EN_CB1_SEL3, EN_CB_SEL3, EN_CG_SEL3, EN_CB2_SEL3};
+  // decode the angle into segment enables, straight from flip-flops
+  // The enables must settle within the 3 ns gap before phase 1 switches turn on; decoded after the angle's
+  // register they took up to 3.1 ns at the slow library corner.
+  function automatic logic [19:0] segments(input logic [1:0] angle);
+    case (angle)
+      2'd0: segments = {EN_CA1_SEL0, EN_CB1_SEL0, EN_CB_SEL0, EN_CG_SEL0, EN_CB2_SEL0};
+      2'd1: segments = {EN_CA1_SEL1, EN_CB1_SEL1, EN_CB_SEL1, EN_CG_SEL1, EN_CB2_SEL1};
+      2'd2: segments = {EN_CA1_SEL2, EN_CB1_SEL2, EN_CB_SEL2, EN_CG_SEL2, EN_CB2_SEL2};
+      default: segments = {EN_CA1_SEL3, EN_CB1_SEL3, EN_CB_SEL3, EN_CG_SEL3, EN_CB2_SEL3};
     endcase
+  endfunction
+
+  always_ff @(posedge clk or negedge resume_rise_n) begin
+    if (!resume_rise_n) {a1_segments, b1_segments, b_segments, g_segments, b2_segments} <= segments(2'd0);
+    else {a1_segments, b1_segments, b_segments, g_segments, b2_segments} <= segments(sel);
   end
 
   assign {en_a1, en_b1, en_cb, en_cg, en_b2} = {a1_segments, b1_segments, b_segments, g_segments, b2_segments};
