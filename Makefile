@@ -120,7 +120,7 @@ model: build
 	signoff sim signoff/maytap.toml model --corner $(CORNER)
 
 # what CI runs
-check: build layout test
+check: build layout pex test
 	signoff run signoff/maytap.toml
 	signoff run signoff/maytap_int1.toml
 	@echo "== signoff/pending"; cat signoff/pending
