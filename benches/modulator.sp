@@ -1,6 +1,7 @@
 MAYTAP whole modulator, -6 dBFS tone in the coherent bin nearest the notch
 .include ../build/design/maytap_params.spice
 .include ../spice/maytap.spice
+.include ../build/netlist/maytap_int1_wired.spice
 .include ../spice/maytap_int2.spice
 .include ../build/syn/kit_cells.spice
 

@@ -1,5 +1,6 @@
 MAYTAP integrator 1 supply rejection at the notch frequency
 .include ../build/design/maytap_params.spice
+.include ../build/netlist/maytap_int1_wired.spice
 .include ../spice/maytap_int2.spice
 .include static_pins.spice
 
