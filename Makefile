@@ -95,13 +95,13 @@ build/layout/maytap_int1.gds: layout/maytap_int1.tcl build/design/maytap_units.s
 	test -s $@
 
 # picture of the first integrator for the design notes
-# the drawn first integrator for the whole-modulator benches: Magic's flat extraction, parallel fingers merged
+# the drawn first integrator for trials of the whole modulator (not in CI): flat extraction, parallel fingers merged
 pex: build/pex/maytap_int1.spice
-build/pex/maytap_int1.spice: build/layout/maytap_int1.gds layout/extract.tcl layout/reduce_pex.py
+build/pex/maytap_int1.spice: build/layout/maytap_int1.gds layout/extract.tcl layout/merge_fingers.py
 	mkdir -p build/pex
 	cd build/pex && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/extract.tcl > extract.log 2>&1 || (tail -20 extract.log; exit 1)
 	grep -q 'exttospice finished' build/pex/extract.log
-	$(PY) layout/reduce_pex.py --lump-below 1e-15 build/pex/maytap_int1_flat.spice $@
+	$(PY) layout/merge_fingers.py build/pex/maytap_int1_flat.spice $@
 
 picture: doc/maytap_int1_layout.png
 doc/maytap_int1_layout.png: build/layout/maytap_int1.gds layout/picture.py
@@ -120,7 +120,7 @@ model: build
 	signoff sim signoff/maytap.toml model --corner $(CORNER)
 
 # what CI runs
-check: build layout pex test
+check: build layout test
 	signoff run signoff/maytap.toml
 	signoff run signoff/maytap_int1.toml
 	@echo "== signoff/pending"; cat signoff/pending

@@ -611,6 +611,33 @@ Extracted first integrator too costly for every whole-modulator bench (open)
     coupling capacitors in the extracted cell, or a looser analysis where the comparison with trtol 1 allows,
     would bring the extracted cell back into the benches.
 
+Extracted first integrator with its fingers merged (open)
+    Magic extracts each finger of a generated device as a transistor of its own, which is why the extracted
+    cell held 523 transistors against the schematic's 225. ``make pex`` extracts the flattened layout with Magic
+    (layout/extract.tcl, capacitance only, every coupling kept) and merges each group of parallel fingers with
+    the same model, terminals, width and length into one device with nf and the summed junctions of each of its
+    nets (layout/merge_fingers.py). That leaves 226 transistors and 5,883 capacitors, and signoff accepts the
+    netlist as the cell's own extraction with an LVS match. The merge does not move the ring. At tt and code 16
+    the four angles rang at 249043.5, 332320.9, 497994.5 and 663204.5 Hz against 249043.5, 332320.8, 497991.1
+    and 663199.7 Hz with the fingers apart, in 822 s of CPU against 1231 s (signoff sim of 2f1d7b9 against the
+    CI run of e0adc08). Moving the 4,990 couplings under 1 fF to ground at both nets made the ringdown deck's
+    operating point fail (gmin and source stepping fail on both netlists, and ngspice's transient operating
+    point, which the full netlist passes, stopped at a timestep too small), so every coupling stays.
+
+    The drawn cell does not trim as the design's table says. Its common gB error at tt is -0.770%, so the
+    procedure chose code 14, which left -0.147, -0.074, -0.249 and -0.409% at the four angles where the table
+    expected about zero (the corner transient of the same run). Single rings of sel 0 at codes 16 and 8
+    (scratch runs of 2f1d7b9's deck, 46 cycles each) moved the ring by 1.504% on the drawn cell and by 1.446% on
+    the schematic with its extracted wiring loads, where the model gives 1.446%, while code 14 moved it by only
+    0.236% against 0.356%. The wiring thus adds weight to each bit, about 7.1 units to bits 1 and 2 together
+    against 6, and bit 4 less bit 3 weighs about 8.5 units against 8. The capacitor-ratio model then lies
+    0.4 to 0.5% from the drawn cell, past the 0.25% of model_agreement, so the notch rows stay on the schematic
+    with its extracted wiring loads. Three ways are open: a trim table and model coefficients taken from the
+    extracted capacitances, trim lanes redrawn so that no bit couples to its neighbours or the summing nodes
+    (the trim bottom plates carry 180 to 230 fF each, about 50 fF of it to the next bit), or a second ring at
+    another code, from which the procedure takes the real step. A sel 0 ring cost 364 to 369 s of CPU on the
+    drawn cell against 249 to 254 s on the schematic with its wiring loads, on a machine shared with other runs.
+
 First integrator layout
 -----------------------
 

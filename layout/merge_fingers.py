@@ -1,4 +1,4 @@
-"""Reduce the first integrator's extracted netlist for the whole-modulator benches"""
+"""Merge the parallel fingers of an extracted netlist into one device each"""
 
 import argparse
 import re
@@ -6,9 +6,6 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
-CAP = re.compile(r"^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
-UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-GROUND = "vss"
 FET = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$", re.I)
 SUMMED = ("ad", "as", "pd", "ps")
 
@@ -16,10 +13,10 @@ SUMMED = ("ad", "as", "pd", "ps")
 def parameters(text):
     found = dict(re.findall(r"(\w+)=(\S+)", text))
     if "M" in found or "m" in found or "nf" in found:
-        raise ValueError(f"reduce_pex: a device already carries a multiplier ({text})")
+        raise ValueError(f"merge_fingers: a device already carries a multiplier ({text})")
     for key in ("w", "l", *SUMMED):
         if key not in found:
-            raise ValueError(f"reduce_pex: a device has no {key} ({text})")
+            raise ValueError(f"merge_fingers: a device has no {key} ({text})")
     return {key: float(value.replace("k", "e3")) for key, value in found.items()}
 
 
@@ -61,39 +58,10 @@ def merge(lines):
     return kept, sum(g["count"] for g in groups.values()), len(groups)
 
 
-def farads(text):
-    match = re.fullmatch(r"([0-9.eE+-]+)([afpnu]?)F?", text)
-    if not match:
-        raise ValueError(f"reduce_pex: unreadable capacitance {text}")
-    return float(match[1]) * UNITS.get(match[2].lower(), 1.0)
-
-
-def lump(lines, threshold):
-    """Lines with each coupling under threshold moved to ground at both of its nets; total capacitance is kept."""
-    kept, grounded, count = [], {}, 0
-    for line in lines:
-        match = CAP.match(line)
-        if not match:
-            kept.append(line)
-            continue
-        name, first, second, value = match.groups()
-        size = farads(value)
-        if GROUND in (first, second) or size >= threshold:
-            kept.append(line)
-            continue
-        count += 1
-        for net in (first, second):
-            grounded[net] = grounded.get(net, 0.0) + size
-    end = max(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
-    added = [f"Clump{index} {net} {GROUND} {size:.6g}" for index, (net, size) in enumerate(grounded.items())]
-    return kept[:end] + added + kept[end:], count
-
-
 def main():
     parser = argparse.ArgumentParser(description="Merge parallel transistor fingers of an extracted netlist")
     parser.add_argument("netlist", type=Path)
     parser.add_argument("output", type=Path)
-    parser.add_argument("--lump-below", type=float, default=0.0, help="couplings under this many farads go to ground")
     args = parser.parse_args()
 
     # join continuation lines first
@@ -106,10 +74,8 @@ def main():
 
     lines, fingers, devices = merge(joined)
     if devices == 0:
-        sys.exit(f"reduce_pex: no transistors in {args.netlist}")
-    lines, lumped = lump(lines, args.lump_below)
-    header = (f"* Written by layout/reduce_pex.py from {args.netlist.name}: {fingers} fingers as {devices} devices, "
-              f"{lumped} couplings under {args.lump_below * 1e15:g} fF moved to ground")
+        sys.exit(f"merge_fingers: no transistors in {args.netlist}")
+    header = f"* Written by layout/merge_fingers.py from {args.netlist.name}: {fingers} fingers as {devices} devices"
     args.output.write_text("\n".join([header] + lines) + "\n")
     print(header[2:])
 
