@@ -596,6 +596,25 @@ CPU time of the whole CI, second attempt
     budgets. Most time points lie within 10 ns of a clock edge, where every transistor of the clock
     generator switches, so its 274 transistors are the next cut.
 
+Where a cycle's time goes, and the clock generator cut (third attempt)
+    A scratch run of the supply rejection deck of CI-72a9fd5 (tt, sel 3, sample 1, ten cycles, reltol 1e-4,
+    schematic) saved every time point. A cycle held about 260 points, of which about 210 lay in four clusters of
+    1 to 3 ns: the rising clock edge with phase 2 and delayed phase 2 falling, the comparator clock and phase 1
+    rising about 4 to 6 ns later, phase 1 falling with the decision on the falling edge, and phase 2 rising about
+    5 ns after it. Each cluster takes 40 to 60 points wherever its transitions fall, and between the clusters the
+    step grows to about 5 ns. A cycle's CPU is thus about 200 points times 4.7 Newton iterations times the cost
+    of one evaluation of all 890 transistors (the integrators 353, clock generator 274, line buffers 180,
+    comparator 39, bias 22, bitstream flip-flop), of which the transistor models take three quarters.
+
+    The lighter clock generator was tried first on that deck: the 14 always-on transmission gates of the
+    complementary splitters (28 transistors) were taken out and each pair driven from one node. The run took
+    4,343 points and 20,122 iterations against 4,374 and 20,495, so the cut saves its share of the transistor
+    count, about 3%, and removes no cluster. Every other part of the clock generator switches inside the same
+    clusters, so even a generator of half the size would save about 15%, and the kit buffers of the 25 static
+    lines, run as buf_1 rather than buf_2, about 6% more. The budget needs about 45% less a cycle at the compared
+    tolerances, which no cut of this kind reaches, so ci_cpu_budget stays open with its figure. The generator was
+    left as it is, since it holds the kick and decision timing that the corners were closed on.
+
 Extracted first integrator too costly for every whole-modulator bench (open)
     With the extracted first integrator in every whole-modulator bench, the first ringdown transients of a CI
     run (e0adc08, 8 cores) took 1231 and 1249 s of CPU at tt and tt sample 5, against 725 s on the schematic
