@@ -602,7 +602,7 @@ Where a cycle's time goes, and the clock generator cut (third attempt)
     1 to 3 ns: the rising clock edge with phase 2 and delayed phase 2 falling, the comparator clock and phase 1
     rising about 4 to 6 ns later, phase 1 falling with the decision on the falling edge, and phase 2 rising about
     5 ns after it. Each cluster takes 40 to 60 points wherever its transitions fall, and between the clusters the
-    step grows to about 9 ns. A cycle's CPU is thus about 200 points times 4.7 Newton iterations times the cost
+    step grows to about 9 ns. A cycle's CPU is thus about 260 points times 4.7 Newton iterations times the cost
     of one evaluation of all 890 transistors (the integrators 353, clock generator 274, line buffers 180,
     comparator 39, bias 22, bitstream flip-flop), of which the transistor models take three quarters.
 
