@@ -59,6 +59,12 @@ class NoiseEstimate:
     bins: int
 
 
+class CaptureRefused(ValueError):
+    def __init__(self, refusals):
+        super().__init__("; ".join(refusals))
+        self.refusals = refusals
+
+
 def gb_of_frequency(frequency, sample_rate=design.SAMPLE_RATE):
     angle = 2 * math.pi * frequency / sample_rate
     if not 0 < angle < math.pi:
@@ -106,7 +112,7 @@ def choose_code(frequencies, measured_code=design.TRIM_NOMINAL, table=None, angl
     in_range = min(table) <= needed <= max(table)
     note = "" if in_range else (f"the gB correction of {-common * 100:+.2f}% is beyond the trim range "
                                 f"({(min(table) / table[measured_code] - 1) * 100:+.2f}% to {(max(table) / table[measured_code] - 1) * 100:+.2f}%); end code {code}")
-    return Trim(code, common, errors_at(code), in_range, note)
+    return Trim(code, float(common), [float(error) for error in errors_at(code)], bool(in_range), note)
 
 
 def bitstream(values):
@@ -140,7 +146,8 @@ def read_capture(path):
             elif set(token) <= {"0", "1"}:
                 bits.extend(int(digit) for digit in token)
             else:
-                raise ValueError(f"{path} line {number}: '{token}' is no bit")
+                wrong = next((character for character in token if character not in "01"), token)
+                raise ValueError(f"{path} line {number}: '{wrong}' in '{token[:16]}' is no bit")
     if -1 in bits and 0 in bits:
         raise ValueError(f"{path} mixes 0/1 and -1/+1 coding")
     return bitstream(bits)
@@ -185,7 +192,7 @@ def ring_frequency(values, sample_rate=design.SAMPLE_RATE, precision=RING_PRECIS
         raise ValueError(f"the crossings do not fit one frequency: one lies {residual:.1f} samples from the fit, "
                          f"beyond {RING_RESIDUAL_LIMIT} samples")
     half_period = fit[1]
-    return RingEstimate(sample_rate / (2 * half_period), ring_precision(span), len(times), residual)
+    return RingEstimate(float(sample_rate / (2 * half_period)), float(ring_precision(span)), len(times), residual)
 
 
 def harris(samples):
@@ -283,14 +290,19 @@ def quantizer_gain(drawn, sel, code=design.TRIM_NOMINAL):
 def noise_notch(values, loop, angle, sample_rate=design.SAMPLE_RATE, tone_hz=None, gain=1.0):
     """Notch frequency of a closed-loop capture with a tone away from the notch, by an NTF fit to its spectrum."""
     bits = bitstream(values)
-    samples = len(bits)
-    if samples < NOISE_SAMPLES:
-        raise ValueError(f"the capture holds {samples} samples, and the noise fit needs {NOISE_SAMPLES}")
-    power = spectrum(bits)
+    if len(bits) < NOISE_SAMPLES:
+        raise ValueError(f"the capture holds {len(bits)} samples, and the noise fit needs {NOISE_SAMPLES}")
+    return spectrum_notch(spectrum(bits), len(bits), loop, angle, sample_rate, tone_hz, gain)
+
+
+def spectrum_notch(power, samples, loop, angle, sample_rate=design.SAMPLE_RATE, tone_hz=None, gain=1.0):
+    """Notch of a windowed periodogram: the tone is checked, and the NTF shape fitted around the notch."""
     bin_hz = sample_rate / samples
     nominal = design.notch_hz(angle) / bin_hz
     tone_hz = tone_frequency(angle, samples, sample_rate) if tone_hz is None else tone_hz
     tone = int(round(tone_hz / bin_hz))
+    if not 2 < tone < len(power) - 3:
+        raise ValueError(f"a tone at {tone_hz:.0f} Hz lies outside the capture's spectrum")
 
     # tone where the stimulus puts it
     around = np.arange(max(tone - SPUR_SPAN, 1), min(tone + SPUR_SPAN, len(power) - 1))
@@ -320,28 +332,33 @@ def noise_notch(values, loop, angle, sample_rate=design.SAMPLE_RATE, tone_hz=Non
     if depth_db < LEAST_DEPTH_DB:
         raise ValueError(f"no clear minimum: the noise at {centre * bin_hz:.0f} Hz lies {depth_db:.1f} dB under its "
                          f"flanks, less than {LEAST_DEPTH_DB:.0f} dB")
-    return NoiseEstimate(centre * bin_hz, depth_db, tone_db, len(bins))
+    return NoiseEstimate(float(centre * bin_hz), float(depth_db), float(tone_db), len(bins))
+
+
+def estimate_notch(capture, method, drawn, sel, code=design.TRIM_NOMINAL, sample_rate=design.SAMPLE_RATE, tone_hz=None):
+    """Notch estimate of one angle from its capture, by the ringdown crossings or by the noise minimum."""
+    if method == "ring":
+        return ring_frequency(capture, sample_rate)
+    if method == "noise":
+        loop = model.realised_loop(drawn, sel, code)
+        return noise_notch(capture, loop, design.ANGLES[sel], sample_rate, tone_hz, quantizer_gain(drawn, sel, code))
+    raise ValueError(f"no estimator called '{method}'")
 
 
 def estimate_notches(captures, method, drawn, code=design.TRIM_NOMINAL, sample_rate=design.SAMPLE_RATE, tones=None):
-    """Estimate of every angle's notch from its capture. Each refused capture is named in one error."""
+    """Estimate of every angle's notch. A capture that cannot be read is passed as the error that it raised."""
     if len(captures) != len(design.ANGLES):
         raise ValueError(f"{len(captures)} captures for {len(design.ANGLES)} angles")
     estimates, refusals = [], []
-    for sel, (capture, angle) in enumerate(zip(captures, design.ANGLES)):
+    for sel, capture in enumerate(captures):
         try:
-            if method == "ring":
-                estimates.append(ring_frequency(capture, sample_rate))
-            elif method == "noise":
-                loop = model.realised_loop(drawn, sel, code)
-                tone = None if tones is None else tones[sel]
-                estimates.append(noise_notch(capture, loop, angle, sample_rate, tone, quantizer_gain(drawn, sel, code)))
-            else:
-                raise ValueError(f"no estimator called '{method}'")
-        except ValueError as error:
+            if isinstance(capture, Exception):
+                raise capture
+            estimates.append(estimate_notch(capture, method, drawn, sel, code, sample_rate, None if tones is None else tones[sel]))
+        except (OSError, ValueError) as error:
             refusals.append(f"sel {sel}: {error}")
     if refusals:
-        raise ValueError("; ".join(refusals))
+        raise CaptureRefused(refusals)
     return estimates
 
 
@@ -371,11 +388,17 @@ def main(arguments=None):
         result = choose_code(frequencies, arguments.code, drawn["trim_table"])
     else:
         method = "ring" if arguments.ring else "noise"
+        captures = []
+        for path in arguments.inputs:
+            try:
+                captures.append(read_capture(path))
+            except (OSError, ValueError) as error:
+                captures.append(error)
         try:
-            captures = [read_capture(path) for path in arguments.inputs]
             estimates, result = trim_from_captures(captures, method, drawn, arguments.code, tones=arguments.tone_hz)
-        except (OSError, ValueError) as error:
-            print(f"trim: capture refused: {error}", file=sys.stderr)
+        except CaptureRefused as error:
+            for refusal in error.refusals:
+                print(f"trim: refused {refusal}", file=sys.stderr)
             return 2
         for sel, estimate in enumerate(estimates):
             if method == "ring":
