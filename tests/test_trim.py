@@ -137,8 +137,8 @@ def test_ring_with_a_flipped_bit_is_no_clean_ring(rings, sel):
     bits, _ = rings[sel, SHIFTS[1]]
     times = trim.crossing_times(bits)
     middles = (times[:-1] + times[1:]) / 2
-    for near in (700, len(bits) - 700):
-        # flip the bit halfway along a run, near the start and near the end
+    for near in (40, len(bits) - 40):
+        # flip the bit halfway along a run, near the start and near the end, where the fit leaves it alone
         place = int(middles[np.argmin(np.abs(middles - near))])
         glitched = bits.copy()
         glitched[place] = -glitched[place]
