@@ -171,8 +171,9 @@ def ring_precision(span):
 def ring_frequency(values, sample_rate=design.SAMPLE_RATE, precision=RING_PRECISION, skip=0):
     """Frequency of an open-loop ring from the crossings of its bitstream.
 
-    Crossing k lies at t0 + k h + (-1)^k d. The half period h is fitted to every crossing, and d takes up the
-    comparator offset, which delays the crossings of one sign against those of the other.
+    Crossing k of K lies at t0 + k h + (-1)^k (d0 + d1 k / K). The half period h is fitted to every crossing.
+    The comparator offset delays the crossings of one sign against those of the other, by more as the ring
+    decays, and the d terms take that up.
     """
     bits = bitstream(values)[skip:]
     times = crossing_times(bits)
@@ -185,7 +186,8 @@ def ring_frequency(values, sample_rate=design.SAMPLE_RATE, precision=RING_PRECIS
 
     # fit every crossing
     index = np.arange(len(times))
-    basis = np.column_stack([np.ones(len(times)), index, (-1.0) ** index])
+    alternate = (-1.0) ** index
+    basis = np.column_stack([np.ones(len(times)), index, alternate, alternate * index / len(times)])
     fit, *_ = np.linalg.lstsq(basis, times, rcond=None)
     residual = float(np.abs(times - basis @ fit).max())
     if residual > RING_RESIDUAL_LIMIT:

@@ -111,7 +111,7 @@ def test_ring_frequency_of_shifted_loops(rings):
 
 
 def test_ring_precision_is_one_sample_over_the_span(drawn):
-    # at the nominal notch the crossings repeat on the same samples, the hardest case
+    # near the nominal notch the crossings nearly repeat on the same samples, the hardest case
     worst = 0.0
     for sel in range(4):
         for samples in (1200, 2100, 3000):
@@ -120,6 +120,17 @@ def test_ring_precision_is_one_sample_over_the_span(drawn):
             worst = max(worst, abs(estimate.frequency / notch - 1) / estimate.precision)
             assert abs(estimate.frequency / notch - 1) <= estimate.precision
     print(f"ring: worst error over 12 records at the nominal notch is {worst:.2f} of the stated precision")
+
+
+def test_decaying_ring_with_comparator_offset(drawn):
+    # a ring that loses 0.05% a sample, down to 1.7 times the comparator offset at the end of the record
+    for sel, entry in enumerate(drawn["angles"]):
+        angle = entry["angle"] * (1 - 0.004)
+        n = np.arange(make_captures.RING_SAMPLES)
+        ring = entry["kick_swing2_v"] * (1 - 5e-4) ** n * np.sin(angle * n + 0.3) + design.COMPARATOR_OFFSET_V
+        estimate = trim.ring_frequency(np.where(ring >= 0, 1.0, -1.0))
+        assert estimate.frequency / (angle * design.SAMPLE_RATE / (2 * math.pi)) - 1 == pytest.approx(0, abs=estimate.precision)
+        assert estimate.residual < 1.0
 
 
 def test_short_ring_is_refused(rings):
