@@ -999,3 +999,48 @@ Supply rejection lead at the record's tolerance, and a tone read low after 20 cy
     cost about 9,500 s against about 15,600 s in CI-7e7b6ca. The record at reltol 1e-4, 9 to 10 s a cycle, is now
     most of a run. A record at reltol 2e-4 saved only 4 to 7% and moved the tone at ff_hot by 13.1 uV, so the
     record stays at 1e-4, and reaching 150 s needs fewer transistor evaluations a cycle.
+
+Trim estimators
+---------------
+
+The trim procedure estimates the notch of each angle from a bitstream capture, either from the crossings of an
+open-loop ring or from the noise minimum of a closed-loop capture with a -20 dBFS tone at the prime bin nearest
+0.96 of the notch. The figures below come from the trim tests of 8547a45 (pytest, on streams of the model's
+loop with gB shifted by -1.3% and +0.7%).
+
+============================ ===================================== ========================================
+Estimator and angle          Error reached                         Test
+============================ ===================================== ========================================
+Ring crossings, every angle  0.0014% at worst, bound 0.024%        test_ring_frequency_of_shifted_loops
+Ring near the nominal notch  0.79 of the bound at worst            test_ring_precision_is_one_sample_over_the_span
+Noise minimum, pi/8 to pi/4  0.015% at the stimulus's tone,        test_noise_minimum_of_shifted_loops,
+                             0.040% over three tone placements     test_noise_minimum_over_tone_placements
+Noise minimum, pi/3          0.141% at the stimulus's tone,        the same two
+                             0.692% over three tone placements
+============================ ===================================== ========================================
+
+A crossing is known to one sample, so the ring estimate is within one sample over the span of the crossings.
+That bound is reached when the ring lies close to a simple fraction of the sample rate, as every nominal notch
+does. A precision of 0.05% therefore needs 2000 samples of ring, which is 125 periods at pi/8 but 333 at pi/3,
+and the 4096-sample captures of the tests give 0.024%. With both estimates the chosen code removed a gB error of
+-1.3% and +0.7% to within 0.14% of every notch (test_both_estimators_give_the_trim_code). The ring estimate
+also held within its bound on a ring that decays to 1.7 times the comparator offset
+(test_decaying_ring_with_comparator_offset).
+
+Noise minimum pulled by the loop's spurs
+    The first fit of the NTF shape, with the tone and its image about the notch left out, was up to 0.08% off
+    at pi/6 and pi/4 for some tone placements, because the one-bit loop's spurs dominate the likelihood where
+    the NTF is small (scratch runs on the model of 385c051). The fit now also leaves out every bin more than 20
+    times the running median, with its main lobe. With the tone at 1.06 of the nominal notch this took the error
+    at pi/6 from 0.081% to 0.015%, and with the tone at 1.10 the error at pi/4 stayed at 0.079%.
+
+Noise minimum at pi/3 held near fs/6
+    At pi/3 the bitstream holds a second minimum at fs/6, the nominal notch, besides the one at the shifted
+    notch. With gB 1.3% low and the tone at 1.06 of the nominal notch, the spectrum averaged over 8 bins read
+    -46.0 dB at the notch and -45.6 dB at fs/6. With the tone at 1.10 its image showed at fs/3 minus the tone,
+    which points to a fold about fs/6 by the loop's own tones. Input dither of 1e-3 full scale rms made it
+    worse, and the minimum then sat at fs/6 whatever the gB error. A tilt in the noise level and a folded copy of
+    the NTF in the fit did not remove the error (scratch runs on the model of 385c051). The stimulus keeps the
+    tone at 0.96 of the notch, where the tests measured 0.14% at worst and a scratch run of d994a27's estimator
+    over seven gB errors from -1.3% to +1.0% gave 0.18%, and the ringdown stays the primary method. Note that at
+    other placements a capture can pass every check of the estimator and still be 0.69% off.
