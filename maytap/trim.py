@@ -15,7 +15,7 @@ from maytap import design, measure, model
 
 # ringdown crossings
 RING_PRECISION = 5e-4
-RING_RESIDUAL_LIMIT = 1.5  # samples; the crossings of a clean ring stay within one of the fit
+RING_RESIDUAL_LIMIT = 1.5  # samples from the fit, where a clean ring stays within one
 RING_LEAST_CROSSINGS = 8
 
 # noise minimum
@@ -25,7 +25,7 @@ TONE_DBFS = -20.0
 TONE_PLACEMENT = 0.96  # tone frequency over the nominal notch
 TONE_REACH = 8  # bins either side of the tone and of its image that the fit leaves out
 TONE_CLEARANCE_DB = 30.0
-SPUR_RATIO = 20.0  # over the running median; a noise bin exceeds it about once in a million
+SPUR_RATIO = 20.0  # over the running median, which a noise bin exceeds about once in a million
 SPUR_SPAN = 129
 SPUR_REACH = 4  # half the main lobe of the window, in bins
 KERNEL_STEP = 0.25
@@ -132,12 +132,13 @@ def bitstream(values):
         return 2 * bits - 1
     if levels <= {-1.0, 1.0}:
         return bits
-    wrong = np.flatnonzero(~np.isin(bits, (-1.0, 1.0)))[0] if -1.0 in levels else np.flatnonzero(~np.isin(bits, (0.0, 1.0)))[0]
+    allowed = (-1.0, 1.0) if -1.0 in levels else (0.0, 1.0)
+    wrong = np.flatnonzero(~np.isin(bits, allowed))[0]
     raise ValueError(f"the capture holds values other than 0/1 or -1/+1 ({bits[wrong]:g} at sample {wrong})")
 
 
 def read_capture(path):
-    """A capture file: whitespace-separated bits, each token a -1/+1 or a run of 0/1 digits; # starts a comment."""
+    """A capture file of whitespace-separated bits, each token a -1/+1 or a run of 0/1 digits, and # comments."""
     bits = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         for token in line.split("#", 1)[0].split():
@@ -181,8 +182,8 @@ def ring_frequency(values, sample_rate=design.SAMPLE_RATE, precision=RING_PRECIS
         raise ValueError(f"the capture holds {len(times)} crossings, and a ring needs {RING_LEAST_CROSSINGS} or more")
     span = times[-1] - times[0]
     if ring_precision(span) > precision:
-        raise ValueError(f"the crossings span {span:.0f} samples, which gives {ring_precision(span) * 100:.3f}%; "
-                         f"{precision * 100:.3f}% needs {math.ceil(1 / precision)} samples of ring")
+        raise ValueError(f"the crossings span {span:.0f} samples, which gives {ring_precision(span) * 100:.3f}%, "
+                         f"and {precision * 100:.3f}% needs {math.ceil(1 / precision)} samples of ring")
 
     # fit every crossing
     index = np.arange(len(times))
@@ -306,7 +307,7 @@ def spectrum_notch(power, samples, loop, angle, sample_rate=design.SAMPLE_RATE, 
     if not 2 < tone < len(power) - 3:
         raise ValueError(f"a tone at {tone_hz:.0f} Hz lies outside the capture's spectrum")
 
-    # tone where the stimulus puts it
+    # check the tone where the stimulus puts it
     around = np.arange(max(tone - SPUR_SPAN, 1), min(tone + SPUR_SPAN, len(power) - 1))
     around = around[np.abs(around - tone) > TONE_REACH]
     noise = np.median(power[around]) / math.log(2)
@@ -324,7 +325,7 @@ def spectrum_notch(power, samples, loop, angle, sample_rate=design.SAMPLE_RATE, 
         bins = spur_free(power, bins)
         centre = NoiseShape(loop, gain, samples, bins).fit(power) * samples / (2 * math.pi)
 
-    # a clear minimum: both flanks well above the middle
+    # require both flanks well above the middle
     distance = bins - centre
     middle = power[bins[np.abs(distance) <= 0.1 * half]]
     flanks = [power[bins[distance < -0.5 * half]], power[bins[distance > 0.5 * half]]]
@@ -337,17 +338,19 @@ def spectrum_notch(power, samples, loop, angle, sample_rate=design.SAMPLE_RATE, 
     return NoiseEstimate(float(centre * bin_hz), float(depth_db), float(tone_db), len(bins))
 
 
-def estimate_notch(capture, method, drawn, sel, code=design.TRIM_NOMINAL, sample_rate=design.SAMPLE_RATE, tone_hz=None):
+def estimate_notch(capture, method, drawn, sel, code=design.TRIM_NOMINAL, sample_rate=design.SAMPLE_RATE, tone_hz=None,
+                   skip=0):
     """Notch estimate of one angle from its capture, by the ringdown crossings or by the noise minimum."""
     if method == "ring":
-        return ring_frequency(capture, sample_rate)
+        return ring_frequency(capture, sample_rate, skip=skip)
     if method == "noise":
         loop = model.realised_loop(drawn, sel, code)
         return noise_notch(capture, loop, design.ANGLES[sel], sample_rate, tone_hz, quantizer_gain(drawn, sel, code))
     raise ValueError(f"no estimator called '{method}'")
 
 
-def estimate_notches(captures, method, drawn, code=design.TRIM_NOMINAL, sample_rate=design.SAMPLE_RATE, tones=None):
+def estimate_notches(captures, method, drawn, code=design.TRIM_NOMINAL, sample_rate=design.SAMPLE_RATE, tones=None,
+                     skip=0):
     """Estimate of every angle's notch. A capture that cannot be read is passed as the error that it raised."""
     if len(captures) != len(design.ANGLES):
         raise ValueError(f"{len(captures)} captures for {len(design.ANGLES)} angles")
@@ -356,7 +359,8 @@ def estimate_notches(captures, method, drawn, code=design.TRIM_NOMINAL, sample_r
         try:
             if isinstance(capture, Exception):
                 raise capture
-            estimates.append(estimate_notch(capture, method, drawn, sel, code, sample_rate, None if tones is None else tones[sel]))
+            tone = None if tones is None else tones[sel]
+            estimates.append(estimate_notch(capture, method, drawn, sel, code, sample_rate, tone, skip))
         except (OSError, ValueError) as error:
             refusals.append(f"sel {sel}: {error}")
     if refusals:
@@ -364,8 +368,9 @@ def estimate_notches(captures, method, drawn, code=design.TRIM_NOMINAL, sample_r
     return estimates
 
 
-def trim_from_captures(captures, method, drawn, code=design.TRIM_NOMINAL, sample_rate=design.SAMPLE_RATE, tones=None):
-    estimates = estimate_notches(captures, method, drawn, code, sample_rate, tones)
+def trim_from_captures(captures, method, drawn, code=design.TRIM_NOMINAL, sample_rate=design.SAMPLE_RATE, tones=None,
+                       skip=0):
+    estimates = estimate_notches(captures, method, drawn, code, sample_rate, tones, skip)
     frequencies = [estimate.frequency for estimate in estimates]
     return estimates, choose_code(frequencies, code, drawn["trim_table"], sample_rate=sample_rate)
 
@@ -377,6 +382,7 @@ def main(arguments=None):
     source.add_argument("--ring", action="store_true", help="the inputs are ringdown bitstream captures")
     source.add_argument("--noise", action="store_true", help="the inputs are closed-loop captures with a tone")
     parser.add_argument("--tone-hz", nargs=4, type=float, help="tone frequency of each noise capture")
+    parser.add_argument("--skip", type=int, default=0, help="samples before each ring, such as the reset cycles")
     parser.add_argument("--code", type=int, default=design.TRIM_NOMINAL, help="code at which they were measured")
     parser.add_argument("--design", default="build/design/maytap_design.json")
     arguments = parser.parse_args(arguments)
@@ -386,7 +392,7 @@ def main(arguments=None):
         try:
             frequencies = [float(value) for value in arguments.inputs]
         except ValueError:
-            parser.error("the inputs are not frequencies; use --ring or --noise for captures")
+            parser.error("the inputs are not frequencies, and captures need --ring or --noise")
         result = choose_code(frequencies, arguments.code, drawn["trim_table"])
     else:
         method = "ring" if arguments.ring else "noise"
@@ -397,7 +403,8 @@ def main(arguments=None):
             except (OSError, ValueError) as error:
                 captures.append(error)
         try:
-            estimates, result = trim_from_captures(captures, method, drawn, arguments.code, tones=arguments.tone_hz)
+            estimates, result = trim_from_captures(captures, method, drawn, arguments.code, tones=arguments.tone_hz,
+                                                   skip=arguments.skip)
         except CaptureRefused as error:
             for refusal in error.refusals:
                 print(f"trim: refused {refusal}", file=sys.stderr)

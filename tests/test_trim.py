@@ -327,6 +327,16 @@ def test_command_line_trims_from_capture_files(design_file, method, prefix, caps
     assert result["code"] < 16 if prefix == "ring_sel" else result["code"] > 16
 
 
+def test_command_line_skips_the_start_of_each_ring(design_file, capsys):
+    files = [str(CASES / f"ring_sel{sel}.txt") for sel in range(4)]
+    assert trim.main(["--ring", *files, "--design", design_file]) == 0
+    whole = json.loads(capsys.readouterr().out.splitlines()[-1])
+    assert trim.main(["--ring", *files, "--skip", "100", "--design", design_file]) == 0
+    output = capsys.readouterr().out
+    assert json.loads(output.splitlines()[-1])["code"] == whole["code"]
+    assert "within 0.025%" in output
+
+
 def test_command_line_names_refused_captures(design_file, capsys):
     files = [str(CASES / name) for name in ("ring_sel0.txt", "ring_garbled.txt", "noise_sel2.txt", "missing.txt")]
     status = trim.main(["--ring", *files, "--design", design_file])
