@@ -71,7 +71,7 @@ sys.path.insert(0, str(CASES))
 import make_captures  # noqa: E402
 
 SHIFTS = (-0.013, 0.007)
-NOISE_BOUND = (5e-4, 5e-4, 5e-4, 2.5e-3)  # relative, by angle; pi/3 is limited by the loop's own tones
+NOISE_BOUND = (5e-4, 5e-4, 5e-4, 2.5e-3)  # relative, by angle, looser at pi/3 where the loop's own tones limit it
 SPEC_LIMIT = 5e-3
 
 
