@@ -116,7 +116,12 @@ procedure is `maytap/trim.py`.
 The trim is found once at 27 C and 1.8 V and then held. Put the part in ringdown mode, ring each angle at code 16,
 and fit the frequency of each ring. `python -m maytap.trim F0 F1 F2 F3` fits one common gB error to the four
 frequencies and prints the code that minimises the worst angle. A correction beyond the code range returns the end
-code, says so, and exits with status 1.
+code, says so, and exits with status 1. A tester sees only the bitstream, so `python -m maytap.trim --ring C0 C1 C2 C3`
+takes four ringdown captures of the bitstream instead and fits each ring frequency to its zero crossings (0.05% needs
+about 2,000 samples of ring), and `--noise` takes four closed-loop captures of 2^16 samples with a -20 dBFS tone
+placed at 0.96 of the notch and fits the model's noise shape to the spectrum. Both refuse a capture that is too
+short, garbled or not clean. The noise estimate is not reliable at pi/3 (see signoff/pending, trim_noise_minimum),
+so the ringdown is the primary method.
 
 ## Open items
 
