@@ -1,5 +1,6 @@
 """Behavioural model from the block benches: trim, SNDR and interferer at the corner"""
 
+import dataclasses
 import math
 import os
 import re
@@ -269,9 +270,10 @@ def number(text, what):
     return value
 
 
-def block_parameters(folder, drawn, tag, vdd, temp, with_noise):
+def block_parameters(folder, drawn, tag, vdd, temp, with_noise, header=None, netlist=None):
     """Amplifier parameters at one condition, from the gain, settling and (with_noise) noise decks."""
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header = header or os.environ["SIGNOFF_HEADER"]
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     simulate(folder, f"gain_{tag}", gain_deck(header, netlist, vdd, temp), "gain.txt")
     (folder / "gain.txt").rename(folder / f"gain_{tag}.txt")
     curves = gain_curves(folder / f"gain_{tag}.txt")
@@ -299,6 +301,20 @@ def block_parameters(folder, drawn, tag, vdd, temp, with_noise):
     if with_noise:
         print(f"model: {tag}: supply coupling of integrator 1 {coupling:.3g} V/V at 1 kHz")
     return model.Blocks(tuple(amplifiers), temp, coupling)
+
+
+def corner_blocks(folder, header, netlist, vdd, temp, with_noise=False):
+    """The model's blocks at a corner, from the block decks run in folder through this header and netlist.
+
+    A bench that compares the model with a transient asks for no noise, because the transient holds none, and
+    gets blocks without kT/C as well.
+    """
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SystemExit(f"model: {path} is missing, so the block decks have no models or cells")
+    drawn = design.load(ROOT / "build/design/maytap_design.json")
+    blocks = block_parameters(Path(folder), drawn, "corner", vdd, temp, with_noise, str(header), str(netlist))
+    return blocks if with_noise else dataclasses.replace(blocks, thermal=False)
 
 
 def trim_code(drawn, blocks, cap_corner):
