@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from maytap import design, measure, model, trim  # noqa: E402
-import loop_gain  # noqa: E402
+import model as model_bench  # noqa: E402
 
 PERIOD = 1 / design.SAMPLE_RATE
 RELEASE_CYCLES = 6
@@ -231,6 +231,59 @@ def notches(samples, count=len(design.ANGLES)):
     return found
 
 
+def model_notches(folder, code, cap_corner, vdd, temp, header=None, netlist=None):
+    """The model's ring at each angle with the blocks of the corner, fitted on as many samples as the bench fits.
+
+    The block decks run in folder, through the header and netlist that the run was given (by default the ones
+    that signoff leaves there).
+    """
+    folder = Path(folder)
+    header = header or folder / "header.spice"
+    netlist = netlist or folder / "cells.spice"
+    drawn = design.load(ROOT / "build/design/maytap_design.json")
+    blocks = model_bench.corner_blocks(folder, header, netlist, vdd, temp)
+    spans, _ = schedule()
+    found = []
+    for sel, (_, length) in enumerate(spans):
+        frequency = model.ring_frequency(drawn, sel, code, blocks, cap_corner, cycles=length - LEAD_CYCLES)
+        print(f"ringdown: model at code {code}: sel {sel}: {frequency:.1f} Hz")
+        found.append(frequency)
+    return found
+
+
+def model_error(folder, code, rings, cap_corner, vdd, temp, header=None, netlist=None):
+    """Worst relative difference of the model's notches from the transistor rings, with the model's notches."""
+    predicted = model_notches(folder, code, cap_corner, vdd, temp, header, netlist)
+    if len(rings) != len(predicted):
+        raise SystemExit(f"ringdown: {len(rings)} transistor rings for {len(predicted)} angles")
+    return measure.worst([p / t - 1 for p, t in zip(predicted, rings)])[1], predicted
+
+
+def saved_rings(folder, vdd, temp=TRIM_TEMP):
+    """Trim code and the rings at the corner, from the ring files that a run left in folder.
+
+    The corner's own ring file is needed unless the corner is the trim condition and the code the nominal one.
+    """
+    folder = Path(folder)
+    drawn = design.load(ROOT / "build/design/maytap_design.json")
+    rings = {}
+    for name in ("trim_condition", "corner"):
+        path = folder / f"{name}_ring.txt"
+        if path.exists():
+            ring, clear, kick, held_open, x2, decision = read_ring(path)
+            check_sequence(clear, kick, held_open, vdd / 2)
+            check_decisions(x2, decision, vdd)
+            rings[name] = notches(ring)
+    if "trim_condition" not in rings:
+        raise SystemExit(f"ringdown: {folder} holds no trim_condition_ring.txt")
+    code = trim.choose_code(rings["trim_condition"], design.TRIM_NOMINAL, drawn["trim_table"]).code
+    if "corner" not in rings:
+        if code != design.TRIM_NOMINAL or (vdd, temp) != (TRIM_VDD, TRIM_TEMP):
+            raise SystemExit(f"ringdown: {folder} holds no corner_ring.txt for code {code} at {vdd:g} V and {temp:g} C")
+        rings["corner"] = rings["trim_condition"]
+    return code, rings["corner"]
+
+
 def worst_error(frequencies):
     errors = [frequency / design.notch_hz(angle) - 1 for frequency, angle in zip(frequencies, design.ANGLES)]
     return measure.worst(errors)[1]
@@ -265,10 +318,9 @@ def main():
         trimmed = notches(simulate("corner", deck(result.code), folder))
     trimmed_error = worst_error(trimmed)
 
-    # the model at the corner's own amplifier loop gains, summing-node loads included
-    gains = loop_gain.loop_gains(folder)
-    predicted = [model.notch_hz(drawn, sel, result.code, cap_corner, gains[sel]) for sel in range(len(design.ANGLES))]
-    agreement = measure.worst([p / t - 1 for p, t in zip(predicted, trimmed)])[1]
+    # the model at the corner's blocks
+    agreement, _ = model_error(folder, result.code, trimmed, cap_corner, corner_vdd, corner_temp,
+                               os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
     extracted = extracted_first_integrator(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     print(f"ringdown: first integrator {'extracted' if extracted else 'schematic with its extracted wiring loads'}")
