@@ -1,6 +1,8 @@
 """Tone bin of the transistor bitstream against the model"""
 
+import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -10,10 +12,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from maytap import design, measure, model  # noqa: E402
+import model as model_bench  # noqa: E402
 
 LOGIC = ROOT / "build/syn/maytap_ctrl.vvp"
-SETTLE = 1024
+TONE_DBFS = -6.0
+SYNCHRONISER_CYCLES = 2
 TRACES = ("bs", "q", "x2", "clear", "kick", "open")
 PHASES = 4  # samples a cycle, from the clock's falling edge
 LOGIC_CYCLES = 8
@@ -79,6 +84,41 @@ def check_closed_loop(record, vdd):
             raise SystemExit(f"modulator_post: {name} set in {cycles.size} cycles of the tone record, first {cycles[0]}")
 
 
+def deck_timing(text):
+    """Trim code, the first cycle out of the clear, and the cycle whose decision is the record's first bit.
+
+    The reset is released inside a cycle, the synchroniser takes the next two rising edges, and the clear drops
+    at the falling edge after the second, so both integrators first transfer in that cycle. bs is registered on
+    the rising edge, so at the falling edge that starts the record it holds the decision of the cycle before.
+    """
+    forms = {"code": r"(?m)^\.param code=(\d+)\s*$",
+             "release": r"(?m)^\.param release=\{([0-9.]+) \* period\}\s*$",
+             "record": r"(?m)^\.param record_start=\{(\d+) \* period \+ period / 2\}\s*$"}
+    found = {}
+    for name, form in forms.items():
+        values = re.findall(form, text)
+        if len(values) != 1:
+            raise SystemExit(f"modulator_post: the deck sets {name} {len(values)} times in the form this post reads, not once")
+        found[name] = float(values[0])
+    first = math.ceil(found["release"]) + SYNCHRONISER_CYCLES - 1
+    record = int(found["record"]) - 1
+    if not 0 <= first < record:
+        raise SystemExit(f"modulator_post: the record starts at cycle {record}, before the clear drops in cycle {first}")
+    return int(found["code"]), first, record
+
+
+def model_bits(drawn, sel, code, blocks, cap_corner, k, first, record):
+    """The model's bitstream over the record, run from the cycle in which the integrators leave their clear.
+
+    Each cycle takes the tone at its falling clock edge, where phase 1 ends.
+    """
+    lead = record - first
+    cycles = first + np.arange(lead + design.TONE_RECORD)
+    u = 10 ** (TONE_DBFS / 20) * np.sin(2 * math.pi * k * (cycles + 0.5) / design.TONE_RECORD)
+    bits, _, _ = model.simulate(drawn, sel, code, u, blocks, cap_corner)
+    return bits[lead:]
+
+
 def logic_deck(header, sel, code, vdd, decisions):
     """Gate netlist of the logic as kit-cell transistors, driven as in the tone run, on its own supply."""
     period = 1 / design.SAMPLE_RATE
@@ -118,7 +158,8 @@ def run_header(folder):
     """The corner's model lines, from $SIGNOFF_HEADER or else from the top of the run's own deck.
 
     signoff names a header for a deck's post but writes none, so the lines above the deck's cells, which signoff
-    wrote for this corner and sample, are copied into a header of the post's own.
+    wrote for this corner and sample, are copied into a header of the post's own for the logic's supply run and
+    the model's block decks.
     """
     header = os.environ.get("SIGNOFF_HEADER")
     if header and Path(header).exists():
@@ -126,20 +167,20 @@ def run_header(folder):
     deck = folder / "run.sp"
     print(f"modulator_post: SIGNOFF_HEADER names {header or 'nothing'}, which does not exist; the models come from {deck}")
     if not deck.exists():
-        raise SystemExit(f"modulator_post: {deck} is missing too, so the logic's supply run has no models")
+        raise SystemExit(f"modulator_post: {deck} is missing too, so the logic's supply run and block decks have no models")
     lines = deck.read_text().splitlines()
     cells = [index for index, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
     if not cells or not any(line.startswith(".include") for line in lines[:cells[0]]):
         raise SystemExit(f"modulator_post: {deck} holds no model lines above its cells")
-    header = folder / "logic_header.spice"
+    header = folder / "run_header.spice"
     header.write_text("\n".join(lines[1:cells[0]]) + "\n")
     return header
 
 
-def logic_power_mw(folder, sel, code, vdd, decisions):
+def logic_power_mw(folder, header, sel, code, vdd, decisions):
     """Supply power of the logic from a short transistor run of its gate netlist."""
     deck = folder / "logic_power.sp"
-    deck.write_text(logic_deck(run_header(folder), sel, code, vdd, decisions))
+    deck.write_text(logic_deck(header, sel, code, vdd, decisions))
     (folder / "logic_power.txt").unlink(missing_ok=True)
     print("modulator_post: running the logic's supply run", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -167,7 +208,7 @@ def read_printed(path, name):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     sel = int(float(os.environ.get("SIGNOFF_SEL", "0")))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     cap_corner = os.environ.get("SIGNOFF_CAP", "typ")
     drawn = design.load(ROOT / "build/design/maytap_design.json")
 
@@ -183,17 +224,25 @@ def main():
     print(f"modulator_post: {checked} decisions agree with sign(x2) within the comparator's resolution and offset,"
           " and each held until the next phase 1")
 
+    # transistor tone bin
     bits = np.where(record["bs"] > vdd / 2, 1.0, -1.0)
     k = measure.coherent_bin(drawn["angles"][sel]["notch_hz"], design.TONE_RECORD, design.SAMPLE_RATE)
     transistor_db = measure.tone_db(bits, k)
 
-    loop = model.realised_loop(drawn, sel, design.TRIM_NOMINAL, cap_corner)
-    u = model.tone_input(-6.0, k, design.TONE_RECORD, SETTLE)
-    model_bits, _, _ = model.run_loop(loop, u)
-    model_db = measure.tone_db(model_bits[SETTLE:], k)
+    # model tone bin with the corner's blocks, noiseless as the transient is
+    deck = folder / "run.sp"
+    if not deck.exists():
+        raise SystemExit(f"modulator_post: {deck} is missing, so the record's timing is unknown")
+    code, first, start = deck_timing(deck.read_text())
+    header = run_header(folder)
+    netlist = os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice"
+    blocks = model_bench.corner_blocks(folder, header, netlist, vdd, temp)
+    print(f"modulator_post: model at code {code} with the corner's blocks, from cycle {first} with the record "
+          f"from cycle {start}'s decision, no noise")
+    model_db = measure.tone_db(model_bits(drawn, sel, code, blocks, cap_corner, k, first, start), k)
 
     analog = read_printed(folder / "analog_power.txt", "analog_power_mw")
-    logic = logic_power_mw(folder, sel, design.TRIM_NOMINAL, vdd, record["q"] > vdd / 2)
+    logic = logic_power_mw(folder, header, sel, code, vdd, record["q"] > vdd / 2)
 
     print(f"tone_db = {transistor_db:.4f}")
     print(f"model_tone_db = {model_db:.4f}")
