@@ -37,6 +37,8 @@ LARGE_AT = 260e-9
 STEP_STOP = 500e-9
 FINAL_AFTER = 220e-9
 
+UNITS = ROOT / "build/design/maytap_units.spice"
+
 
 def pins(amplifier):
     """Phase pins of an amplifier held in its integrating phase: integrator 1 in phase 2, integrator 2 in phase 1."""
@@ -46,12 +48,14 @@ def pins(amplifier):
     return lines, " ".join(f"{name}_{amplifier}" for name in ("p1", "p1b", "p2", "p2b"))
 
 
-def head(title, header, netlist, vdd, temp=None):
+def head(title, header, netlist, vdd, temp=None, units=None):
     lines = [title, f".include {header}"]
     if temp is not None:
         lines.append(f".temp {temp}")
-    lines += [f".param vdd={vdd}", f".include {netlist}",
-              "vsupply vdd 0 {vdd}", "vrefp refp_source 0 1.35", "vrefn refn_source 0 0.45",
+    lines += [f".param vdd={vdd}", f".include {netlist}"]
+    if units:
+        lines.append(f".include {units}")
+    lines += ["vsupply vdd 0 {vdd}", "vrefp refp_source 0 1.35", "vrefn refn_source 0 0.45",
               "rrefp refp_source refp 20", "rrefn refn_source refn 20",
               "xbias vdd 0 refp refn vcm vcmi ib1 ib2 maytap_bias", "vhigh high 0 {vdd}", "vlow low 0 0"]
     return lines
@@ -63,9 +67,9 @@ def common_mode(amplifier):
             f"lcm{amplifier} cm{amplifier} xota{amplifier}.cmfb 1e12"]
 
 
-def gain_deck(header, netlist, vdd, temp=None):
+def gain_deck(header, netlist, vdd, temp=None, units=None):
     """Both amplifiers with their feedback arrays, inputs servoed so that the differential output follows a swept target."""
-    lines = head("MAYTAP amplifier gain against output level", header, netlist, vdd, temp)
+    lines = head("MAYTAP amplifier gain against output level", header, netlist, vdd, temp, units)
     lines.append("vtarget target 0 0")
     for amplifier, bias, feedback in ((1, "ib1", "maytap_ci1"), (2, "ib2", "maytap_ci2")):
         pin_lines, pin_names = pins(amplifier)
@@ -91,9 +95,9 @@ def arrays(drawn, key, sel):
     return [f"maytap_{key}_s{index + 1}" for index, (size, on) in enumerate(zip(entry["sizes"], entry["enables"][sel])) if on and size]
 
 
-def settle_deck(drawn, header, netlist, vdd, temp=None, sel=STEP_SEL, code=design.TRIM_NOMINAL):
+def settle_deck(drawn, header, netlist, vdd, temp=None, sel=STEP_SEL, code=design.TRIM_NOMINAL, units=None):
     """Each integrator at this sel in its integrating phase, stepped through its transferring array."""
-    lines = head("MAYTAP integrator settling steps", header, netlist, vdd, temp)
+    lines = head("MAYTAP integrator settling steps", header, netlist, vdd, temp, units)
     small, large = SMALL_STEP_V, LARGE_STEP_V
     for amplifier in (1, 2):
         pin_lines, pin_names = pins(amplifier)
@@ -270,14 +274,14 @@ def number(text, what):
     return value
 
 
-def block_parameters(folder, drawn, tag, vdd, temp, with_noise, header=None, netlist=None):
+def block_parameters(folder, drawn, tag, vdd, temp, with_noise, header=None, netlist=None, units=None):
     """Amplifier parameters at one condition, from the gain, settling and (with_noise) noise decks."""
     header = header or os.environ["SIGNOFF_HEADER"]
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
-    simulate(folder, f"gain_{tag}", gain_deck(header, netlist, vdd, temp), "gain.txt")
+    simulate(folder, f"gain_{tag}", gain_deck(header, netlist, vdd, temp, units), "gain.txt")
     (folder / "gain.txt").rename(folder / f"gain_{tag}.txt")
     curves = gain_curves(folder / f"gain_{tag}.txt")
-    simulate(folder, f"settle_{tag}", settle_deck(drawn, header, netlist, vdd, temp), "settle.txt")
+    simulate(folder, f"settle_{tag}", settle_deck(drawn, header, netlist, vdd, temp, units=units), "settle.txt")
     (folder / "settle.txt").rename(folder / f"settle_{tag}.txt")
     time, traces = read_table(folder / f"settle_{tag}.txt", 2)
     noise, coupling = [[0.0] * 4, [0.0] * 4], 0.0
@@ -313,8 +317,30 @@ def corner_blocks(folder, header, netlist, vdd, temp, with_noise=False):
         if not Path(path).is_file():
             raise SystemExit(f"model: {path} is missing, so the block decks have no models or cells")
     drawn = design.load(ROOT / "build/design/maytap_design.json")
-    blocks = block_parameters(Path(folder), drawn, "corner", vdd, temp, with_noise, str(header), str(netlist))
+    units = missing_units(Path(folder), netlist)
+    blocks = block_parameters(Path(folder), drawn, "corner", vdd, temp, with_noise, str(header), str(netlist), units)
     return blocks if with_noise else dataclasses.replace(blocks, thermal=False)
+
+
+def missing_units(folder, netlist, source=UNITS):
+    """A file in folder with the unit capacitor cells that the netlist lacks, or None when it lacks none.
+
+    A netlist that holds the extracted first integrator carries no capnet1 and so none of its units, which the
+    block decks instance one by one.
+    """
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    if not Path(source).is_file():
+        raise SystemExit(f"model: {source} is missing; run make design")
+    cells = re.findall(r"(?ims)^(\.subckt\s+(\S+).*?^\.ends\b[^\n]*)", Path(source).read_text())
+    if not cells:
+        raise SystemExit(f"model: {source} holds no unit capacitor cells")
+    lacking = [body for body, name in cells if name.lower() not in defined]
+    if not lacking:
+        return None
+    path = folder / "block_units.spice"
+    path.write_text(f"* unit capacitor cells from {source} that the netlist lacks\n" + "\n".join(lacking) + "\n")
+    print(f"model: {len(lacking)} unit capacitor cells come from {source}, since the netlist lacks them")
+    return str(path)
 
 
 def trim_code(drawn, blocks, cap_corner):

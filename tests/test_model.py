@@ -242,3 +242,68 @@ def test_record_runs_in_a_few_seconds(built):
     start = time.process_time()
     tone_sndr(built, 2, blocks)
     assert time.process_time() - start < 5
+
+
+def test_corner_blocks_run_the_decks_through_the_given_header_and_netlist(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "models.spice", tmp_path / "cells.spice"
+    header.write_text("* models\n")
+    netlist.write_text("* cells\n")
+    decks = []
+
+    # answer each deck with a known amplifier: gain 2000, time constant 12 ns, slew 100 V/us
+    def fake_simulate(folder, name, text, output=None):
+        decks.append(name)
+        assert f".include {header}" in text and f".include {netlist}" in text
+        if name.startswith("gain"):
+            out = np.linspace(-1.2, 1.2, 49)
+            write_gain(folder / "gain.txt", out, out / 2000.0)
+        else:
+            time = np.arange(0, 500e-9, 0.1e-9)
+            small = np.where(time > 20e-9, 0.02 * (1 - np.exp(-(time - 20e-9) / 12e-9)), 0.0)
+            large = np.where(time > 260e-9, np.minimum((time - 260e-9) * 1e8, 0.9), 0.0)
+            trace = small - large
+            np.savetxt(folder / "settle.txt", np.column_stack([time, trace, time, trace]))
+        return ""
+
+    monkeypatch.setattr(bench, "simulate", fake_simulate)
+    blocks = bench.corner_blocks(tmp_path, header, netlist, 1.8, 27.0)
+    assert decks == ["gain_corner", "settle_corner"]
+    assert not blocks.thermal and blocks.supply_coupling == 0.0
+    for amplifier in blocks.amplifiers:
+        assert amplifier.gain_at(0.0) == pytest.approx(2000.0, rel=0.01)
+        assert amplifier.tau == pytest.approx(12e-9, rel=0.02)
+        assert amplifier.slew == pytest.approx(1e8, rel=0.02)
+        assert amplifier.noise_v2 == [0.0] * 4
+
+
+def test_corner_blocks_without_header_or_netlist_fail(tmp_path):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    with pytest.raises(SystemExit, match="missing"):
+        bench.corner_blocks(tmp_path, tmp_path / "absent.spice", tmp_path / "cells.spice", 1.8, 27.0)
+    with pytest.raises(SystemExit, match="missing"):
+        bench.corner_blocks(tmp_path, tmp_path / "cells.spice", tmp_path / "absent.spice", 1.8, 27.0)
+
+
+def test_units_that_the_netlist_lacks_come_from_the_design(tmp_path):
+    source = tmp_path / "units.spice"
+    source.write_text("* units\n.subckt maytap_ci1 top bottom vss\nXC0 top bottom cap\n.ends\n"
+                      ".subckt maytap_ci2 top bottom vss\nXC0 top bottom cap\n.ends\n"
+                      ".subckt maytap_kick top bottom vss\nXC0 top bottom cap\n.ends maytap_kick\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".SUBCKT MAYTAP_CI1 a b c\n.ends\n.subckt maytap_ci2 a b c\n.ends\n")
+    path = bench.missing_units(tmp_path, netlist, source)
+    text = Path(path).read_text()
+    assert text.count(".subckt") == 1 and ".subckt maytap_kick" in text and text.rstrip().endswith(".ends maytap_kick")
+
+    netlist.write_text(source.read_text())
+    assert bench.missing_units(tmp_path, netlist, source) is None
+
+
+def test_units_without_a_source_or_cells_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    with pytest.raises(SystemExit, match="missing"):
+        bench.missing_units(tmp_path, netlist, tmp_path / "absent.spice")
+    (tmp_path / "empty.spice").write_text("* no cells\n")
+    with pytest.raises(SystemExit, match="no unit capacitor cells"):
+        bench.missing_units(tmp_path, netlist, tmp_path / "empty.spice")
