@@ -313,3 +313,83 @@ def test_schematic_or_bare_first_integrator_in_the_netlist_is_refused():
         ringdown.extracted_first_integrator(schematic)
     with pytest.raises(SystemExit, match="no extracted wiring"):
         ringdown.extracted_first_integrator(EXTRACTED.replace("C0 x1p vss 12.5f\n", ""))
+
+
+def test_tone_deck_timing_is_read_from_the_deck():
+    post = load("modulator_post")
+    text = (BENCHES / "modulator.sp").read_text()
+    # reset released 6.25 cycles in, clear dropped in cycle 8, record from the falling edge of cycle 32
+    assert post.deck_timing(text) == (16, 8, 31)
+    assert post.deck_timing(text.replace(".param code=16", ".param code=14")) == (14, 8, 31)
+    assert post.deck_timing(text.replace("{6.25 * period}", "{9.25 * period}")) == (16, 11, 31)
+
+
+def test_tone_deck_timing_missing_or_garbled_fails():
+    post = load("modulator_post")
+    text = (BENCHES / "modulator.sp").read_text()
+    with pytest.raises(SystemExit, match="code 0 times"):
+        post.deck_timing(text.replace(".param code=16", ".param code=sixteen"))
+    with pytest.raises(SystemExit, match="release 2 times"):
+        post.deck_timing(text + ".param release={7.25 * period}\n")
+    with pytest.raises(SystemExit, match="record 0 times"):
+        post.deck_timing(text.replace(".param record_start", "* .param record_start"))
+    with pytest.raises(SystemExit, match="before the clear"):
+        post.deck_timing(text.replace("{32 * period + period / 2}", "{8 * period + period / 2}"))
+
+
+def test_model_tone_record_runs_from_the_clear_with_the_deck_input():
+    post = load("modulator_post")
+    model, design = post.model, post.design
+    drawn = design.build()
+    sel, k, first, record = 3, 43, 8, 31
+    bits = post.model_bits(drawn, sel, 16, model.Blocks(thermal=False), "typ", k, first, record)
+    assert len(bits) == design.TONE_RECORD
+
+    # the ideal loop from cleared integrators, each cycle on the tone at its falling clock edge
+    cycles = np.arange(first, record + design.TONE_RECORD)
+    u = 10 ** (-6 / 20) * np.sin(2 * np.pi * k * (cycles + 0.5) / design.TONE_RECORD)
+    ideal, _, _ = model.run_loop(model.realised_loop(drawn, sel, 16), u)
+    assert np.array_equal(bits, ideal[record - first:])
+    assert post.measure.tone_db(bits, k) == pytest.approx(-6.0, abs=0.5)
+
+
+def rings_folder(ringdown, folder):
+    """A trim-condition ring file whose rings sit on the drawn notches."""
+    ring_file(ringdown, folder / "trim_condition_ring.txt")
+    return [ringdown.design.notch_hz(angle) for angle in ringdown.design.ANGLES]
+
+
+def test_saved_rings_give_the_code_and_the_rings(tmp_path):
+    ringdown = load("ringdown")
+    expected = rings_folder(ringdown, tmp_path)
+    code, rings = ringdown.saved_rings(tmp_path, 1.8, 27.0)
+    assert code == ringdown.design.TRIM_NOMINAL
+    assert rings == pytest.approx(expected, rel=1e-6)
+
+
+def test_saved_rings_missing_or_garbled_fail(tmp_path):
+    ringdown = load("ringdown")
+    with pytest.raises(SystemExit, match="no trim_condition_ring"):
+        ringdown.saved_rings(tmp_path, 1.8, 27.0)
+    rings_folder(ringdown, tmp_path)
+    with pytest.raises(SystemExit, match="no corner_ring"):
+        ringdown.saved_rings(tmp_path, 1.71, -20.0)
+    ring_file(ringdown, tmp_path / "trim_condition_ring.txt", garble=True)
+    with pytest.raises(SystemExit, match="no row of numbers"):
+        ringdown.saved_rings(tmp_path, 1.8, 27.0)
+
+
+def test_model_error_takes_the_worst_angle_in_either_order(tmp_path, monkeypatch):
+    ringdown = load("ringdown")
+    monkeypatch.setattr(ringdown.model_bench, "corner_blocks", lambda *arguments: ringdown.model.Blocks(thermal=False))
+    drawn = ringdown.design.build()
+    ideal = [ringdown.model.notch_hz(drawn, sel, 16) for sel in range(4)]
+
+    # the model rings where the ideal loop does, so each error is the transistor's own offset
+    for offsets, worst in (([0.0, 1e-3, 0.0, -2e-3], -2e-3), ([0.0, -2e-3, 0.0, 1e-3], -2e-3), ([0, 0, 5e-4, 0], 5e-4)):
+        rings = [frequency * (1 + offset) for frequency, offset in zip(ideal, offsets)]
+        error, predicted = ringdown.model_error(tmp_path, 16, rings, "typ", 1.8, 27.0)
+        assert predicted == pytest.approx(ideal, rel=1e-7)
+        assert error == pytest.approx(-worst / (1 + worst), rel=1e-4)
+    with pytest.raises(SystemExit, match="3 transistor rings"):
+        ringdown.model_error(tmp_path, 16, ideal[:3], "typ", 1.8, 27.0)
