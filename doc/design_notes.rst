@@ -1101,3 +1101,97 @@ settle deck alone                                   6.7 to 8.0 s
 noise deck alone                                    8.1 to 10.7 s
 2^16-sample record in Python, one angle             0.4 to 0.6 s
 =================================================== ============
+
+Model against the transistors
+-----------------------------
+
+The tone rows and model_agreement compare the transistors with the model that the model bench runs, at the
+block parameters of their own corner. A bench gets those parameters from ``corner_blocks`` in benches/model.py,
+which runs the gain and settling decks in the bench's folder through the header and netlist that the bench was
+given. Neither comparison adds noise, because the transient holds none, so the noise deck is left out. When
+the netlist lacks unit capacitor cells that the decks instance, they are taken from the design's unit netlist.
+
+The tone post takes its models from the top of its run's deck, since signoff writes no header for a post. The
+model then runs the deck's trim code from cycle 8, where the transistor integrators leave their clear (the reset
+is released 6.25 cycles in, and the two-stage synchroniser and the falling-edge clear follow). Each cycle takes
+the tone at its falling clock edge, and the record is the same 256 decisions that bs carries, those of cycles
+31 to 286, because bs is registered one edge after the comparator decides. The ringdown bench rings the model's
+open resonator at the trimmed code with the corner's blocks and fits as many samples as it fits on the
+transistors. This replaces the notch of the capacitor ratios scaled by each amplifier's loop gain.
+
+The figures below are the posts and the ringdown's model side rerun on copies of the run folders of
+CI-72a9fd5 (schematic of the first integrator with its extracted wiring loads), with the code of b4ecd89.
+The model before is the ideal loop from 1024 cycles of lead-in for the tone, and the loop-gain path
+for the ring.
+
+============== ========== ================ ================ ================= =================
+Tone run       tone_db    Model before     Model now        Error before (dB) Error now (dB)
+============== ========== ================ ================ ================= =================
+tt, sel 0      -6.0791    -6.0010          -5.9415          0.0781            0.1376
+tt, sel 3      -5.8555    -5.6757          -5.6914          0.1797            0.1641
+ss_cold, sel 0 -6.1952    -5.8946          -5.9750          0.3005            0.2202
+ff_hot, sel 3  -5.6566    -5.8952          -5.6831          0.2386            0.0265
+============== ========== ================ ================ ================= =================
+
+Most of the change comes from the timing, not the blocks. The ideal loop with the same timing reads -5.942,
+-5.698, -5.991 and -5.669 dB, within 0.02 dB of the model with the blocks. A 256-sample record holds the
+loop's own quantization noise in the tone bin, and the model's bits follow the transistors' for only a few
+cycles into the record. A start with x2 at zero in the first transfer instead of -b2 moved the model's figure
+by up to 0.2 dB (scratch runs of the model on the same blocks), so the rows sit well inside their 1 dB.
+
+============== ===================== ===================== ==========================
+Ringdown run   Loop-gain path (%)    Model (%)             Capacitor ratios alone (%)
+============== ===================== ===================== ==========================
+tt             0.0114                0.0198                0.0880
+ss_cold        0.1672                0.1430                0.2558
+ff_hot         0.0177                0.0139                0.0919
+tt, sample 1   0.0108                0.0164                0.0913
+============== ===================== ===================== ==========================
+
+Neither path is clearly the more exact one, so the bench now prints the model's figure alone. The loop-gain
+path measures T in the ringdown switch state, with every switch junction on the summing node, but it scales
+gB alone and ignores settling and the level of the ring. The model holds both, but between transfers its
+integrator keeps (1 + 1/A) of its state, as if the feedback capacitor were alone on the summing node, while the
+kick capacitor, the trim capacitors that are off and 418 fF of wiring stay on it. Keeping them in the hold
+moved the model's rings by only -0.005 to -0.008% (scratch run). Integrator 2's loop gain in the model is 8 to
+9% above the loop-gain deck's, because its summing node carries only the 8 fF wiring estimate.
+
+At ss_cold both paths are 0.14 to 0.17% off at sel 3 and within 0.04% at sel 0, and the capacitor ratios alone
+show the same spread over the angles, so what lowers the transistor ring at the high angles there is outside
+the amplifier parameters. It is not found yet. Note that at ss_cold the model's ring moves by about 0.08% at
+every angle for each 15 ns less transfer time, and the model takes 115 ns at every corner.
+
+Model notch against the extracted first integrator (open)
+    The whole ringdown bench on the extracted first integrator (signoff sim of b4ecd89, tt, no samples) rang
+    at -0.27, -0.19, -0.25 and -0.34% from the notches at code 16, took code 15, and then rang at 249699.5,
+    333165.6, 499293.7 and 664896.7 Hz. The model at code 15 rings at 250366.3, 333836.6, 500667.6 and
+    667527.2 Hz, so model_error_pct reads 0.3956% against the specification's 0.25%, worst at sel 3. The
+    schematic with its extracted wiring loads rang within 0.09% of the capacitor ratios at tt (table above), so
+    the extra 0.25 to 0.3% comes from what the extraction adds to the arrays and their wiring, which the model's
+    drawn unit counts leave out. The old loop-gain path shares those counts, so it would read the same, and its
+    deck would have stopped on maytap_capnet1, which this netlist lacks. The run needed the extraction of
+    38697c4 with its one floating metal-1 node (m1_n35456_57#, tied to vss by two capacitors only) taken out by
+    hand, because the operating point found the matrix singular there.
+
+Block decks without the first integrator's units
+    The ringdown's netlist with the extracted first integrator (signoff sim of 9ac9328, tt) holds capnet2's
+    units only, because the extracted cell is flat and no capnet1 is listed, so the settling deck would have
+    stopped on maytap_ci1. ``corner_blocks`` now writes the unit cells that the netlist lacks into
+    block_units.spice beside the decks, from build/design/maytap_units.spice, the same cells the model bench
+    gets with capnet1. The block figures at tt are the same either way.
+
+=================================================== ============
+Run                                                 CPU time
+=================================================== ============
+model bench, tt (signoff sim of 9ac9328)            37.1 s
+gain and settling decks, tt                         16.2 to 22.2 s
+gain and settling decks, ss_cold                    39.4 to 48.8 s
+gain and settling decks, ff_hot                     20.8 to 22.7 s
+tone post, tt (blocks, model, logic supply run)     30.7 to 39.8 s
+tone post, ss_cold                                  59.2 to 63.9 s
+tone post, ff_hot                                   36.0 to 40.8 s
+ringdown model side on saved rings, tt              19.7 to 24.9 s
+ringdown model side on saved rings, ss_cold         41.8 to 48.1 s
+ringdown model side on saved rings, ff_hot          20.1 to 20.9 s
+ringdown bench, tt, extracted (b4ecd89)             1269.7 s
+=================================================== ============
