@@ -1135,8 +1135,8 @@ ff_hot, sel 3  -5.6566    -5.8952          -5.6831          0.2386            0.
 
 Most of the change comes from the timing, not the blocks. The ideal loop with the same timing reads -5.942,
 -5.698, -5.991 and -5.669 dB, within 0.02 dB of the model with the blocks. A 256-sample record holds the
-loop's own quantization noise in the tone bin, and the model's bits follow the transistors' for only a few
-cycles into the record. A start with x2 at zero in the first transfer instead of -b2 moved the model's figure
+loop's own quantization noise in the tone bin, and the model's bits part from the transistors' within the first
+ten cycles of the record. A start with x2 at zero in the first transfer instead of -b2 moved the model's figure
 by up to 0.2 dB (scratch runs of the model on the same blocks), so the rows sit well inside their 1 dB.
 
 ============== ===================== ===================== ==========================
@@ -1154,7 +1154,8 @@ gB alone and ignores settling and the level of the ring. The model holds both, b
 integrator keeps (1 + 1/A) of its state, as if the feedback capacitor were alone on the summing node, while the
 kick capacitor, the trim capacitors that are off and 418 fF of wiring stay on it. Keeping them in the hold
 moved the model's rings by only -0.005 to -0.008% (scratch run). Integrator 2's loop gain in the model is 8 to
-9% above the loop-gain deck's, because its summing node carries only the 8 fF wiring estimate.
+9% above the loop-gain deck's, which points at capacitance on its summing node that the model leaves out,
+such as the switches' junctions.
 
 At ss_cold both paths are 0.14 to 0.17% off at sel 3 and within 0.04% at sel 0, and the capacitor ratios alone
 show the same spread over the angles, so what lowers the transistor ring at the high angles there is outside
