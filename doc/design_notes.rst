@@ -1110,6 +1110,7 @@ block parameters of their own corner. A bench gets those parameters from ``corne
 which runs the gain and settling decks in the bench's folder through the header and netlist that the bench was
 given. Neither comparison adds noise, because the transient holds none, so the noise deck is left out. When
 the netlist lacks unit capacitor cells that the decks instance, they are taken from the design's unit netlist.
+The model bench itself prints the same lines as before at tt (signoff sim of 38697c4 and d16576f).
 
 The tone post takes its models from the top of its run's deck, since signoff writes no header for a post. The
 model then runs the deck's trim code from cycle 8, where the transistor integrators leave their clear (the reset
@@ -1184,7 +1185,7 @@ Block decks without the first integrator's units
 =================================================== ============
 Run                                                 CPU time
 =================================================== ============
-model bench, tt (signoff sim of 9ac9328)            37.1 s
+model bench, tt (9ac9328, 38697c4, d16576f)         37.1, 25.2, 28.0 s
 gain and settling decks, tt                         16.2 to 22.2 s
 gain and settling decks, ss_cold                    39.4 to 48.8 s
 gain and settling decks, ff_hot                     20.8 to 22.7 s
