@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.sub.spice
 DESIGN := build/design/maytap_design.json build/design/maytap_units.spice build/design/maytap_units_drawn.spice build/design/maytap_enables.svh build/design/maytap_params.spice
 SEL ?= 0
 
-.PHONY: all venv design netlists syn cosim kit-cells logic-match logic flow build layout pex picture test sim model check dev crossings lock clean
+.PHONY: all venv design netlists syn cosim kit-cells logic-match logic flow build layout pex picture test sim model check dev crossings plots long-spectrum lock clean
 
 all: build
 
@@ -135,6 +135,17 @@ dev: build
 # every block testbench at the crossings of the ranges, judged against the block budgets (not in CI)
 crossings: build
 	$(PY) benches/dev/crossings.py --out build/crossings
+
+# datasheet plots and tables from a whole signoff run, e.g. make plots LABEL=CI-72a9fd5 after make check
+LABEL ?= signoff run of $(shell git rev-parse --short HEAD)
+plots: design
+	$(PY) doc/plots.py --signoff build/signoff/maytap --label "$(LABEL)"
+	$(PY) doc/datasheet_table.py --run "$(LABEL)=build/signoff/maytap" --run "$(LABEL)=build/signoff/maytap_int1"
+
+# whole modulator at tt over a long record, not in CI: about an hour and a half of CPU for 1,024 cycles
+CYCLES ?= 1024
+long-spectrum: build pex
+	$(PY) doc/long_spectrum.py --sel $(SEL) --cycles $(CYCLES)
 
 # refresh the project's copy of the locked figures (not in CI)
 lock:
