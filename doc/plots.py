@@ -121,6 +121,42 @@ def model_spectra(drawn, blocks, blocks_label, run, out):
     save(figure, out / "maytap_model_spectra.png")
 
 
+def placement_plot(drawn, blocks, blocks_label, run, out):
+    """SNDR of the model against the tone's placement within 4 kHz of the notch."""
+    code = bench_module("model").trim_code(drawn, blocks, "typ")
+    width = design.SAMPLE_RATE / SAMPLES
+    figure, axis = plt.subplots(figsize=(6.5, 3.4))
+    for sel in range(len(design.ANGLES)):
+        notch = drawn["angles"][sel]["notch_hz"]
+        centre = int(round(notch / width))
+        offsets, figures = [], []
+        for k in range(centre - 64, centre + 65, 8):
+            tone = model.tone_input(TONE_DBFS, k, SAMPLES, LEAD)
+            bits, _, _ = model.simulate(drawn, sel, code, tone, blocks, "typ", SEED)
+            offsets.append((k * width - notch) / 1e3)
+            figures.append(model.sndr_db(drawn, sel, bits[LEAD:], k))
+        prime = measure.prime_bin(notch, SAMPLES, design.SAMPLE_RATE)
+        tone = model.tone_input(TONE_DBFS, prime, SAMPLES, LEAD)
+        bits, _, _ = model.simulate(drawn, sel, code, tone, blocks, "typ", SEED)
+        at_prime = model.sndr_db(drawn, sel, bits[LEAD:], prime)
+        axis.plot(offsets, figures, ".-", lw=0.7, color=f"C{sel}", label=f"sel {sel}")
+        axis.plot((prime * width - notch) / 1e3, at_prime, "*", ms=9, color=f"C{sel}")
+        print(f"plots: model sel {sel}: SNDR {min(figures):.1f} to {max(figures):.1f} dB over {len(figures)} placements, "
+              f"{at_prime:.1f} dB in the prime bin")
+    limit = limits()["sndr"]["min"]
+    axis.axhline(limit, color="tab:red", lw=0.8)
+    axis.text(-4, limit + 0.3, f"limit {limit:g} dB", color="tab:red", fontsize=7)
+    axis.set_xlabel("tone offset from the notch (kHz)", fontsize=8)
+    axis.set_ylabel("SNDR in 10 kHz (dB)", fontsize=8)
+    axis.set_title(f"MODEL: SNDR against tone placement, -6 dBFS, {SAMPLES} samples, code {code}; stars: prime bin\n"
+                   f"{blocks_label}; {run}", fontsize=8)
+    axis.legend(fontsize=7, ncol=4, loc="lower center")
+    axis.tick_params(labelsize=7)
+    axis.grid(alpha=0.3, lw=0.4)
+    figure.tight_layout()
+    save(figure, out / "maytap_sndr_placement.png")
+
+
 def placeholder(path, lines):
     figure = plt.figure(figsize=(6, 2.5))
     figure.text(0.5, 0.5, "\n".join(lines), ha="center", va="center", fontsize=9)
@@ -292,6 +328,7 @@ def main():
 
     print(f"plots: {run}; signoff run {arguments.signoff} ({label})", flush=True)
     model_spectra(drawn, blocks, blocks_label, run, arguments.out)
+    placement_plot(drawn, blocks, blocks_label, run, arguments.out)
     transistor_spectrum(drawn, blocks, blocks_label, run, arguments.out, range(len(design.ANGLES)))
     trim_plot(drawn, run, arguments.out)
     ringdown_plot(arguments.signoff / "spec" / "ringdown" / "tt", label, arguments.out)
