@@ -88,15 +88,14 @@ def source(row, entry):
 
 
 def status(row, entry, open_keys):
+    judged = entry["status"].split(" on ")[0].split(" (")[0] if entry else ""
     if f"{row['configuration']}:spec:{row['name']}" in open_keys:
-        return "**unmet** (pending)"
+        return "**unmet** (pending, though this figure meets the limit)" if judged == "met" else "**unmet** (pending)"
     if entry is None:
         return "**not measured**"
     if row.get("stretch"):
-        return "reported (stretch)"
-    if entry["status"].startswith("met"):
-        return "met"
-    return f"**{entry['status'].split(' on ')[0]}**"
+        return {"met": "met (stretch)", "missed": "missed (stretch)"}.get(judged, "reported (stretch)")
+    return "met" if judged == "met" else f"**{judged}**"
 
 
 def table(runs):

@@ -19,6 +19,7 @@ import modulator_post  # noqa: E402
 OUT = ROOT / "build/long_spectrum"
 VDD = 1.8
 BENCH = "long_spectrum"
+SETTLE_CYCLES = 32  # the deck's run-in before its record
 
 # The tone deck runs under a configuration of its own, without the tone rows' post, because that post judges a
 # 256-cycle record. The configuration takes the cells, netlists and options of signoff/maytap.toml unchanged.
@@ -72,6 +73,15 @@ def read_run(folder, sel, cycles, k):
     modulator_post.check_held(record["q"], record["held"], VDD)
     print(f"long_spectrum: {checked} decisions agree with sign(x2) and each held until the next phase 1")
     bits = np.where(record["bs"] > VDD / 2, 1, -1)
+
+    # refuse a record whose tone is not in its bin, as when a parameter did not reach the deck
+    # Only the bins near the notch are compared: out of band the shaped noise of a short record can outgrow the tone.
+    spectrum = np.abs(np.fft.rfft(bits - bits.mean()))
+    reach = max(2, int(0.2 * k))
+    near = range(max(1, k - reach), min(len(spectrum) - 1, k + reach + 1))
+    peak = max(near, key=lambda index: spectrum[index])
+    if peak != k:
+        raise SystemExit(f"long_spectrum: the largest bin near the notch is {peak}, not the tone's bin {k}")
     log = (folder / "run.log").read_text()
     analysis = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
     if not analysis:
@@ -93,10 +103,15 @@ def simulate(sel, cycles):
     configuration.write_text(CONFIGURATION)
     k = measure.coherent_bin(design.notch_hz(design.ANGLES[sel]), cycles, design.SAMPLE_RATE)
     run = OUT / f"sel{sel}_run"
+    # signoff sets only parameters that the deck itself defines, so the record's end and the tone's frequency are
+    # set in place of the record length and bin that the design's parameter file gives
+    period = 1 / design.SAMPLE_RATE
+    stop = (SETTLE_CYCLES + 0.5 + cycles) * period
+    frequency = k * design.SAMPLE_RATE / cycles
     command = ["signoff", "sim", str(configuration.relative_to(ROOT)), BENCH, "--corner", "tt", "-j", "1",
-               "--out", str(run.relative_to(ROOT)), "--at", f"sel={sel}", "--at", f"tone_record={cycles}",
-               "--at", f"tone_bin{sel}={k}"]
-    print(f"long_spectrum: sel {sel}, {cycles} cycles after 32 of settling, tone bin {k}", flush=True)
+               "--out", str(run.relative_to(ROOT)), "--at", f"sel={sel}", "--at", f"tone_freq={frequency:.10g}",
+               "--at", f"record_stop={stop:.10g}"]
+    print(f"long_spectrum: sel {sel}, {cycles} cycles after {SETTLE_CYCLES} of settling, tone bin {k}", flush=True)
     print("long_spectrum: " + " ".join(command), flush=True)
 
     # time the whole run, ngspice included

@@ -171,7 +171,7 @@ def transistor_spectrum(drawn, blocks, blocks_label, run, out, sels):
     if not found:
         print("plots: no record under build/long_spectrum, so the transistor plot is a placeholder")
         placeholder(path, ["No transistor record: build/long_spectrum holds none.",
-                           "Run make long-spectrum SEL=0 (about an hour and a half of CPU),",
+                           "Run make long-spectrum SEL=0 (about two and a half hours of CPU),",
                            "then make plots. Nothing is drawn in its place."])
         return
     figure, axes = plt.subplots(len(found), 1, figsize=(7, 2.6 * len(found)), squeeze=False)
