@@ -174,8 +174,11 @@ def transistor_spectrum(drawn, blocks, blocks_label, run, out, sels):
                            "Run make long-spectrum SEL=0 (about two and a half hours of CPU),",
                            "then make plots. Nothing is drawn in its place."])
         return
-    figure, axes = plt.subplots(len(found), 1, figsize=(7, 2.6 * len(found)), squeeze=False)
-    for axis, record_path in zip(axes[:, 0], found):
+    columns = 1 if len(found) == 1 else 2
+    rows = -(-len(found) // columns)
+    figure, axes = plt.subplots(rows, columns, figsize=(7 if columns == 1 else 8, 2.3 * rows + 0.9), squeeze=False)
+    sources = set()
+    for axis, record_path in zip(axes.flat, found):
         record = json.loads(record_path.read_text())
         sel, k, cycles = record["sel"], record["tone_bin"], record["cycles"]
         bits = np.array([1.0 if bit == "1" else -1.0 for bit in record["bits"]])
@@ -183,21 +186,29 @@ def transistor_spectrum(drawn, blocks, blocks_label, run, out, sels):
             raise SystemExit(f"plots: {record_path} holds {len(bits)} decisions for a record of {cycles}")
         tone = model.tone_input(TONE_DBFS, k, cycles, LEAD)
         model_bits, _, _ = model.simulate(drawn, sel, design.TRIM_NOMINAL, tone, blocks, "typ", SEED)
-        frequency = np.arange(cycles // 2 + 1) * design.SAMPLE_RATE / cycles / 1e3
-        axis.plot(frequency, dbfs(model_bits[LEAD:]), lw=0.7, color="0.55", label=f"model ({blocks_label})")
-        axis.plot(frequency, dbfs(bits), lw=0.8, color="tab:red",
-                  label=f"transistors, {record['netlist']} ({record['run']})")
+        # hold the peak of each group of bins in a long record, so the picture stays small
+        width = max(1, cycles // 256)
+        frequency = (np.arange((cycles // 2 + 1) // width) * width + (width - 1) / 2) * design.SAMPLE_RATE / cycles / 1e3
+        axis.plot(frequency, peak_hold(dbfs(model_bits[LEAD:]), width), lw=0.7, color="0.55", label="model")
+        axis.plot(frequency, peak_hold(dbfs(bits), width), lw=0.8, color="tab:red", label="transistors")
         axis.axvline(drawn["angles"][sel]["notch_hz"] / 1e3, color="0.6", lw=0.6, ls=":")
         axis.set_xlim(0, design.SAMPLE_RATE / 2e3)
         axis.set_ylim(-110, 5)
-        axis.set_ylabel("dBFS (Hann)", fontsize=8)
-        axis.set_title(f"sel {sel}, tt, code {design.TRIM_NOMINAL}: {cycles} cycles, -6 dBFS tone in bin {k} "
-                       f"({k * design.SAMPLE_RATE / cycles / 1e3:.1f} kHz)", fontsize=8)
-        axis.legend(fontsize=7, loc="lower right")
+        axis.set_title(f"sel {sel}: {cycles} cycles, tone in bin {k} ({k * design.SAMPLE_RATE / cycles / 1e3:.1f} kHz)",
+                       fontsize=8)
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3, lw=0.4)
+        sources.add(f"{record['run']}, {record['netlist']}")
         print(f"plots: transistor sel {sel}: {cycles} cycles from {record['run']}, {record['netlist']}")
-    axes[-1, 0].set_xlabel(f"frequency (kHz); drawn by {run}", fontsize=8)
+    for axis in axes.flat[len(found):]:
+        axis.set_visible(False)
+    axes.flat[0].legend(fontsize=7, loc="lower right")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("dBFS (Hann)", fontsize=8)
+    for axis in axes[-1]:
+        axis.set_xlabel("frequency (kHz)", fontsize=8)
+    figure.suptitle(f"Transistors at tt, code {design.TRIM_NOMINAL}, -6 dBFS tone: {'; '.join(sorted(sources))}\n"
+                    f"against the model on the same record ({blocks_label}); {run}", fontsize=8)
     figure.tight_layout()
     save(figure, path)
 
