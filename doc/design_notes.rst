@@ -1145,3 +1145,18 @@ Segment enables decoded after their register
     sim of 94f0b5d, which met all three flow rows. A first version of the script ran ``make finish`` and
     ``make drc`` apart, and the second make ran every step again, because the flow copies the netlist with its
     old date, so the script now runs both targets in one make.
+
+Datasheet
+---------
+
+Long record refused a parameter that its deck does not define
+    ``make long-spectrum`` first set the record length and tone bin of the design's parameter file (tone_record
+    and tone_bin0) through signoff sim's --at, and signoff refused the run: "the deck of bench long_spectrum never
+    uses {tone_bin0}" (make long-spectrum SEL=0 CYCLES=48 on c731495). signoff sets only the parameters that a
+    deck defines itself. The target now sets the tone deck's own record_stop and tone_freq, and refuses a record
+    whose largest bin near the notch is not the tone's. It runs under a configuration of its own, written into
+    build/long_spectrum, which includes signoff/maytap.toml and adds the tone deck without its post, because that
+    post refuses any record but 256 cycles. A 48-cycle record at tt and sel 0 then decided all 48 inputs right
+    and held each, read a node peak of 0.438 V, and took 644 s of analysis time for 80.5 cycles on the extracted
+    first integrator, about 8 s a cycle (make long-spectrum on c731495 with the change above, on a machine shared
+    with other runs), so a 1,024-cycle record needs about 8,500 s of CPU.
