@@ -163,14 +163,29 @@ def placeholder(path, lines):
     save(figure, path)
 
 
-def transistor_spectrum(drawn, blocks, blocks_label, run, out, sels):
+def transistor_records(signoff, label, sels):
+    """Records of make long-spectrum, or else the tt tone runs of the signoff run."""
+    found = [json.loads(path.read_text()) for path in (ROOT / f"build/long_spectrum/sel{sel}.json" for sel in sels)
+             if path.exists()]
+    if found:
+        return found
+    sys.path.insert(0, str(ROOT / "doc"))
+    import long_spectrum
+
+    runs = [(sel, signoff / f"spec/modulator/tt_sel_{sel}") for sel in sels]
+    runs = [(sel, folder) for sel, folder in runs if (folder / "record.txt").exists()]
+    if runs:
+        print(f"plots: no record under build/long_spectrum, so the tone runs of {signoff} stand in")
+    return [long_spectrum.convert(folder, sel, label) for sel, folder in runs]
+
+
+def transistor_spectrum(drawn, blocks, blocks_label, run, out, signoff, label, sels):
     """A transistor record at tt against the model on the same record."""
     path = out / "maytap_transistor_spectrum.png"
-    records = [ROOT / f"build/long_spectrum/sel{sel}.json" for sel in sels]
-    found = [record for record in records if record.exists()]
+    found = transistor_records(signoff, label, sels)
     if not found:
-        print("plots: no record under build/long_spectrum, so the transistor plot is a placeholder")
-        placeholder(path, ["No transistor record: build/long_spectrum holds none.",
+        print("plots: no transistor record, so the transistor plot is a placeholder")
+        placeholder(path, ["No transistor record: build/long_spectrum and the signoff run hold none.",
                            "Run make long-spectrum SEL=0 (about two and a half hours of CPU),",
                            "then make plots. Nothing is drawn in its place."])
         return
@@ -178,12 +193,11 @@ def transistor_spectrum(drawn, blocks, blocks_label, run, out, sels):
     rows = -(-len(found) // columns)
     figure, axes = plt.subplots(rows, columns, figsize=(7 if columns == 1 else 8, 2.3 * rows + 0.9), squeeze=False)
     sources = set()
-    for axis, record_path in zip(axes.flat, found):
-        record = json.loads(record_path.read_text())
+    for axis, record in zip(axes.flat, found):
         sel, k, cycles = record["sel"], record["tone_bin"], record["cycles"]
         bits = np.array([1.0 if bit == "1" else -1.0 for bit in record["bits"]])
         if len(bits) != cycles:
-            raise SystemExit(f"plots: {record_path} holds {len(bits)} decisions for a record of {cycles}")
+            raise SystemExit(f"plots: the record of sel {sel} holds {len(bits)} decisions for a record of {cycles}")
         tone = model.tone_input(TONE_DBFS, k, cycles, LEAD)
         model_bits, _, _ = model.simulate(drawn, sel, design.TRIM_NOMINAL, tone, blocks, "typ", SEED)
         # hold the peak of each group of bins in a long record, so the picture stays small
@@ -340,7 +354,8 @@ def main():
     print(f"plots: {run}; signoff run {arguments.signoff} ({label})", flush=True)
     model_spectra(drawn, blocks, blocks_label, run, arguments.out)
     placement_plot(drawn, blocks, blocks_label, run, arguments.out)
-    transistor_spectrum(drawn, blocks, blocks_label, run, arguments.out, range(len(design.ANGLES)))
+    transistor_spectrum(drawn, blocks, blocks_label, run, arguments.out, arguments.signoff, label,
+                        range(len(design.ANGLES)))
     trim_plot(drawn, run, arguments.out)
     ringdown_plot(arguments.signoff / "spec" / "ringdown" / "tt", label, arguments.out)
     psr_plot(arguments.signoff, label, arguments.out)
