@@ -126,7 +126,7 @@ against 3 dB, and gates nothing.
 
 *Bitstream spectra of the model at the four angles, each a record of 65,536 samples with a -6 dBFS tone in the
 prime bin nearest the notch, at the trim code that the model's own ringdown chooses. Drawn by make plots of
-d6cc38f with the block parameters of the model testbench at tt (signoff sim of 9884999). Model, with the
+f5af0f0 with the block parameters of the model testbench at tt (signoff sim of 9884999). Model, with the
 amplifier and kT/C noise as an estimate from .noise.*
 
 The SNDR of a -6 dBFS tone moves by several dB with its placement within a few kHz of the notch, because the
@@ -136,16 +136,17 @@ bin. At sel 2 the spread is widest and its lowest placements lie about 2 dB unde
 ![Model SNDR against tone placement](maytap_sndr_placement.png)
 
 *SNDR in 10 kHz around the notch of the model against the placement of a -6 dBFS tone, every eighth bin within
-4 kHz of the notch, with the prime bin of the sndr row starred. Drawn by make plots of d6cc38f with the block
+4 kHz of the notch, with the prime bin of the sndr row starred. Drawn by make plots of f5af0f0 with the block
 parameters of the model testbench at tt (signoff sim of 9884999). Model, with the noise as an estimate.*
 
 ![Transistor spectra against the model](maytap_transistor_spectrum.png)
 
 *Bitstream of the whole modulator in transistors at tt and code 16 at the four angles, each against the model
 on the same 256-cycle record and tone. The transistor records are those of the tone_typical row in CI-72a9fd5
-(schematic with the first integrator's extracted wiring loads), taken by doc/long_spectrum.py with --from-run.
+(schematic with the first integrator's extracted wiring loads), which make plots takes when build/long_spectrum
+holds no record.
 The model runs with the block parameters of the model testbench at tt (signoff sim of 9884999). Drawn by make
-plots of d6cc38f.*
+plots of f5af0f0.*
 
 These records resolve 15.6 kHz a bin, which is too coarse to show the noise notch. The tone_typical row compares
 the tone bin alone, which lies within 0.2 dB of the model's at every angle. `make long-spectrum SEL=N` runs the
@@ -157,13 +158,13 @@ same testbench for 1,024 cycles after settling (see Longer records below), and t
 
 *Notch of the drawn capacitors against trim code at each angle and capacitor corner, with infinite amplifier
 gain. The circles apply the trim table, which the trim procedure uses, to the notch of code 16. Drawn by make
-plots of d6cc38f. Model.*
+plots of f5af0f0. Model.*
 
 ![Ringdown of the four angles](maytap_ringdown.png)
 
 *One ringdown transient of the four angles in turn at code 16, 27 C and 1.8 V: the differential output of
 integrator 1 sampled once a cycle in the middle of phase 1, with the clear and the held kick of each angle. From
-CI-72a9fd5 at tt, drawn by make plots of d6cc38f. Schematic with the first integrator's extracted wiring
+CI-72a9fd5 at tt, drawn by make plots of f5af0f0. Schematic with the first integrator's extracted wiring
 loads.*
 
 ### Supply rejection
@@ -171,7 +172,7 @@ loads.*
 ![Supply rejection over corners and samples](maytap_psr.png)
 
 *Supply rejection of the first integrator at the notch with 50 mV peak on vdd, every run of the two supply
-rejection rows. From CI-72a9fd5, drawn by make plots of d6cc38f. Schematic with the first integrator's
+rejection rows. From CI-72a9fd5, drawn by make plots of f5af0f0. Schematic with the first integrator's
 extracted wiring loads.*
 
 ### Layout
@@ -266,4 +267,4 @@ out the tone rows' post, because that post judges a 256-cycle record. The target
 rows do (every decision against the sign of x2, each held until the next phase 1, no clear, kick or open loop)
 and refuses it otherwise. The deck runs the extracted first integrator, at about 8 s of CPU a cycle, so a
 record of 1,024 cycles takes about two and a half hours on one core. The plots take the transistor spectrum
-from build/long_spectrum when it holds a record.
+from build/long_spectrum when it holds a record, and from the tone runs of the signoff run otherwise.
