@@ -248,13 +248,15 @@ The table is written by doc/datasheet_table.py from the tone runs of CI-72a9fd5.
 
 <!-- end of power table -->
 
-The plan's budget was 0.95 mA in all: 400 uA for the first amplifier, 300 uA for the second, 100 uA for the
-clock generator, 60 uA for the bias, 50 uA for the logic and 20 uA for the comparator.
+The power does not change with the angle. It was budgeted block by block at 0.95 mA in all (400 uA for the first
+amplifier, 300 uA for the second, 100 uA for the clock generator, 60 uA for the bias, 50 uA for the logic and 20
+uA for the comparator), or 1.7 mW, and the macro takes 1.34 mW at typical. No testbench splits the measured
+power by block.
 
 ## Longer records
 
-The records of the specification rows are kept short so that CI fits its time. Two make targets outside CI run
-longer ones.
+The records of the specification rows are kept short so that CI fits its time. `make long-spectrum` runs a
+longer one outside CI, and `make plots` draws it.
 
 | Command | What it runs |
 |---|---|
