@@ -345,6 +345,8 @@ def main():
     run = f"make plots of {commit()}"
     label = arguments.label or f"signoff run in {arguments.signoff}"
     drawn = design.load(ROOT / "build/design/maytap_design.json")
+
+    # find the model's block parameters
     model_run = arguments.model_run
     if model_run is None and not arguments.ideal:
         candidates = [arguments.signoff / "spec/model/tt", ROOT / "build/signoff/maytap.sim.model/spec/model/tt"]
@@ -352,11 +354,15 @@ def main():
     blocks, blocks_label = model_blocks(model_run)
 
     print(f"plots: {run}; signoff run {arguments.signoff} ({label})", flush=True)
+
+    # draw the model's records
     model_spectra(drawn, blocks, blocks_label, run, arguments.out)
     placement_plot(drawn, blocks, blocks_label, run, arguments.out)
+    trim_plot(drawn, run, arguments.out)
+
+    # draw the transistor runs
     transistor_spectrum(drawn, blocks, blocks_label, run, arguments.out, arguments.signoff, label,
                         range(len(design.ANGLES)))
-    trim_plot(drawn, run, arguments.out)
     ringdown_plot(arguments.signoff / "spec" / "ringdown" / "tt", label, arguments.out)
     psr_plot(arguments.signoff, label, arguments.out)
     if not (ROOT / "doc/maytap_int1_layout.png").exists():
