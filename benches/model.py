@@ -15,7 +15,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from maytap import design, measure, model, trim  # noqa: E402
-import loop_gain  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -140,9 +139,22 @@ def settle_deck(drawn, header, netlist, vdd, temp=None, sel=STEP_SEL, code=desig
     return "\n".join(lines) + "\n"
 
 
+def ota_circuit():
+    """The ota bench's circuit, without its title and analysis, with its includes made absolute."""
+    text = (ROOT / "benches/ota.sp").read_text()
+    body = text.split("\n", 1)[1].split("\n.control", 1)[0]
+    includes = {"../build/design/maytap_params.spice": ROOT / "build/design/maytap_params.spice",
+                "static_pins.spice": ROOT / "benches/static_pins.spice"}
+    for relative, absolute in includes.items():
+        if f".include {relative}" not in body:
+            raise SystemExit(f"model: benches/ota.sp no longer includes {relative}")
+        body = body.replace(f".include {relative}", f".include {absolute}")
+    return body
+
+
 def noise_deck(header, netlist, vdd):
     """The ota bench's circuit: integrating-phase output noise of each amplifier at each sel, and supply coupling."""
-    body = loop_gain.circuit()
+    body = ota_circuit()
     # give the supply and the input an AC value each, the input's for .noise to refer to
     changes = {"vdd vdd 0 {vdd}": "vdd vdd 0 dc {vdd} ac {supply_ac}\n.param supply_ac=0 input_ac=1",
              "vinput input_source 0 0.9": "vinput input_source 0 dc 0.9 ac {input_ac}"}

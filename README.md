@@ -108,7 +108,7 @@ only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the verdi
 | maytap_clkgen | xschem/maytap_clkgen.sch | benches/dev/maytap_clkgen_tb.sp |
 | maytap_bias | xschem/maytap_bias.sch | benches/startup.sp |
 | maytap_capnet1, maytap_capnet2 | xschem/maytap_capnet1.sch, xschem/maytap_capnet2.sch | benches/dev/maytap_capnet_tb.sp |
-| maytap_int1, maytap_int2 | spice/maytap_int1.spice, spice/maytap_int2.spice | benches/psr.sp, benches/loop_gain.py |
+| maytap_int1, maytap_int2 | spice/maytap_int1.spice, spice/maytap_int2.spice | benches/psr.sp, benches/int1_loop.sp |
 | maytap_int1 layout | layout/maytap_int1.tcl, drawn by `make layout` into build/layout; signoff/maytap_int1.toml; its extracted wiring loads for the schematic benches in spice/maytap_int1_loads.spice | benches/int1_loop.sp |
 | maytap | spice/maytap.spice | benches/modulator.sp, benches/ringdown.py |
 | maytap_ctrl | rtl/maytap_ctrl.sv, synthesised by syn/maytap_ctrl.tcl; its gate netlist runs in Icarus (syn/maytap_ctrl_cosim.v) | in every whole-modulator bench; `make logic-match` against the RTL |
