@@ -197,13 +197,17 @@ To trim a part:
 2. Set the trim pins to 16 (trim_4 high, the others low), release rst_n and set ringdown high.
 3. Set sel to 0. The sequencer clears both integrators for two cycles, kicks integrator 1 for one cycle and
    opens the loop, and bs toggles at the ring frequency from then on.
-4. Measure the ring frequency F0. The testbenches fit a decaying sinusoid to the output of integrator 1, sampled
-   once a cycle, over two periods of ring. On a tester you see only bs, whose edges are each known to one clock
-   cycle, so a frequency to 0.05% takes about 100 periods of ring.
+4. Capture bs for at least 2,000 cycles of ring and save it as one value a line. Each edge of bs is known to one
+   clock cycle, so a frequency to 0.05% needs about 2,000 samples (125 periods at pi/8, 333 at pi/3). The
+   testbenches instead fit a decaying sinusoid to the output of integrator 1, sampled once a cycle, over two
+   periods of ring.
 5. Repeat steps 3 and 4 for sel 1, 2 and 3 to get F1, F2 and F3. Each change of sel restarts the sequence.
-6. Run `python -m maytap.trim F0 F1 F2 F3`. It fits one common gB error to the four frequencies, weighting each
-   angle by the notch's sensitivity to gB (tan(theta/2)/theta), and prints the code whose worst predicted notch
-   error over the four angles is least. If you measured at another code, give it with `--code`.
+6. Run `python -m maytap.trim --ring C0 C1 C2 C3` on the four captures (`--skip N` leaves out the cycles before
+   the ring). It fits each ring frequency to the crossings of its capture, refuses a capture that is too short,
+   garbled or not one clean ring, fits one common gB error to the four frequencies, weighting each angle by the
+   notch's sensitivity to gB (tan(theta/2)/theta), and prints the code whose worst predicted notch error over the
+   four angles is least. `python -m maytap.trim F0 F1 F2 F3` takes four frequencies measured otherwise. If you
+   measured at another code, give it with `--code`.
 7. Set the trim pins to that code, hold them there and set ringdown low. The loop closes and the modulator runs.
 
 The command prints its result as JSON: the code, the fitted common gB error, the predicted error of each angle
@@ -214,9 +218,15 @@ For example, the ss_cold corner of CI-72a9fd5 rang at 249338.2, 332412.8, 498336
 (-0.26, -0.28, -0.33 and -0.41% from the notches). The command fits a common gB error of -0.616% and returns
 code 14, at which that corner rang within 0.115% of every notch.
 
-The zero-crossing estimate of the ring frequency from a captured bitstream and the estimate from a bitstream's
-in-band noise minimum are not yet part of maytap/trim.py. The second stands in signoff/pending as
-trim_noise_minimum.
+On streams from the model, the crossing fit of a 4,096-sample ring capture lands within 0.0014% of the ring at
+every angle (trim tests of 8547a45). A second estimate, `--noise`, fits the model's noise shape to the spectrum
+of a closed-loop capture of 2^16 samples with a -20 dBFS tone at 0.96 of the notch. It reaches 0.015 to 0.040% at
+pi/8 to pi/4, but at pi/3 it can read up to 0.69% off with every check passed, because the one-bit loop's
+bitstream holds a second dip at fs/6, so the ringdown is the method to use (signoff/pending, trim_noise_minimum).
+
+The trim table comes from the design's capacitor counts. On the extracted first integrator the bits weigh a
+little more than binary, so a one-shot trim from that table left up to 0.41% at tt (see signoff/pending,
+ringdown_extracted).
 
 ## Ringdown mode
 
@@ -267,6 +277,6 @@ A long record runs the testbench through signoff sim under its own configuration
 long_spectrum.toml, written by the target), which takes every cell and option of signoff/maytap.toml and leaves
 out the tone rows' post, because that post judges a 256-cycle record. The target checks the record as the tone
 rows do (every decision against the sign of x2, each held until the next phase 1, no clear, kick or open loop)
-and refuses it otherwise. The deck runs the extracted first integrator, at about 8 s of CPU a cycle, so a
-record of 1,024 cycles takes about two and a half hours on one core. The plots take the transistor spectrum
+and refuses it otherwise. The deck runs the first integrator's schematic with its extracted wiring loads,
+at about 4 to 5 s of CPU a cycle, so a record of 1,024 cycles takes about 80 minutes on one core. The plots take the transistor spectrum
 from build/long_spectrum when it holds a record, and from the tone runs of the signoff run otherwise.
