@@ -657,6 +657,13 @@ Extracted first integrator with its fingers merged (open)
     another code, from which the procedure takes the real step. A sel 0 ring cost 364 to 369 s of CPU on the
     drawn cell against 249 to 254 s on the schematic with its wiring loads, on a machine shared with other runs.
 
+    The operating point of every deck that holds this extraction fails its gmin and source stepping and falls
+    back on ngspice's transient operating point. One node of the netlist, m1_n35456_57#, touches nothing but
+    capacitors: it is the body of the amplifier's metal tie RTIE (res_generic_m1 between ctrl and cmfb), whose
+    1 by 1 um of metal 1 Magic writes as a node of its own beside the resistor between the two ends. signoff's
+    own extraction of the cell holds no such node. Tying that body to one end of the tie, as its metal is, must
+    come with the extraction before the benches take it.
+
 First integrator layout
 -----------------------
 
