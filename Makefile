@@ -65,10 +65,10 @@ build/syn/kit_cells.spice: syn/kit_cells.py build/syn/maytap_ctrl.spice
 	$(PY) syn/kit_cells.py --netlist build/syn/maytap_ctrl.spice --out $@
 
 # gate netlist against the RTL on the ringdown stimulus
-logic-match: build/syn/maytap_ctrl.v
-	iverilog -g2012 -DRTL -I build/design -s maytap_ctrl_match_tb -o build/syn/match_rtl.vvp \
+logic-match: build/syn/maytap_ctrl.v syn/maytap_ctrl_lines.vh
+	iverilog -g2012 -DRTL -I build/design -I syn -s maytap_ctrl_match_tb -o build/syn/match_rtl.vvp \
 	  syn/maytap_ctrl_match_tb.v syn/maytap_ctrl_cosim.v rtl/maytap_ctrl.sv
-	iverilog -g2012 $(GATE_MODELS) -s maytap_ctrl_match_tb -o build/syn/match_gate.vvp \
+	iverilog -g2012 $(GATE_MODELS) -I syn -s maytap_ctrl_match_tb -o build/syn/match_gate.vvp \
 	  syn/maytap_ctrl_match_tb.v syn/maytap_ctrl_cosim.v build/syn/maytap_ctrl.v
 	vvp -n build/syn/match_rtl.vvp > build/syn/match_rtl.txt
 	vvp -n build/syn/match_gate.vvp > build/syn/match_gate.txt

@@ -14,7 +14,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
 from maytap import design, measure, model, trim  # noqa: E402
+import long_spectrum  # noqa: E402
 
 import matplotlib  # noqa: E402
 
@@ -37,14 +39,6 @@ def bench_module(name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise SystemExit("plots: git cannot name the commit of this tree")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
-    return head.stdout.strip() + ("-dirty" if dirty.stdout.strip() else "")
 
 
 def save(figure, path):
@@ -169,9 +163,6 @@ def transistor_records(signoff, label, sels):
              if path.exists()]
     if found:
         return found
-    sys.path.insert(0, str(ROOT / "doc"))
-    import long_spectrum
-
     runs = [(sel, signoff / f"spec/modulator/tt_sel_{sel}") for sel in sels]
     runs = [(sel, folder) for sel, folder in runs if (folder / "record.txt").exists()]
     if runs:
@@ -342,7 +333,7 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args()
 
-    run = f"make plots of {commit()}"
+    run = f"make plots of {long_spectrum.commit()}"
     label = arguments.label or f"signoff run in {arguments.signoff}"
     drawn = design.load(ROOT / "build/design/maytap_design.json")
 

@@ -60,7 +60,7 @@ def simulate(bench, netlist, folder):
     """Compile and run one testbench on one netlist; returns its summary counts."""
     image = f"{bench}_{netlist}.vvp"
     print(f"logic: compiling {bench} on the {LABELS[netlist]}", flush=True)
-    run(["iverilog", "-g2012", "-I", str(folder), "-s", bench, "-o", image, str(BENCHES[bench]), *sources(netlist)],
+    run(["iverilog", "-g2012", "-I", str(folder), "-I", str(ROOT / "syn"), "-s", bench, "-o", image, str(BENCHES[bench]), *sources(netlist)],
         folder, f"{bench}_{netlist}.compile.log")
     output = run(["vvp", "-n", image], folder, f"{bench}_{netlist}.log")
     for line in output.splitlines():

@@ -27,27 +27,26 @@ def expectations(design):
     return sizes, units, crossed
 
 
+def case_function(name, second, table):
+    """A SystemVerilog function of a group and a second index that looks its value up in table."""
+    lines = [f"function automatic integer {name}(input integer group, input integer {second});",
+             f"  case (group * 4 + {second})"]
+    lines += [f"    {key}: {name} = {value};" for key, value in table.items()]
+    return lines + [f"    default: {name} = -1;", "  endcase", "endfunction", ""]
+
+
 def header(design, source):
     """SystemVerilog functions that the testbench's model calls."""
     sizes, units, crossed = expectations(design)
     groups = list(ARRAYS)
     lines = [f"// MAYTAP logic testbench expectations, written by tests/logic/expected.py from {source}; do not edit", ""]
 
-    # segment sizes
-    lines += ["function automatic integer segment_units(input integer group, input integer segment);",
-              "  case (group * 4 + segment)"]
-    for index, group in enumerate(groups):
-        for segment, size in enumerate(sizes[group]):
-            lines.append(f"    {index * SEGMENTS + segment}: segment_units = {size};")
-    lines += ["    default: segment_units = -1;", "  endcase", "endfunction", ""]
-
-    # units needed at each angle
-    lines += ["function automatic integer needed_units(input integer group, input integer sel);",
-              "  case (group * 4 + sel)"]
-    for index, group in enumerate(groups):
-        for sel, count in enumerate(units[group]):
-            lines.append(f"    {index * 4 + sel}: needed_units = {count};")
-    lines += ["    default: needed_units = -1;", "  endcase", "endfunction", ""]
+    # segment sizes, and units needed at each angle
+    segment_table = {index * SEGMENTS + segment: size for index, group in enumerate(groups)
+                     for segment, size in enumerate(sizes[group])}
+    angle_table = {index * 4 + sel: count for index, group in enumerate(groups) for sel, count in enumerate(units[group])}
+    lines += case_function("segment_units", "segment", segment_table)
+    lines += case_function("needed_units", "sel", angle_table)
 
     # b1 DAC crossing
     lines += ["function automatic logic crossed(input integer sel);", "  case (sel)"]
