@@ -596,6 +596,31 @@ CPU time of the whole CI, second attempt
     budgets. Most time points lie within 10 ns of a clock edge, where every transistor of the clock
     generator switches, so its 274 transistors are the next cut.
 
+CPU time of the whole CI, with the model, the logic and the flow
+    CI-d01d261 (8 cores) ran both configurations whole, with the model bench, the logic bench, the stock flow and
+    two more planted faults, while two long tone records of ``make long-spectrum`` ran beside it on the same
+    machine, so ten processes shared eight cores for most of the run. The table gives each bench's figure from
+    its own logs: ngspice's analysis time for the tone and supply rejection runs, which reads about a quarter above
+    CI-72a9fd5's for the same decks under that load, and the CPU time the command benches printed.
+
+    ================== ====== =============================== ============== ===========
+    Bench              Runs   CPU a run (s)                   Total (s)      Budget a run
+    ================== ====== =============================== ============== ===========
+    modulator          8      1,588 to 1,700, without post    13,117         900
+    ringdown           9      568 to 645 a transient, 11      6,478          350
+                              transients
+    psr                24     407 to 566                      11,909         150
+    ringdown_tone      1      248                             248            200
+    model              3      27, 76 and 53 (block decks)     156            150
+    logic              1      4.5 (Icarus)                    5              300
+    flow               1      152 user, 12 system             164            300
+    faults             4      the reruns, 90 s                90
+    ================== ====== =============================== ============== ===========
+
+    The whole run took 28,648 s of user CPU and 4,715 s of wall time (/usr/bin/time of .ci/run), against
+    28,772 s and 4,282 s in CI-72a9fd5. The sum of the analysis times above exceeds the user time of the whole
+    run, so under that load ngspice's analysis time reads above the CPU that the run was charged.
+
 Where a cycle's time goes, and the clock generator cut (third attempt)
     A scratch run of the supply rejection deck of CI-72a9fd5 (tt, sel 3, sample 1, ten cycles, reltol 1e-4,
     schematic) saved every time point. A cycle held about 260 points, of which about 210 lay in four clusters of

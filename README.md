@@ -26,38 +26,45 @@ power and the plots.
 
 ## Results
 
-The figures below come from **CI-72a9fd5**, `.ci/run` of commit 72a9fd5 in a clean clone with an empty HOME
-(whole `signoff run` of signoff/maytap.toml, 4,282 s of wall time and 28,772 s of CPU on 8 cores). That run
-ended SIGNOFF FAIL, because the amplifier loop bench found no operating point at ff_hot in integrator 2's
-reset state, so that row and its planted fault could not be judged; the int1 configuration did not run after it. The amplifier rows
-come from signoff sim of defb10b, which mends that bench, and int1_phase_margin from the signoff run of
-signoff/maytap_int1.toml on defb10b. The whole-modulator rows ran on schematics: the leaf cells from xschem,
-the first integrator's schematic with the wiring loads extracted from its layout, and the logic's gate netlist
-in Icarus behind kit buffers run as transistors. The int1_phase_margin row ran on the extracted layout.
+The figures below come from **CI-d01d261**, `.ci/run` of commit d01d261 in a clean clone with an empty HOME
+(whole `signoff run` of both configurations, 4,715 s of wall time and 28,648 s of CPU on 8 cores, with two long
+tone records of `make long-spectrum` running beside it). It ended SIGNOFF OPEN for signoff/maytap.toml, every
+failed row standing in signoff/pending, and SIGNOFF PASS for signoff/maytap_int1.toml. The whole-modulator rows
+ran on schematics: the leaf cells from xschem, the first integrator's schematic with the wiring loads extracted
+from its layout, and the logic's gate netlist in Icarus behind kit buffers run as transistors. The model rows ran
+the behavioural model with block parameters simulated on the schematic cells at each corner. int1_phase_margin
+ran on the extracted layout.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
-| notch_error | at most 0.5 % | worst 0.115 % (ss_cold, code 14); tt 0.084 % (code 16), ff_hot 0.025 % (code 17) | schematic | met |
-| notch_error_mismatch | at most 0.5 %, 6 samples at tt | 0.074 to 0.112 %, every sample at code 16 | schematic | met |
-| notch_error_untrimmed | reported | 0.084 % (tt), 0.411 % (ss_cold), 0.197 % (ff_hot) | schematic | stretch |
-| model_agreement | at most 0.25 % | 0.011 % (tt), 0.167 % (ss_cold), 0.018 % (ff_hot); the tt samples 0.011 to 0.033 % | schematic | met |
-| ringdown_extracted | 1 | 0: the notch rows ran on the schematic, because the extracted first integrator costs 1.7 times as much a cycle | | **unmet** |
-| tone_typical | at most 1 dB, tt, four angles | 0.078, 0.015, 0.190, 0.180 dB at sel 0 to 3 | schematic | met |
-| node_swing_typical | at most 0.9 V, tt | 0.400 to 0.509 V | schematic | met |
-| tone_corners | at most 1 dB, three corners, sel 0 and 3 | 0.301 and 0.137 dB (ss_cold sel 0 and 3), 0.222 and 0.239 dB (ff_hot) | schematic | met |
-| node_swing_corners | at most 0.9 V | 0.398 and 0.392 V (ss_cold), 0.426 and 0.432 V (ff_hot) | schematic | met |
-| power | at most 2.7 mW, tt | 1.337 mW, of which the logic 0.002 mW (0.919 mW at ss_cold, 2.028 mW at ff_hot) | schematic | met |
+| notch_error | at most 0.5 % | worst 0.115 % (ss_cold, code 14); tt 0.082 % (code 16), ff_hot 0.025 % (code 17) | schematic | met |
+| notch_error_mismatch | at most 0.5 %, 6 samples at tt | 0.076 to 0.114 %, every sample at code 16 | schematic | met |
+| notch_error_untrimmed | reported | 0.082 % (tt), 0.411 % (ss_cold), 0.197 % (ff_hot) | schematic | stretch |
+| model_agreement | at most 0.25 % | 0.018 % (tt), 0.143 % (ss_cold), 0.014 % (ff_hot); the tt samples 0.014 to 0.039 % | schematic, model | met |
+| ringdown_extracted | 1 | 0: the notch rows ran on the schematic, because on the drawn cell the trim bits depart from binary weights and the model lies 0.4 to 0.5 % from the ring | | **unmet** |
+| tone_typical | at most 1 dB, tt, four angles | 0.132, 0.045, 0.096, 0.010 dB at sel 0 to 3 | schematic, model | met |
+| node_swing_typical | at most 0.9 V, tt | 0.356 to 0.520 V | schematic | met |
+| tone_corners | at most 1 dB, three corners, sel 0 and 3 | 0.099 and 0.228 dB (ss_cold sel 0 and 3), 0.067 and 0.019 dB (ff_hot) | schematic, model | met |
+| node_swing_corners | at most 0.9 V | 0.359 and 0.426 V (ss_cold), 0.371 and 0.429 V (ff_hot) | schematic | met |
+| power | at most 2.7 mW, tt | 1.337 mW, of which the logic 0.002 mW (0.920 mW at ss_cold) | schematic | met |
 | ota_phase_margin | at least 60 degrees | least 68.02 (tt), 69.93 (ss_cold), 66.25 (ff_hot) degrees | schematic | met |
 | bias_startup | started = 1 | 1 at every corner, with ib1, ib2, vcm and vcmi in their windows | schematic | met |
 | supply_rejection | at least 50 dB, 2 samples at every corner, sel 0 and 3 | worst **48.0 dB** (ff_hot sel 3 sample 1); ff_hot sel 3 sample 2 49.2 dB, tt sel 3 52.8 and 52.7 dB, ss_cold sel 3 56.6 and 51.9 dB, sel 0 61.3 to 70.2 dB | schematic with extracted loads | **unmet** |
 | supply_rejection_mismatch | at least 50 dB, 8 samples at tt | sel 0: 59.9 to 70.2 dB; sel 3: 52.8, 52.7, 52.6, 51.1, **49.7**, **49.0**, 52.2 and 50.6 dB | schematic with extracted loads | **unmet** |
-| ringdown_input_tone | at most 0.5 %, tt | 0.030 % with a -6 dBFS tone 2 % above the sel 0 notch | schematic | met |
-| int1_phase_margin | at least 60 degrees | 79.47 (tt), 81.04 (ss_cold), 78.66 (ff_hot) degrees (signoff run of defb10b, SIGNOFF PASS) | extracted | met |
-| sndr, logic and flow rows | | not built | | pending |
+| ringdown_input_tone | at most 0.5 %, tt | 0.029 % with a -6 dBFS tone 2 % above the sel 0 notch | schematic | met |
+| sndr | at least 48 dB, every corner | 55.72 (tt, code 16), 54.54 (ss_cold, code 14), 55.10 dB (ff_hot, code 17), worst angle | model | met |
+| sndr_stretch | at least 54 dB | 54.54 dB worst (ss_cold) | model | stretch, met |
+| interferer_stretch | at most 3 dB | 3.41 (tt), 3.27 (ss_cold), 1.91 dB (ff_hot) | model | stretch, missed |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0, on the RTL and the gate netlist | Icarus | met |
+| flow_routing | 0 violations | 0 | stock OpenROAD flow | met |
+| flow_slack_slow, flow_slack_fast | at least 0 ns, 5 % derate | 0.243 ns (setup, slow), 0.104 ns (hold, fast) | stock OpenROAD flow | met |
+| int1_phase_margin | at least 60 degrees | 79.47 (tt), 81.04 (ss_cold), 78.66 (ff_hot) degrees, SIGNOFF PASS | extracted | met |
 
-The unmet rows stand in signoff/pending with their reasons, and the Design notes give the cause of each.
-A whole-modulator tone run takes about 1,200 to 1,350 s of CPU and a four-angle ringdown transient about
-610 to 680 s, and a supply rejection run 300 to 470 s, all over the plan's budgets, so the whole CI is over its
+All four planted faults of signoff/maytap.toml (a dead start-up, a wide cascode of the input pair, a short
+cascode bias resistor that starves the amplifiers' gain, and a sequencer that forgets to restart on a trim
+change) and the layout fault of signoff/maytap_int1.toml were caught. The unmet rows stand in signoff/pending with
+their reasons, and the Design notes give the cause of each. A whole-modulator tone run takes about 1,200 to 1,700 s of CPU, a four-angle ringdown transient about 570
+to 650 s and a supply rejection run 300 to 570 s, all over the plan's budgets, so the whole CI is over its
 21,600 CPU seconds (see signoff/pending, ci_cpu_budget).
 
 ## Using it
