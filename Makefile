@@ -142,7 +142,7 @@ plots: design
 	$(PY) doc/plots.py --signoff build/signoff/maytap --label "$(LABEL)"
 	$(PY) doc/datasheet_table.py --run "$(LABEL)=build/signoff/maytap" --run "$(LABEL)=build/signoff/maytap_int1"
 
-# whole modulator at tt over a long record, not in CI: about two and a half hours of CPU for 1,024 cycles
+# whole modulator at tt over a long record, not in CI: about 75 minutes of CPU for 1,024 cycles
 CYCLES ?= 1024
 long-spectrum: build pex
 	$(PY) doc/long_spectrum.py --sel $(SEL) --cycles $(CYCLES)

@@ -99,6 +99,7 @@ def read_run(folder, sel, cycles, k):
 def simulate(sel, cycles):
     """One tone transient of this many record cycles at tt, through signoff sim."""
     OUT.mkdir(parents=True, exist_ok=True)
+    started = commit()
     configuration = OUT / "long_spectrum.toml"
     configuration.write_text(CONFIGURATION)
     k = measure.coherent_bin(design.notch_hz(design.ANGLES[sel]), cycles, design.SAMPLE_RATE)
@@ -126,7 +127,7 @@ def simulate(sel, cycles):
     if len(folders) != 1:
         raise SystemExit(f"long_spectrum: expected one run folder with a record under {run}, found {len(folders)}")
     result = read_run(folders[0], sel, cycles, k)
-    result.update(run=f"make long-spectrum of {commit()}", folder=str(folders[0].relative_to(ROOT)), cpu_s=round(cpu, 1))
+    result.update(run=f"make long-spectrum of {started}", folder=str(folders[0].relative_to(ROOT)), cpu_s=round(cpu, 1))
     return result
 
 

@@ -79,7 +79,7 @@ xschem, Yosys, Magic, Netgen, KLayout and `signoff` on the path. These commands 
 | `make layout` | draws the first integrator with Magic into build/layout/maytap_int1.gds; `make picture` redraws doc/maytap_int1_layout.png from it with KLayout's Python module (`PYTHON_EXE`) |
 | `make crossings` | runs every block testbench at the four crossings of the operating ranges and judges it against the block budgets (not in CI, about 70 minutes of CPU) |
 | `make plots LABEL=NAME` | redraws the datasheet's plots into doc and rewrites its specification and power tables from the whole signoff run in build/signoff, named NAME |
-| `make long-spectrum SEL=N` | runs the whole modulator at the typical corner for 1,024 cycles after settling, with a -6 dBFS tone at the notch of angle N, and writes the record to build/long_spectrum (not in CI, about two and a half hours of CPU); `make plots` then draws its spectrum |
+| `make long-spectrum SEL=N` | runs the whole modulator at the typical corner for 1,024 cycles after settling, with a -6 dBFS tone at the notch of angle N, and writes the record to build/long_spectrum (not in CI, 4,508 s of CPU at sel 0 and 4,389 s at sel 3 for commit d14c74f); `make plots` then draws its spectrum |
 
 `SEL` picks the notch: 0, 1, 2 and 3 place it at 250.0, 333.3, 500.0 and 666.7 kHz (pi/8, pi/6, pi/4 and pi/3 at
 4 MHz), as the sel pins do. `make sim` runs one transistor transient of 288 clock cycles on one core, which takes

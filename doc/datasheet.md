@@ -80,35 +80,35 @@ the signoff run of signoff/maytap_int1.toml on defb10b, which simulated its extr
 
 <!-- specification table: written by doc/datasheet_table.py -->
 
-The table is written by doc/datasheet_table.py from the spec/table.md and spec/values.csv of each run named: CI-72a9fd5 (15 rows), signoff run of defb10b (1 row), signoff sim of 9884999 (9 rows). A row takes the latest of these runs that measured it, and a row that stands in signoff/pending is printed as unmet with its best figure.
+The table is written by doc/datasheet_table.py from the spec/table.md and spec/values.csv of each run named: CI-d01d261 (25 rows). A row takes the latest of these runs that measured it, and a row that stands in signoff/pending is printed as unmet with its best figure.
 
 | Row | Limit | Figure (worst, where; range) | Run | From | Status |
 |---|---|---|---|---|---|
-| notch_error | at most 0.5 % | 0.1146 % (ss_cold); 0.0252 to 0.1146 | CI-72a9fd5 | schematic | met |
-| notch_error_mismatch | at most 0.5 % | 0.1123 % (tt sample 2); 0.0742 to 0.1123 | CI-72a9fd5 | schematic | met |
-| notch_error_untrimmed | reported | 0.0835 to 0.4111 % | CI-72a9fd5 | schematic | reported (stretch) |
-| notch_error_untrimmed_mismatch | reported | 0.0742 to 0.1123 % | CI-72a9fd5 | schematic | reported (stretch) |
-| model_agreement | at most 0.25 % | 0.1672 % (ss_cold); 0.0114 to 0.1672 | CI-72a9fd5 | schematic | met |
-| tone_typical | at most 1 dB | 0.1901 dB (tt sel=2); 0.0149 to 0.1901 | CI-72a9fd5 | schematic | met |
-| node_swing_typical | at most 0.9 V | 0.50902 V (tt sel=2); 0.39989 to 0.50902 | CI-72a9fd5 | schematic | met |
-| tone_corners | at most 1 dB | 0.3005 dB (ss_cold sel=0); 0.0781 to 0.3005 | CI-72a9fd5 | schematic | met |
-| node_swing_corners | at most 0.9 V | 0.43235 V (ff_hot sel=3); 0.39167 to 0.43235 | CI-72a9fd5 | schematic | met |
-| power | at most 2.7 mW | 1.3366 mW (tt sel=2); 1.3364 to 1.3366 | CI-72a9fd5 | schematic | met |
-| ota_phase_margin | at least 60 deg | 66.248 deg (ff_hot); 66.248 to 180 | signoff sim of 9884999 | schematic | met |
-| bias_startup | at least 1 | 1 (tt) | CI-72a9fd5 | schematic | met |
-| supply_rejection | at least 50 dB | 48.044 dB (ff_hot sel=3 sample 1); 48.044 to 70.241 | CI-72a9fd5 | schematic | **unmet** (pending) |
-| supply_rejection_mismatch | at least 50 dB | 49.018 dB (tt sel=3 sample 6); 49.018 to 70.241 | CI-72a9fd5 | schematic | **unmet** (pending) |
-| sndr | at least 48 dB | 54.537 dB (ss_cold); 54.537 to 55.722 | signoff sim of 9884999 | model, block parameters from the schematic | **unmet** (pending, though this figure meets the limit) |
-| sndr_stretch | at least 54 dB | 54.537 dB (ss_cold); 54.537 to 55.722 | signoff sim of 9884999 | model, block parameters from the schematic | met (stretch) |
-| interferer_stretch | at most 3 dB | 3.4071 dB (tt); 1.9106 to 3.4071 | signoff sim of 9884999 | model, block parameters from the schematic | missed (stretch) |
-| logic_bench | at most 0 | 0 (tt) | signoff sim of 9884999 | RTL and gate netlist in Icarus | **unmet** (pending, though this figure meets the limit) |
-| logic_reset | at most 0 | 0 (tt) | signoff sim of 9884999 | RTL and gate netlist in Icarus | **unmet** (pending, though this figure meets the limit) |
-| flow_routing | at most 0 | 0 (tt) | signoff sim of 9884999 | logic routed by the stock flow | **unmet** (pending, though this figure meets the limit) |
-| flow_slack_slow | at least 0 ns | 0.243 ns (tt) | signoff sim of 9884999 | logic routed by the stock flow | **unmet** (pending, though this figure meets the limit) |
-| flow_slack_fast | at least 0 ns | 0.104 ns (tt) | signoff sim of 9884999 | logic routed by the stock flow | **unmet** (pending, though this figure meets the limit) |
-| ringdown_extracted | at least 1 | 0 (tt) | CI-72a9fd5 | schematic | **unmet** (pending) |
-| ringdown_input_tone | at most 0.5 % | 0.0298 % (tt) | CI-72a9fd5 | schematic | met |
-| int1_phase_margin | at least 60 deg | 78.659 deg (ff_hot); 78.659 to 81.042 | signoff run of defb10b | extracted layout | met |
+| notch_error | at most 0.5 % | 0.1148 % (ss_cold); 0.0251 to 0.1148 | CI-d01d261 | schematic | met |
+| notch_error_mismatch | at most 0.5 % | 0.114 % (tt sample 2); 0.0759 to 0.114 | CI-d01d261 | schematic | met |
+| notch_error_untrimmed | reported | 0.082 to 0.4112 % | CI-d01d261 | schematic | reported (stretch) |
+| notch_error_untrimmed_mismatch | reported | 0.0759 to 0.114 % | CI-d01d261 | schematic | reported (stretch) |
+| model_agreement | at most 0.25 % | 0.1426 % (ss_cold); 0.014 to 0.1426 | CI-d01d261 | schematic | met |
+| tone_typical | at most 1 dB | 0.1322 dB (tt sel=0); 0.01 to 0.1322 | CI-d01d261 | schematic | met |
+| node_swing_typical | at most 0.9 V | 0.52006 V (tt sel=2); 0.35558 to 0.52006 | CI-d01d261 | schematic | met |
+| tone_corners | at most 1 dB | 0.2283 dB (ss_cold sel=3); 0.01 to 0.2283 | CI-d01d261 | schematic | met |
+| node_swing_corners | at most 0.9 V | 0.44431 V (tt sel=3); 0.35558 to 0.44431 | CI-d01d261 | schematic | met |
+| power | at most 2.7 mW | 1.337 mW (tt sel=1); 1.3368 to 1.337 | CI-d01d261 | schematic | met |
+| ota_phase_margin | at least 60 deg | 66.248 deg (ff_hot); 66.248 to 180 | CI-d01d261 | schematic | met |
+| bias_startup | at least 1 | 1 (tt) | CI-d01d261 | schematic | met |
+| supply_rejection | at least 50 dB | 48.044 dB (ff_hot sel=3 sample 1); 48.044 to 70.241 | CI-d01d261 | schematic | **unmet** (pending) |
+| supply_rejection_mismatch | at least 50 dB | 49.018 dB (tt sel=3 sample 6); 49.018 to 70.241 | CI-d01d261 | schematic | **unmet** (pending) |
+| sndr | at least 48 dB | 54.537 dB (ss_cold); 54.537 to 55.722 | CI-d01d261 | model, block parameters from the schematic | met |
+| sndr_stretch | at least 54 dB | 54.537 dB (ss_cold); 54.537 to 55.722 | CI-d01d261 | model, block parameters from the schematic | met (stretch) |
+| interferer_stretch | at most 3 dB | 3.4071 dB (tt); 1.9106 to 3.4071 | CI-d01d261 | model, block parameters from the schematic | missed (stretch) |
+| logic_bench | at most 0 | 0 (tt) | CI-d01d261 | RTL and gate netlist in Icarus | met |
+| logic_reset | at most 0 | 0 (tt) | CI-d01d261 | RTL and gate netlist in Icarus | met |
+| flow_routing | at most 0 | 0 (tt) | CI-d01d261 | logic routed by the stock flow | met |
+| flow_slack_slow | at least 0 ns | 0.243 ns (tt) | CI-d01d261 | logic routed by the stock flow | met |
+| flow_slack_fast | at least 0 ns | 0.104 ns (tt) | CI-d01d261 | logic routed by the stock flow | met |
+| ringdown_extracted | at least 1 | 0 (tt) | CI-d01d261 | schematic | **unmet** (pending) |
+| ringdown_input_tone | at most 0.5 % | 0.0294 % (tt) | CI-d01d261 | schematic | met |
+| int1_phase_margin | at least 60 deg | 78.659 deg (ff_hot); 78.659 to 81.042 | CI-d01d261 | extracted layout | met |
 
 <!-- end of specification table -->
 
@@ -243,18 +243,18 @@ supply charge is added from a transistor run of its gate netlist on the same dec
 
 <!-- power table: written by doc/datasheet_table.py -->
 
-The table is written by doc/datasheet_table.py from the tone runs of CI-72a9fd5.
+The table is written by doc/datasheet_table.py from the tone runs of CI-d01d261.
 
 | Corner | sel | Analog (mW) | Logic (mW) | Total (mW) |
 |---|---|---|---|---|
-| tt | 0 | 1.3348 | 0.0016 | 1.3364 |
-| tt | 1 | 1.3348 | 0.0017 | 1.3365 |
-| tt | 2 | 1.3348 | 0.0018 | 1.3366 |
-| tt | 3 | 1.3346 | 0.0018 | 1.3364 |
-| ss_cold | 0 | 0.9178 | 0.0015 | 0.9193 |
-| ss_cold | 3 | 0.9177 | 0.0016 | 0.9193 |
-| ff_hot | 0 | 2.0249 | 0.0021 | 2.0270 |
-| ff_hot | 3 | 2.0253 | 0.0023 | 2.0276 |
+| tt | 0 | 1.3347 | 0.0021 | 1.3368 |
+| tt | 1 | 1.3348 | 0.0022 | 1.3370 |
+| tt | 2 | 1.3347 | 0.0022 | 1.3369 |
+| tt | 3 | 1.3347 | 0.0022 | 1.3370 |
+| ss_cold | 0 | 0.9178 | 0.0018 | 0.9196 |
+| ss_cold | 3 | 0.9177 | 0.0020 | 0.9197 |
+| ff_hot | 0 | 2.0250 | 0.0026 | 2.0275 |
+| ff_hot | 3 | 2.0253 | 0.0028 | 2.0281 |
 
 <!-- end of power table -->
 
@@ -278,5 +278,6 @@ long_spectrum.toml, written by the target), which takes every cell and option of
 out the tone rows' post, because that post judges a 256-cycle record. The target checks the record as the tone
 rows do (every decision against the sign of x2, each held until the next phase 1, no clear, kick or open loop)
 and refuses it otherwise. The deck runs the first integrator's schematic with its extracted wiring loads,
-at about 4 to 5 s of CPU a cycle, so a record of 1,024 cycles takes about 80 minutes on one core. The plots take the transistor spectrum
+at about 4 s of CPU a cycle, so a record of 1,024 cycles takes about 75 minutes on one core (4,508 s at sel 0
+and 4,389 s at sel 3, make long-spectrum of d14c74f). The plots take the transistor spectrum
 from build/long_spectrum when it holds a record, and from the tone runs of the signoff run otherwise.
