@@ -70,13 +70,10 @@ high) and ff_hot (fast process, 85 C, 1.89 V, resistors and capacitors low). Mis
 for the supply rejection row, which also runs two samples at each extreme corner. The column "From" says whether
 the figure comes from the model, the schematic or the extracted layout.
 
-CI-72a9fd5 is the whole `signoff run` of signoff/maytap.toml on commit 72a9fd5 in a clean clone. In that run
-every whole-modulator testbench (ringdown, tone, power and supply rejection) simulated the schematic of the
-first integrator with the wiring loads extracted from its layout, which signoff reports as the schematic. Its
-amplifier loop testbench found no operating point at ff_hot, so ota_phase_margin comes from signoff sim of that
-testbench on 9884999, which mends it, at the three corners. The model, logic and flow rows, whose testbenches
-were added after CI-72a9fd5, come from signoff sim of the same commit. The first integrator's own row comes from
-the signoff run of signoff/maytap_int1.toml on defb10b, which simulated its extracted layout.
+CI-d01d261 is `.ci/run` of commit d01d261 in a clean clone, the whole `signoff run` of both configurations. In
+that run every whole-modulator testbench (ringdown, tone, power and supply rejection) simulated the schematic of
+the first integrator with the wiring loads extracted from its layout, which signoff reports as the schematic,
+and the first integrator's own row simulated its extracted layout.
 
 <!-- specification table: written by doc/datasheet_table.py -->
 
@@ -115,10 +112,9 @@ The table is written by doc/datasheet_table.py from the spec/table.md and spec/v
 The rows that stand in signoff/pending are the open items of the macro, and signoff/pending gives the cause of
 each. The supply rejection at pi/3 misses 50 dB by up to 2 dB in a few mismatch samples, because the first
 amplifier's offset follows its supply, and the Design notes give the three attempts. The notch rows ran on the
-first integrator's schematic with its extracted wiring loads rather than on its whole extracted netlist, which
-costs 1.7 times as much a cycle. The model, logic and flow rows still stand there from before their testbenches
-were built, and each stays unmet until a whole CI run meets it. The interferer stretch row reads 3.4 dB at tt
-against 3 dB, and gates nothing.
+first integrator's schematic with its extracted wiring loads rather than on its extracted netlist: on the drawn
+cell the trim bits weigh a little more than binary and the capacitor-ratio model lies 0.4 to 0.5% from the ring.
+The interferer stretch row reads 3.4 dB at tt against 3 dB, and gates nothing.
 
 ### Spectra
 
@@ -126,7 +122,7 @@ against 3 dB, and gates nothing.
 
 *Bitstream spectra of the model at the four angles, each a record of 65,536 samples with a -6 dBFS tone in the
 prime bin nearest the notch, at the trim code that the model's own ringdown chooses. Drawn by make plots of
-f5af0f0 with the block parameters of the model testbench at tt (signoff sim of 9884999). Model, with the
+532e5ee with the block parameters of the model testbench at tt in CI-d01d261. Model, with the
 amplifier and kT/C noise as an estimate from .noise.*
 
 The SNDR of a -6 dBFS tone moves by several dB with its placement within a few kHz of the notch, because the
@@ -136,21 +132,19 @@ bin. At sel 2 the spread is widest and its lowest placements lie about 2 dB unde
 ![Model SNDR against tone placement](maytap_sndr_placement.png)
 
 *SNDR in 10 kHz around the notch of the model against the placement of a -6 dBFS tone, every eighth bin within
-4 kHz of the notch, with the prime bin of the sndr row starred. Drawn by make plots of f5af0f0 with the block
-parameters of the model testbench at tt (signoff sim of 9884999). Model, with the noise as an estimate.*
+4 kHz of the notch, with the prime bin of the sndr row starred. Drawn by make plots of 532e5ee with the block
+parameters of the model testbench at tt in CI-d01d261. Model, with the noise as an estimate.*
 
 ![Transistor spectra against the model](maytap_transistor_spectrum.png)
 
-*Bitstream of the whole modulator in transistors at tt and code 16 at the four angles, each against the model
-on the same 256-cycle record and tone. The transistor records are those of the tone_typical row in CI-72a9fd5
-(schematic with the first integrator's extracted wiring loads), which make plots takes when build/long_spectrum
-holds no record.
-The model runs with the block parameters of the model testbench at tt (signoff sim of 9884999). Drawn by make
-plots of f5af0f0.*
+*Bitstream of the whole modulator in transistors at tt and code 16 at sel 0 and sel 3, each a record of 1,024
+cycles after 32 of settling with a -6 dBFS tone in the coherent bin nearest the notch, against the model on the
+same record and tone. The transistor records come from make long-spectrum of d14c74f (schematic with the first
+integrator's extracted wiring loads, 4,508 and 4,389 s of CPU), the model runs with the block parameters of the
+model testbench at tt in CI-d01d261, and make plots of 532e5ee drew them.*
 
-These records resolve 15.6 kHz a bin, which is too coarse to show the noise notch. The tone_typical row compares
-the tone bin alone, which lies within 0.2 dB of the model's at every angle. `make long-spectrum SEL=N` runs the
-same testbench for 1,024 cycles after settling (see Longer records below), and the plot then shows that record.
+A record of 1,024 cycles resolves 3.9 kHz a bin. The tone_typical row compares the tone bin of a 256-cycle
+record alone, which lies within 0.2 dB of the model's at every angle (see Longer records below).
 
 ### Trim and ringdown
 
@@ -158,13 +152,13 @@ same testbench for 1,024 cycles after settling (see Longer records below), and t
 
 *Notch of the drawn capacitors against trim code at each angle and capacitor corner, with infinite amplifier
 gain. The circles apply the trim table, which the trim procedure uses, to the notch of code 16. Drawn by make
-plots of f5af0f0. Model.*
+plots of 532e5ee. Model.*
 
 ![Ringdown of the four angles](maytap_ringdown.png)
 
 *One ringdown transient of the four angles in turn at code 16, 27 C and 1.8 V: the differential output of
 integrator 1 sampled once a cycle in the middle of phase 1, with the clear and the held kick of each angle. From
-CI-72a9fd5 at tt, drawn by make plots of f5af0f0. Schematic with the first integrator's extracted wiring
+CI-d01d261 at tt, drawn by make plots of 532e5ee. Schematic with the first integrator's extracted wiring
 loads.*
 
 ### Supply rejection
@@ -172,7 +166,7 @@ loads.*
 ![Supply rejection over corners and samples](maytap_psr.png)
 
 *Supply rejection of the first integrator at the notch with 50 mV peak on vdd, every run of the two supply
-rejection rows. From CI-72a9fd5, drawn by make plots of f5af0f0. Schematic with the first integrator's
+rejection rows. From CI-d01d261, drawn by make plots of 532e5ee. Schematic with the first integrator's
 extracted wiring loads.*
 
 ### Layout
