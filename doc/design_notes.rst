@@ -682,6 +682,14 @@ Extracted first integrator with its fingers merged (open)
     another code, from which the procedure takes the real step. A sel 0 ring cost 364 to 369 s of CPU on the
     drawn cell against 249 to 254 s on the schematic with its wiring loads, on a machine shared with other runs.
 
+    signoff's extraction of the cell shows where part of the extra weight comes from. Besides its MIM units, each
+    trim bit's bottom-plate net couples to its summing node by 0.67 to 8.79 fF, 11 to 17% of the bit, while the
+    output couples to the summing node by 75 fF, 5.6% of Ci1's 1,350 fF. Relative to Ci1 each bit is then 5 to
+    11% heavier than drawn. That predicts 1.49% for the step from code 16 to 8, against 1.504% measured, but
+    0.32% for the step to code 14, against 0.236%, so part of the difference lies elsewhere. A model that takes
+    each array's extracted capacitance to its summing node, and a trim table from the same figures, is the next
+    attempt at the drawn cell's rows.
+
     The operating point of every deck that holds this extraction fails its gmin and source stepping and falls
     back on ngspice's transient operating point. One node of the netlist, m1_n35456_57#, touches nothing but
     capacitors: it is the body of the amplifier's metal tie RTIE (res_generic_m1 between ctrl and cmfb), whose
