@@ -597,29 +597,29 @@ CPU time of the whole CI, second attempt
     generator switches, so its 274 transistors are the next cut.
 
 CPU time of the whole CI, with the model, the logic and the flow
-    CI-d01d261 (8 cores) ran both configurations whole, with the model bench, the logic bench, the stock flow and
-    two more planted faults, while two long tone records of ``make long-spectrum`` ran beside it on the same
-    machine, so ten processes shared eight cores for most of the run. The table gives each bench's figure from
-    its own logs: ngspice's analysis time for the tone and supply rejection runs, which reads about a quarter above
-    CI-72a9fd5's for the same decks under that load, and the CPU time the command benches printed.
+    CI-0d020b0 (8 cores, nothing else running) ran both configurations whole, with the model bench, the logic
+    bench, the stock flow and two more planted faults. The table gives each bench's figure from its own logs:
+    ngspice's analysis time for the tone and supply rejection runs and the CPU time the command benches printed.
 
     ================== ====== =============================== ============== ===========
     Bench              Runs   CPU a run (s)                   Total (s)      Budget a run
     ================== ====== =============================== ============== ===========
-    modulator          8      1,588 to 1,700, without post    13,117         900
-    ringdown           9      568 to 645 a transient, 11      6,478          350
+    modulator          8      1,210 to 1,314, without post    10,111         900
+    ringdown           9      604 to 676 a transient, 11      7,056          350
                               transients
-    psr                24     407 to 566                      11,909         150
-    ringdown_tone      1      248                             248            200
-    model              3      27, 76 and 53 (block decks)     156            150
-    logic              1      4.5 (Icarus)                    5              300
-    flow               1      152 user, 12 system             164            300
-    faults             4      the reruns, 90 s                90
+    psr                24     321 to 507                      10,112         150
+    ringdown_tone      1      272                             272            200
+    model              3      28, 73 and 56 (block decks)     157            150
+    logic              1      4.4 (Icarus)                    4              300
+    flow               1      167 user, 15 system             182            300
+    faults             5      the reruns, 78 s and 19 s       97
     ================== ====== =============================== ============== ===========
 
-    The whole run took 28,648 s of user CPU and 4,715 s of wall time (/usr/bin/time of .ci/run), against
-    28,772 s and 4,282 s in CI-72a9fd5. The sum of the analysis times above exceeds the user time of the whole
-    run, so under that load ngspice's analysis time reads above the CPU that the run was charged.
+    The whole run took 29,048 s of user CPU and 3,955 s of wall time (/usr/bin/time of .ci/run), against
+    28,772 s and 4,282 s in CI-72a9fd5. CI-d01d261, the same benches on the commit before with two long tone
+    records of ``make long-spectrum`` running beside it, took 28,648 s and 4,715 s, and there ngspice's analysis
+    times read about a quarter higher (1,588 to 1,700 s a tone run, 407 to 566 s a psr run), more in all than the
+    user time of the whole run, so under such a load that figure is no measure of the CPU charged.
 
 Where a cycle's time goes, and the clock generator cut (third attempt)
     A scratch run of the supply rejection deck of CI-72a9fd5 (tt, sel 3, sample 1, ten cycles, reltol 1e-4,

@@ -26,14 +26,14 @@ power and the plots.
 
 ## Results
 
-The figures below come from **CI-d01d261**, `.ci/run` of commit d01d261 in a clean clone with an empty HOME
-(whole `signoff run` of both configurations, 4,715 s of wall time and 28,648 s of CPU on 8 cores, with two long
-tone records of `make long-spectrum` running beside it). It ended SIGNOFF OPEN for signoff/maytap.toml, every
-failed row standing in signoff/pending, and SIGNOFF PASS for signoff/maytap_int1.toml. The whole-modulator rows
-ran on schematics: the leaf cells from xschem, the first integrator's schematic with the wiring loads extracted
-from its layout, and the logic's gate netlist in Icarus behind kit buffers run as transistors. The model rows ran
-the behavioural model with block parameters simulated on the schematic cells at each corner. int1_phase_margin
-ran on the extracted layout.
+The figures below come from **CI-0d020b0**, `.ci/run` of commit 0d020b0 in a clean clone with an empty HOME
+(whole `signoff run` of both configurations, 3,955 s of wall time and 29,048 s of CPU on 8 cores). It ended
+SIGNOFF OPEN for signoff/maytap.toml, every failed row standing in signoff/pending, and SIGNOFF PASS for
+signoff/maytap_int1.toml; CI-d01d261 gave the same figures. The whole-modulator rows ran on schematics: the leaf
+cells from xschem, the first integrator's schematic with the wiring loads extracted from its layout, and the
+logic's gate netlist in Icarus behind kit buffers run as transistors. The model rows ran the behavioural model
+with block parameters simulated on the schematic cells at each corner. int1_phase_margin ran on the extracted
+layout.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
@@ -63,8 +63,8 @@ ran on the extracted layout.
 All four planted faults of signoff/maytap.toml (a dead start-up, a wide cascode of the input pair, a short
 cascode bias resistor that starves the amplifiers' gain, and a sequencer that forgets to restart on a trim
 change) and the layout fault of signoff/maytap_int1.toml were caught. The unmet rows stand in signoff/pending with
-their reasons, and the Design notes give the cause of each. A whole-modulator tone run takes about 1,200 to 1,700 s of CPU, a four-angle ringdown transient about 570
-to 650 s and a supply rejection run 300 to 570 s, all over the plan's budgets, so the whole CI is over its
+their reasons, and the Design notes give the cause of each. A whole-modulator tone run takes about 1,210 to 1,310 s of CPU, a four-angle ringdown transient about 600
+to 680 s and a supply rejection run 320 to 510 s, all over the plan's budgets, so the whole CI is over its
 21,600 CPU seconds (see signoff/pending, ci_cpu_budget).
 
 ## Using it

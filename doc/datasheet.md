@@ -77,35 +77,35 @@ and the first integrator's own row simulated its extracted layout.
 
 <!-- specification table: written by doc/datasheet_table.py -->
 
-The table is written by doc/datasheet_table.py from the spec/table.md and spec/values.csv of each run named: CI-d01d261 (25 rows). A row takes the latest of these runs that measured it, and a row that stands in signoff/pending is printed as unmet with its best figure.
+The table is written by doc/datasheet_table.py from the spec/table.md and spec/values.csv of each run named: CI-0d020b0 (25 rows). A row takes the latest of these runs that measured it, and a row that stands in signoff/pending is printed as unmet with its best figure.
 
 | Row | Limit | Figure (worst, where; range) | Run | From | Status |
 |---|---|---|---|---|---|
-| notch_error | at most 0.5 % | 0.1148 % (ss_cold); 0.0251 to 0.1148 | CI-d01d261 | schematic | met |
-| notch_error_mismatch | at most 0.5 % | 0.114 % (tt sample 2); 0.0759 to 0.114 | CI-d01d261 | schematic | met |
-| notch_error_untrimmed | reported | 0.082 to 0.4112 % | CI-d01d261 | schematic | reported (stretch) |
-| notch_error_untrimmed_mismatch | reported | 0.0759 to 0.114 % | CI-d01d261 | schematic | reported (stretch) |
-| model_agreement | at most 0.25 % | 0.1426 % (ss_cold); 0.014 to 0.1426 | CI-d01d261 | schematic | met |
-| tone_typical | at most 1 dB | 0.1322 dB (tt sel=0); 0.01 to 0.1322 | CI-d01d261 | schematic | met |
-| node_swing_typical | at most 0.9 V | 0.52006 V (tt sel=2); 0.35558 to 0.52006 | CI-d01d261 | schematic | met |
-| tone_corners | at most 1 dB | 0.2283 dB (ss_cold sel=3); 0.01 to 0.2283 | CI-d01d261 | schematic | met |
-| node_swing_corners | at most 0.9 V | 0.44431 V (tt sel=3); 0.35558 to 0.44431 | CI-d01d261 | schematic | met |
-| power | at most 2.7 mW | 1.337 mW (tt sel=1); 1.3368 to 1.337 | CI-d01d261 | schematic | met |
-| ota_phase_margin | at least 60 deg | 66.248 deg (ff_hot); 66.248 to 180 | CI-d01d261 | schematic | met |
-| bias_startup | at least 1 | 1 (tt) | CI-d01d261 | schematic | met |
-| supply_rejection | at least 50 dB | 48.044 dB (ff_hot sel=3 sample 1); 48.044 to 70.241 | CI-d01d261 | schematic | **unmet** (pending) |
-| supply_rejection_mismatch | at least 50 dB | 49.018 dB (tt sel=3 sample 6); 49.018 to 70.241 | CI-d01d261 | schematic | **unmet** (pending) |
-| sndr | at least 48 dB | 54.537 dB (ss_cold); 54.537 to 55.722 | CI-d01d261 | model, block parameters from the schematic | met |
-| sndr_stretch | at least 54 dB | 54.537 dB (ss_cold); 54.537 to 55.722 | CI-d01d261 | model, block parameters from the schematic | met (stretch) |
-| interferer_stretch | at most 3 dB | 3.4071 dB (tt); 1.9106 to 3.4071 | CI-d01d261 | model, block parameters from the schematic | missed (stretch) |
-| logic_bench | at most 0 | 0 (tt) | CI-d01d261 | RTL and gate netlist in Icarus | met |
-| logic_reset | at most 0 | 0 (tt) | CI-d01d261 | RTL and gate netlist in Icarus | met |
-| flow_routing | at most 0 | 0 (tt) | CI-d01d261 | logic routed by the stock flow | met |
-| flow_slack_slow | at least 0 ns | 0.243 ns (tt) | CI-d01d261 | logic routed by the stock flow | met |
-| flow_slack_fast | at least 0 ns | 0.104 ns (tt) | CI-d01d261 | logic routed by the stock flow | met |
-| ringdown_extracted | at least 1 | 0 (tt) | CI-d01d261 | schematic | **unmet** (pending) |
-| ringdown_input_tone | at most 0.5 % | 0.0294 % (tt) | CI-d01d261 | schematic | met |
-| int1_phase_margin | at least 60 deg | 78.659 deg (ff_hot); 78.659 to 81.042 | CI-d01d261 | extracted layout | met |
+| notch_error | at most 0.5 % | 0.1148 % (ss_cold); 0.0251 to 0.1148 | CI-0d020b0 | schematic | met |
+| notch_error_mismatch | at most 0.5 % | 0.114 % (tt sample 2); 0.0759 to 0.114 | CI-0d020b0 | schematic | met |
+| notch_error_untrimmed | reported | 0.082 to 0.4112 % | CI-0d020b0 | schematic | reported (stretch) |
+| notch_error_untrimmed_mismatch | reported | 0.0759 to 0.114 % | CI-0d020b0 | schematic | reported (stretch) |
+| model_agreement | at most 0.25 % | 0.1426 % (ss_cold); 0.014 to 0.1426 | CI-0d020b0 | schematic | met |
+| tone_typical | at most 1 dB | 0.1322 dB (tt sel=0); 0.01 to 0.1322 | CI-0d020b0 | schematic | met |
+| node_swing_typical | at most 0.9 V | 0.52006 V (tt sel=2); 0.35558 to 0.52006 | CI-0d020b0 | schematic | met |
+| tone_corners | at most 1 dB | 0.2283 dB (ss_cold sel=3); 0.01 to 0.2283 | CI-0d020b0 | schematic | met |
+| node_swing_corners | at most 0.9 V | 0.44431 V (tt sel=3); 0.35558 to 0.44431 | CI-0d020b0 | schematic | met |
+| power | at most 2.7 mW | 1.337 mW (tt sel=1); 1.3368 to 1.337 | CI-0d020b0 | schematic | met |
+| ota_phase_margin | at least 60 deg | 66.248 deg (ff_hot); 66.248 to 180 | CI-0d020b0 | schematic | met |
+| bias_startup | at least 1 | 1 (tt) | CI-0d020b0 | schematic | met |
+| supply_rejection | at least 50 dB | 48.044 dB (ff_hot sel=3 sample 1); 48.044 to 70.241 | CI-0d020b0 | schematic | **unmet** (pending) |
+| supply_rejection_mismatch | at least 50 dB | 49.018 dB (tt sel=3 sample 6); 49.018 to 70.241 | CI-0d020b0 | schematic | **unmet** (pending) |
+| sndr | at least 48 dB | 54.537 dB (ss_cold); 54.537 to 55.722 | CI-0d020b0 | model, block parameters from the schematic | met |
+| sndr_stretch | at least 54 dB | 54.537 dB (ss_cold); 54.537 to 55.722 | CI-0d020b0 | model, block parameters from the schematic | met (stretch) |
+| interferer_stretch | at most 3 dB | 3.4071 dB (tt); 1.9106 to 3.4071 | CI-0d020b0 | model, block parameters from the schematic | missed (stretch) |
+| logic_bench | at most 0 | 0 (tt) | CI-0d020b0 | RTL and gate netlist in Icarus | met |
+| logic_reset | at most 0 | 0 (tt) | CI-0d020b0 | RTL and gate netlist in Icarus | met |
+| flow_routing | at most 0 | 0 (tt) | CI-0d020b0 | logic routed by the stock flow | met |
+| flow_slack_slow | at least 0 ns | 0.243 ns (tt) | CI-0d020b0 | logic routed by the stock flow | met |
+| flow_slack_fast | at least 0 ns | 0.104 ns (tt) | CI-0d020b0 | logic routed by the stock flow | met |
+| ringdown_extracted | at least 1 | 0 (tt) | CI-0d020b0 | schematic | **unmet** (pending) |
+| ringdown_input_tone | at most 0.5 % | 0.0294 % (tt) | CI-0d020b0 | schematic | met |
+| int1_phase_margin | at least 60 deg | 78.659 deg (ff_hot); 78.659 to 81.042 | CI-0d020b0 | extracted layout | met |
 
 <!-- end of specification table -->
 
@@ -237,7 +237,7 @@ supply charge is added from a transistor run of its gate netlist on the same dec
 
 <!-- power table: written by doc/datasheet_table.py -->
 
-The table is written by doc/datasheet_table.py from the tone runs of CI-d01d261.
+The table is written by doc/datasheet_table.py from the tone runs of CI-0d020b0.
 
 | Corner | sel | Analog (mW) | Logic (mW) | Total (mW) |
 |---|---|---|---|---|
