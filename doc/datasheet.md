@@ -70,7 +70,7 @@ high) and ff_hot (fast process, 85 C, 1.89 V, resistors and capacitors low). Mis
 for the supply rejection row, which also runs two samples at each extreme corner. The column "From" says whether
 the figure comes from the model, the schematic or the extracted layout.
 
-CI-d01d261 is `.ci/run` of commit d01d261 in a clean clone, the whole `signoff run` of both configurations. In
+CI-0d020b0 is `.ci/run` of commit 0d020b0 in a clean clone, the whole `signoff run` of both configurations. In
 that run every whole-modulator testbench (ringdown, tone, power and supply rejection) simulated the schematic of
 the first integrator with the wiring loads extracted from its layout, which signoff reports as the schematic,
 and the first integrator's own row simulated its extracted layout.
@@ -122,7 +122,7 @@ The interferer stretch row reads 3.4 dB at tt against 3 dB, and gates nothing.
 
 *Bitstream spectra of the model at the four angles, each a record of 65,536 samples with a -6 dBFS tone in the
 prime bin nearest the notch, at the trim code that the model's own ringdown chooses. Drawn by make plots of
-532e5ee with the block parameters of the model testbench at tt in CI-d01d261. Model, with the
+01adb9c with the block parameters of the model testbench at tt in CI-0d020b0. Model, with the
 amplifier and kT/C noise as an estimate from .noise.*
 
 The SNDR of a -6 dBFS tone moves by several dB with its placement within a few kHz of the notch, because the
@@ -132,8 +132,8 @@ bin. At sel 2 the spread is widest and its lowest placements lie about 2 dB unde
 ![Model SNDR against tone placement](maytap_sndr_placement.png)
 
 *SNDR in 10 kHz around the notch of the model against the placement of a -6 dBFS tone, every eighth bin within
-4 kHz of the notch, with the prime bin of the sndr row starred. Drawn by make plots of 532e5ee with the block
-parameters of the model testbench at tt in CI-d01d261. Model, with the noise as an estimate.*
+4 kHz of the notch, with the prime bin of the sndr row starred. Drawn by make plots of 01adb9c with the block
+parameters of the model testbench at tt in CI-0d020b0. Model, with the noise as an estimate.*
 
 ![Transistor spectra against the model](maytap_transistor_spectrum.png)
 
@@ -141,7 +141,7 @@ parameters of the model testbench at tt in CI-d01d261. Model, with the noise as 
 cycles after 32 of settling with a -6 dBFS tone in the coherent bin nearest the notch, against the model on the
 same record and tone. The transistor records come from make long-spectrum of d14c74f (schematic with the first
 integrator's extracted wiring loads, 4,508 and 4,389 s of CPU), the model runs with the block parameters of the
-model testbench at tt in CI-d01d261, and make plots of 532e5ee drew them.*
+model testbench at tt in CI-0d020b0, and make plots of 01adb9c drew them.*
 
 A record of 1,024 cycles resolves 3.9 kHz a bin. The tone_typical row compares the tone bin of a 256-cycle
 record alone, which lies within 0.2 dB of the model's at every angle (see Longer records below).
@@ -152,13 +152,13 @@ record alone, which lies within 0.2 dB of the model's at every angle (see Longer
 
 *Notch of the drawn capacitors against trim code at each angle and capacitor corner, with infinite amplifier
 gain. The circles apply the trim table, which the trim procedure uses, to the notch of code 16. Drawn by make
-plots of 532e5ee. Model.*
+plots of 01adb9c. Model.*
 
 ![Ringdown of the four angles](maytap_ringdown.png)
 
 *One ringdown transient of the four angles in turn at code 16, 27 C and 1.8 V: the differential output of
 integrator 1 sampled once a cycle in the middle of phase 1, with the clear and the held kick of each angle. From
-CI-d01d261 at tt, drawn by make plots of 532e5ee. Schematic with the first integrator's extracted wiring
+CI-0d020b0 at tt, drawn by make plots of 01adb9c. Schematic with the first integrator's extracted wiring
 loads.*
 
 ### Supply rejection
@@ -166,7 +166,7 @@ loads.*
 ![Supply rejection over corners and samples](maytap_psr.png)
 
 *Supply rejection of the first integrator at the notch with 50 mV peak on vdd, every run of the two supply
-rejection rows. From CI-d01d261, drawn by make plots of 532e5ee. Schematic with the first integrator's
+rejection rows. From CI-0d020b0, drawn by make plots of 01adb9c. Schematic with the first integrator's
 extracted wiring loads.*
 
 ### Layout
