@@ -94,7 +94,6 @@ build/layout/maytap_int1.gds: layout/maytap_int1.tcl build/design/maytap_units.s
 	@grep "^layout:" build/layout/magic.log
 	test -s $@
 
-# picture of the first integrator for the design notes
 # the drawn first integrator for trials of the whole modulator (not in CI): flat extraction, parallel fingers merged
 pex: build/pex/maytap_int1.spice
 build/pex/maytap_int1.spice: build/layout/maytap_int1.gds layout/extract.tcl layout/merge_fingers.py
@@ -103,6 +102,7 @@ build/pex/maytap_int1.spice: build/layout/maytap_int1.gds layout/extract.tcl lay
 	grep -q 'exttospice finished' build/pex/extract.log
 	$(PY) layout/merge_fingers.py build/pex/maytap_int1_flat.spice $@
 
+# picture of the first integrator for the design notes
 picture: doc/maytap_int1_layout.png
 doc/maytap_int1_layout.png: build/layout/maytap_int1.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@

@@ -77,6 +77,9 @@ xschem, Yosys, Magic, Netgen, KLayout and `signoff` on the path. These commands 
 | `make sim SEL=N` | builds everything and runs the whole modulator at the typical corner with a -6 dBFS tone at the notch of angle N; the bitstream spectrum is written to build/sim |
 | `make check` | what CI runs: builds everything from source, draws the first integrator, runs the unit tests, runs `signoff run signoff/maytap.toml` and `signoff run signoff/maytap_int1.toml` whole and prints signoff/pending |
 | `make layout` | draws the first integrator with Magic into build/layout/maytap_int1.gds; `make picture` redraws doc/maytap_int1_layout.png from it with KLayout's Python module (`PYTHON_EXE`) |
+| `make model CORNER=C` | runs the model testbench at one corner: block simulations, the model's trim and the 2^16-sample records (about 30 to 75 s of CPU) |
+| `make logic`, `make flow` | run the logic testbench and reset test in Icarus, and take the logic through the stock OpenROAD flow into build/flow (about 170 s of CPU) |
+| `make pex` | extracts the drawn first integrator with Magic and merges its parallel fingers into build/pex/maytap_int1.spice, for trials of the whole modulator on the drawn cell (not in CI; see signoff/pending, ringdown_extracted) |
 | `make crossings` | runs every block testbench at the four crossings of the operating ranges and judges it against the block budgets (not in CI, about 70 minutes of CPU) |
 | `make plots LABEL=NAME` | redraws the datasheet's plots into doc and rewrites its specification and power tables from the whole signoff run in build/signoff, named NAME |
 | `make long-spectrum SEL=N` | runs the whole modulator at the typical corner for 1,024 cycles after settling, with a -6 dBFS tone at the notch of angle N, and writes the record to build/long_spectrum (not in CI, 4,508 s of CPU at sel 0 and 4,389 s at sel 3 for commit d14c74f); `make plots` then draws its spectrum |
