@@ -697,6 +697,16 @@ Extracted first integrator with its fingers merged (open)
     own extraction of the cell holds no such node. Tying that body to one end of the tie, as its metal is, must
     come with the extraction before the benches take it.
 
+    The one-shot trim fails on the drawn cell at two corners. Found at 27 C and 1.8 V from the design's table and
+    held, it leaves pi/3 past 0.5% at ss_cold (-20 C, 1.71 V) and at ff_hot (85 C, 1.89 V). An AC transfer of
+    the extracted cell at tt gives the five bits 0.140, 0.251, 0.450, 0.859 and 1.697 units against 0.100,
+    0.200, 0.399, 0.799 and 1.598 drawn, so codes 15 and 16 give almost the same gB and the table mispredicts
+    the step it takes; the slow corner also spreads the angles, and the move from 27 C and 1.8 V to the corner's
+    temperature and supply adds to the table's miss. These figures are those reported in the issue "Documents:
+    the trimmed notch of the drawn first integrator fails 0.5% at ss_cold and ff_hot" (extracted layout, not run
+    in CI, not repeated here). The fix is the one above: a trim table and model from the extracted
+    capacitances, or trim lanes redrawn so the bits stay binary.
+
 First integrator layout
 -----------------------
 

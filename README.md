@@ -3,7 +3,9 @@
 MAYTAP is a hard macro for a wearable bioimpedance chip in SKY130. It is a second-order, fully differential
 switched-capacitor bandpass delta-sigma modulator, clocked at 4 MHz, whose quantization-noise notch is tuned onto
 the electrode excitation frequency. Two select pins place the notch at 250, 333, 500 or 667 kHz, and a 5-bit trim
-word, set once at production test, corrects the notch to within 0.5%. The output is the one-bit stream.
+word, set once at production test, corrects the notch to within 0.5% on the first integrator's schematic; on its
+drawn layout the trimmed notch at pi/3 fails 0.5% at ss_cold and ff_hot (see signoff/pending, ringdown_extracted).
+The output is the one-bit stream.
 
 The loop filter is a lossless discrete integrator resonator. Integrator 1 integrates in phase 2 and integrator 2
 in phase 1, so the noise-transfer zeros sit on the unit circle at 2 - gB = 2 cos(theta) for any gB. The select
@@ -41,7 +43,7 @@ layout.
 | notch_error_mismatch | at most 0.5 %, 6 samples at tt | 0.076 to 0.114 %, every sample at code 16 | schematic | met |
 | notch_error_untrimmed | reported | 0.082 % (tt), 0.411 % (ss_cold), 0.197 % (ff_hot) | schematic | stretch |
 | model_agreement | at most 0.25 % | 0.018 % (tt), 0.143 % (ss_cold), 0.014 % (ff_hot); the tt samples 0.014 to 0.039 % | schematic, model | met |
-| ringdown_extracted | 1 | 0: the notch rows ran on the schematic, because on the drawn cell the trim bits depart from binary weights and the model lies 0.4 to 0.5 % from the ring | | **unmet** |
+| ringdown_extracted | 1 | 0: the notch rows ran on the schematic, because on the drawn cell the trim bits depart from binary weights and the model lies 0.4 to 0.5 % from the ring; trimmed at 27 C and 1.8 V and held, the drawn cell fails 0.5 % at pi/3 at ss_cold and ff_hot | | **unmet** |
 | tone_typical | at most 1 dB, tt, four angles | 0.132, 0.045, 0.096, 0.010 dB at sel 0 to 3 | schematic, model | met |
 | node_swing_typical | at most 0.9 V, tt | 0.356 to 0.520 V | schematic | met |
 | tone_corners | at most 1 dB, three corners, sel 0 and 3 | 0.099 and 0.228 dB (ss_cold sel 0 and 3), 0.067 and 0.019 dB (ff_hot) | schematic, model | met |

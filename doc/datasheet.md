@@ -4,7 +4,8 @@ MAYTAP is a second-order, fully differential switched-capacitor bandpass delta-s
 hard macro in SKY130 for a wearable bioimpedance chip. It samples at 4 MHz and returns a one-bit stream. Its
 quantization noise has a notch that you place on the electrode excitation frequency with two select pins, at
 250.0, 333.3, 500.0 or 666.7 kHz. A 5-bit trim word, found once at production test, corrects the notch to
-within 0.5% at every angle.
+within 0.5% at every angle on the first integrator's schematic; on its drawn layout the trimmed notch at pi/3
+fails 0.5% at ss_cold and ff_hot (see signoff/pending, ringdown_extracted).
 
 The loop filter is a lossless discrete integrator resonator. Integrator 1 integrates in phase 2 and integrator 2
 in phase 1, so the zeros of the noise transfer function lie on the unit circle at 2 - gB = 2cos(theta) for any
@@ -114,6 +115,7 @@ each. The supply rejection at pi/3 misses 50 dB by up to 2 dB in a few mismatch 
 amplifier's offset follows its supply, and the Design notes give the three attempts. The notch rows ran on the
 first integrator's schematic with its extracted wiring loads rather than on its extracted netlist: on the drawn
 cell the trim bits weigh a little more than binary and the capacitor-ratio model lies 0.4 to 0.5% from the ring.
+Trimmed at 27 C and 1.8 V and held, the drawn cell's notch at pi/3 fails 0.5% at ss_cold and ff_hot.
 The interferer stretch row reads 3.4 dB at tt against 3 dB, and gates nothing.
 
 ### Spectra
@@ -180,9 +182,10 @@ and the trim units surround Ci1.*
 ## Trim
 
 The trim is found once at 27 C and 1.8 V and then held over supply and temperature. Code 16 is nominal. The
-trim array scales gB by +5.92% (code 0) to -4.98% (code 31) of its value at code 16, about 0.35% a code, which
-moves the notch by about half as much. The table that maps each code to its gB scale comes from the drawn
-capacitors (maytap/design.py writes it into build/design/maytap_design.json).
+trim array's capacitor counts scale gB by +5.92% (code 0) to -4.98% (code 31) of its value at code 16, about
+0.35% a code, which moves the notch by about half as much; these are the figures of the counts, not of the drawn
+cell (see the end of this section). The table that maps each code to its gB scale comes from the design's
+capacitor counts (maytap/design.py writes it into build/design/maytap_design.json).
 
 To trim a part:
 
@@ -219,8 +222,13 @@ pi/8 to pi/4, but at pi/3 it can read up to 0.69% off with every check passed, b
 bitstream holds a second dip at fs/6, so the ringdown is the method to use (signoff/pending, trim_noise_minimum).
 
 The trim table comes from the design's capacitor counts. On the extracted first integrator the bits weigh a
-little more than binary, so a one-shot trim from that table left up to 0.41% at tt (see signoff/pending,
-ringdown_extracted).
+little more than binary, because the wiring couples each bit's bottom plate to the summing node, and its steps
+are uneven: codes 15 and 16 give almost the same gB. A one-shot trim from that table left up to 0.41% at tt, and
+found at 27 C and 1.8 V and held, it fails 0.5% at pi/3 at ss_cold (-20 C, 1.71 V) and at ff_hot (85 C, 1.89 V)
+(see signoff/pending, ringdown_extracted). What this paragraph says of the drawn cell's uneven steps and of
+ss_cold and ff_hot comes from an AC transfer and ringdowns of the extracted cell reported in the issue
+"Documents: the trimmed notch of the drawn first integrator fails 0.5% at ss_cold and ff_hot"; those runs are not
+part of CI and were not repeated for this datasheet.
 
 ## Ringdown mode
 
