@@ -621,6 +621,33 @@ CPU time of the whole CI, with the model, the logic and the flow
     times read about a quarter higher (1,588 to 1,700 s a tone run, 407 to 566 s a psr run), more in all than the
     user time of the whole run, so under such a load that figure is no measure of the CPU charged.
 
+CPU time of the whole CI, CI-22ee5de
+    CI-22ee5de (8 cores, nothing else running) ran the same benches as CI-0d020b0 on a commit that changed only
+    documents, and gave the same figures. The table gives each bench's figure from its own logs: ngspice's
+    analysis time (the last, cumulative line of each run.log) for the tone and supply rejection runs, the CPU
+    time the command benches printed for each deck, and signoff's own time for the planted faults.
+
+    ================== ====== =============================== ============== ===========
+    Bench              Runs   CPU a run (s)                   Total (s)      Budget a run
+    ================== ====== =============================== ============== ===========
+    modulator          8      1,247 to 1,350, without post    10,303         900
+    ringdown           9      531 to 640 a transient, 11      6,528, and 207 350
+                              transients; 5 to 38 a block     for the block
+                              deck of the model side          decks
+    psr                24     300 to 439                      8,692          150
+    ringdown_tone      1      204                             204            200
+    model              3      29, 51 and 34 (block decks)     115            150
+    logic              1      2.7 (Icarus)                    3              300
+    flow               1      124 user, 9 system              133            300
+    faults             5      65 s and 15 s (signoff's time)  80
+    ================== ====== =============================== ============== ===========
+
+    The whole run took 27,025 s of user CPU, 144 s of system CPU and 3,633 s of wall time (/usr/bin/time of
+    .ci/run), against 29,048 s and 3,955 s in CI-0d020b0. Between the two commits only documents, plots, a
+    Makefile comment and signoff/pending changed, so the 7% lies in the runs, not in the design or its decks.
+    It is still over the 21,600 CPU seconds allowed and the 14,400 aimed at, so ci_cpu_budget stays open (three
+    attempts recorded below).
+
 Where a cycle's time goes, and the clock generator cut (third attempt)
     A scratch run of the supply rejection deck of CI-72a9fd5 (tt, sel 3, sample 1, ten cycles, reltol 1e-4,
     schematic) saved every time point. A cycle held about 260 points, of which about 210 lay in four clusters of

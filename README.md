@@ -28,14 +28,14 @@ power and the plots.
 
 ## Results
 
-The figures below come from **CI-0d020b0**, `.ci/run` of commit 0d020b0 in a clean clone with an empty HOME
-(whole `signoff run` of both configurations, 3,955 s of wall time and 29,048 s of CPU on 8 cores). It ended
-SIGNOFF OPEN for signoff/maytap.toml, every failed row standing in signoff/pending, and SIGNOFF PASS for
-signoff/maytap_int1.toml; CI-d01d261 gave the same figures. The whole-modulator rows ran on schematics: the leaf
-cells from xschem, the first integrator's schematic with the wiring loads extracted from its layout, and the
-logic's gate netlist in Icarus behind kit buffers run as transistors. The model rows ran the behavioural model
-with block parameters simulated on the schematic cells at each corner. int1_phase_margin ran on the extracted
-layout.
+The figures below come from **CI-0d020b0**, `.ci/run` of commit 0d020b0 in a clean clone with an empty HOME (whole
+`signoff run` of both configurations, 3,955 s of wall time and 29,048 s of CPU on 8 cores). It ended SIGNOFF OPEN
+for signoff/maytap.toml, every failed row standing in signoff/pending, and SIGNOFF PASS for
+signoff/maytap_int1.toml; CI-d01d261 and CI-22ee5de (3,633 s of wall time, 27,025 s of CPU) gave the same figures.
+The whole-modulator rows ran on schematics: the leaf cells from xschem, the first integrator's schematic with the
+wiring loads extracted from its layout, and the logic's gate netlist in Icarus behind kit buffers run as
+transistors. The model rows ran the behavioural model with block parameters simulated on the schematic cells at
+each corner. int1_phase_margin ran on the extracted layout.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
